@@ -1,0 +1,24 @@
+orpine first integrator charge gain against ao/am1
+.param vdd=1.8 vddd=1.8
+.include sensor_params.spice
+.include int1_fixture.inc
+.include ../cells/orpine.spice
+
+* e1 steps of 1.44 V give 0.6 pC a side, so u1 walks to -0.2 V and back to +0.2 V
+ve1 e1_src 0 pwl(0.000u 1.500 8.200u 1.500 8.205u 1.500 10.000u 1.500 10.005u 0.060 11.000u 0.060 11.005u 1.500
++ 12.200u 1.500 12.205u 1.500 14.000u 1.500 14.005u 0.060 15.000u 0.060 15.005u 1.500 16.200u 1.500 16.205u 1.500
++ 18.000u 1.500 18.005u 0.060 19.000u 0.060 19.005u 1.500 20.200u 1.500 20.205u 0.000 22.000u 0.000 22.005u 1.440
++ 23.000u 1.440 23.005u 0.000 24.200u 0.000 24.205u 0.000 26.000u 0.000 26.005u 1.440 27.000u 1.440 27.005u 0.000
++ 28.200u 0.000 28.205u 0.000 30.000u 0.000 30.005u 1.440 31.000u 1.440 31.005u 0.000 32.200u 0.000 32.205u 0.000
++ 34.000u 0.000 34.005u 1.440 35.000u 1.440 35.005u 0.000 36.200u 0.000 36.205u 0.000 38.000u 0.000 38.005u 1.440
++ 39.000u 1.440 39.005u 0.000 40.200u 0.000 40.205u 0.000 42.000u 0.000 42.005u 1.440 43.000u 1.440 43.005u 0.000)
+
+.ic v(out1p)={vcmo} v(out1n)={vcmo} v(out2p)={vcmo} v(out2n)={vcmo}
+.tran 10n 48u
+
+.control
+save i(vqin) i(vqoutp) i(vqoutn) v(out1p) v(out1n)
+run
+wrdata chargegain.dat i(vqin) i(vqoutp) i(vqoutn) v(out1p) v(out1n)
+.endc
+.end

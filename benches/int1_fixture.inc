@@ -1,0 +1,85 @@
+* first integrator with its drivers, bias and the second integrator as its load
+* frame k spans k*4 us to (k+1)*4 us, half-slot h spans h*0.5 us inside it
+* the phase sources stand for the phase generator's outputs, 2 kohm and 2 ns edges
+
+vdda vdda_src 0 {vdd}
+rdda vdda_src vdda 0.5
+vddd vddd_src 0 {vddd}
+rddd vddd_src vddd 0.5
+vforce vforce_src 0 {vforce}
+rforce vforce_src vforce 5
+cforce vforce 0 200p
+vcmi vcmi_src 0 {vcmi}
+rcmi vcmi_src vcmi 5
+ccmi vcmi 0 200p
+vcmo vcmo_src 0 {vcmo}
+rcmo vcmo_src vcmo 5
+ccmo vcmo 0 200p
+ibias vdda ibias_src 10u
+rbiasout vdda ibias_src 100meg
+rbias ibias_src ibias 1k
+
+* phases, bit-1 routing in every frame
+vmass_cm ph_mass_cm 0 pulse({vddd} 0 1.5u 2n 2n 2u 4u)
+vmass_p ph_mass_p 0 pulse(0 {vddd} 1.5u 2n 2n 1u 4u)
+vmass_n ph_mass_n 0 pulse(0 {vddd} 2.5u 2n 2n 1u 4u)
+vref1_int ph_ref1_int 0 pulse(0 {vddd} 1.5u 2n 2n 2u 4u)
+vref1_cm ph_ref1_cm 0 pulse({vddd} 0 1.5u 2n 2n 2u 4u)
+vdac1 ph_dac1 0 0
+vao_s ph_ao_s 0 pulse({vddd} 0 0.5u 2n 2n 3u 4u)
+vao_t ph_ao_t 0 pulse(0 {vddd} 0.5u 2n 2n 1u 4u)
+vref2_int ph_ref2_int 0 0
+vref2_cm ph_ref2_cm 0 {vddd}
+vdac2 ph_dac2 0 0
+vrst1 ph_rst1 0 pwl(0 {vddd} 7.5u {vddd} 7.502u 0)
+vrst2 ph_rst2 0 pulse({vddd} 0 0.5u 2n 2n 1u 4u)
+vcomp ph_comp 0 0
+velec ph_elec 0 0
+vcm ph_cm 0 pulse({vddd} 0 0.5u 2n 2n 0.5u 1u)
+
+rmass_cm ph_mass_cm mass_cm 2k
+rmass_p ph_mass_p mass_p 2k
+rmass_n ph_mass_n mass_n 2k
+rref1_int ph_ref1_int ref1_int 2k
+rref1_cm ph_ref1_cm ref1_cm 2k
+rdac1 ph_dac1 dac1 2k
+rao_s ph_ao_s ao_s 2k
+rao_t ph_ao_t ao_t 2k
+rref2_int ph_ref2_int ref2_int 2k
+rref2_cm ph_ref2_cm ref2_cm 2k
+rdac2 ph_dac2 dac2 2k
+rrst1 ph_rst1 rst1 2k
+rrst2 ph_rst2 rst2 2k
+rcomp ph_comp comp_clk 2k
+relec ph_elec elec 2k
+rcm ph_cm cm_ph 2k
+
+* drivers, the second one resets the second integrator after every transfer
+xdrive1 mass_cm mass_p mass_n ref1_int ref1_cm dac1 ao_s ao_t ref2_int ref2_cm dac2 rst1 comp_clk elec cm_ph
++ mcm mcm_b mp mp_b mn mn_b r1i r1i_b r1c r1c_b d1h d1h_b d1l d1l_b aosc aosc_b aosg aosg_b aotc aotc_b aotg aotg_b
++ r2i r2i_b r2c r2c_b d2h d2h_b d2l d2l_b rst rst_b cclk s1 s1b cm1 cm1_b cm2 cm2_b vddd 0 clockdrv
+xdrive2 mass_cm mass_p mass_n ref1_int ref1_cm dac1 ao_s ao_t ref2_int ref2_cm dac2 rst2 comp_clk elec cm_ph
++ x_mcm x_mcm_b x_mp x_mp_b x_mn x_mn_b x_r1i x_r1i_b x_r1c x_r1c_b x_d1h x_d1h_b x_d1l x_d1l_b x_aosc x_aosc_b
++ x_aosg x_aosg_b x_aotc x_aotc_b x_aotg x_aotg_b x_r2i x_r2i_b x_r2c x_r2c_b x_d2h x_d2h_b x_d2l x_d2l_b
++ rst2s rst2s_b x_cclk x_s1 x_s1b x_cm1 x_cm1_b x_cm2 x_cm2_b vddd 0 clockdrv
+
+xbias ibias vbp vbpc vbnc vbn vdda 0 bias
+
+* ammeters on the transfer into the second integrator
+vqoutp aop sum2p 0
+vqoutn aon sum2n 0
+
+xint1 mass out1p out1n aop aon vcmi vcmo vforce mcm mcm_b mp mp_b mn mn_b r1i r1i_b r1c r1c_b d1h d1h_b d1l d1l_b
++ aosc aosc_b aosg aosg_b aotc aotc_b aotg aotg_b rst rst_b cm1 cm1_b cm2 cm2_b vbp vbpc vbnc vbn vdda vddd 0 integrator1
+xint2 sum2p sum2n out2p out2n vcmi vcmo vforce r2i r2i_b r2c r2c_b d2h d2h_b d2l d2l_b rst2s rst2s_b
++ cm1 cm1_b cm2 cm2_b vbp vbpc vbnc vbn vdda vddd 0 integrator2
+xcomp out2p out2n cclk decision decision_b vddd 0 comparator
+
+* sensor at rest with its pad loads, e1 driven by the deck through the ammeter vqin
+rdrive1 e1_src e1 100
+cpad1 e1 0 1p
+vqin e1 gap1 0
+cgap12 gap1 mass {calpha/2}
+velec3 e3 0 0
+cgap23 e3 mass {calpha/2}
+cpadm mass 0 0.5p

@@ -1,0 +1,50 @@
+orpine loop at 0.25 FS, transistors
+.param vdd=1.8 vddd=1.8
+.include sensor_params.spice
+.include sensor.inc
+.include phasegen.inc
+.include ../cells/orpine.spice
+
+* input and start state
+.param fsinput=0.25
+.param accel={fsinput*afs}
+.param position0={kdelta*fsinput-accel}
+
+* supplies and references, each with a source resistance
+vdda vdda_src 0 {vdd}
+rdda vdda_src vdda 0.5
+vddd vddd_src 0 {vddd}
+rddd vddd_src vddd 0.5
+vforce vforce_src 0 {vforce}
+rforce vforce_src vforce 5
+cforce vforce 0 200p
+vcmi vcmi_src 0 {vcmi}
+rcmi vcmi_src vcmi 5
+ccmi vcmi 0 200p
+vcmo vcmo_src 0 {vcmo}
+rcmo vcmo_src vcmo 5
+ccmo vcmo 0 200p
+ibias vdda ibias_src 10u
+rbiasout vdda ibias_src 100meg
+rbias ibias_src ibias 1k
+
+* clock and reset, 2 ns edges through 100 ohm
+vclk clk_src 0 pulse(0 {vddd} 0.5u 2n 2n 498n 1u)
+rclk clk_src clk 100
+vrst rst_src 0 pwl(0 0 0.3u 0 0.302u {vddd})
+rrst rst_src rst_n 1k
+
+xdut clk rst_n ibias vcmi vcmo vforce e1 e3 mass bit vdda vddd 0 orpine
+xsensor e1 mass e3 sensor accel={accel} position0={position0}
+cbit bit 0 100f
+
+.ic v(xsensor.pos)={position0} v(xsensor.vel)=0
+
+.tran 20n 502u
+
+.control
+save v(bit) i(vdda) i(vddd) i(vforce) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n) v(xsensor.pos)
+run
+wrdata loop.dat v(bit) i(vdda) i(vddd) i(vforce) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n) v(xsensor.pos)
+.endc
+.end

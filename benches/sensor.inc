@@ -1,0 +1,27 @@
+* differential capacitor and second-order mechanics of the proof mass
+* accel is the acceleration in units of position, positive towards e3
+* position0 is the starting position
+
+.subckt sensor e1 mass e3 accel=0 position0=0
+.param c0={calpha/2}
+.param kforce={2*kdelta/((vforce-0.2)**2-0.04)}
+
+* gaps, charge conserving
+bgap12 e1 mass i=ddt(c0*(1+v(pos))*(v(e1)-v(mass)))
+bgap23 e3 mass i=ddt(c0*(1-v(pos))*(v(e3)-v(mass)))
+
+* position and scaled velocity (v / omega0) on 1 nF integrators
+cpos pos 0 1n ic={position0}
+bpos 0 pos i=1n*omega0*v(vel)
+cvel vel 0 1n ic=0
+bvel 0 vel i=1n*omega0*(kforce*((v(e1)-v(mass))**2-(v(e3)-v(mass))**2)-accel-v(pos)-2*damping*v(vel)+v(stop))
+
+* end stop at abs(p) = 0.9, a spring 1000 times stiffer
+bstop stop 0 v=-1000*(max(v(pos)-0.9,0)+min(v(pos)+0.9,0))
+rstop stop 0 1meg
+
+* pads
+cpad1 e1 0 1p
+cpad3 e3 0 1p
+cpadm mass 0 0.5p
+.ends sensor

@@ -1,0 +1,136 @@
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+import measure  # noqa: E402
+
+FRAME = 4e-6
+FIRST = 0.5e-6
+
+
+def bitstream(bits, high=1.8, step=0.1e-6, edge=2e-9):
+    """A bit waveform with real edges at the frame boundaries."""
+    times, values = [0.0], [0.0]
+    level = 0.0
+    for index, bit in enumerate(bits):
+        start = FIRST + index * FRAME
+        target = high if bit > 0 else 0.0
+        times += [start, start + edge]
+        values += [level, target]
+        level = target
+        time = start + step
+        while time < start + FRAME - step / 2:
+            times.append(time)
+            values.append(level)
+            time += step
+    times.append(FIRST + len(bits) * FRAME)
+    values.append(level)
+    return times, values
+
+
+def test_mean_known_answer():
+    bits = ([1, 1, -1, 1] * 40)[:130]
+    times, values = bitstream(bits)
+    read = measure.frame_bits(times, values, FIRST, FRAME, 125, 1.8)
+    assert read == bits[:125]
+    assert measure.window_mean(read, 25, 100) == pytest.approx(sum(bits[25:125]) / 100)
+    assert measure.window_mean(read, 25, 100) == pytest.approx(0.5)
+
+
+def test_mean_sign_follows_bits():
+    bits = ([-1, -1, 1, -1] * 40)[:130]
+    times, values = bitstream(bits)
+    read = measure.frame_bits(times, values, FIRST, FRAME, 125, 1.8)
+    assert measure.window_mean(read, 25, 100) == pytest.approx(-0.5)
+
+
+def test_bit_off_grid_fails():
+    bits = [1, -1] * 70
+    times, values = bitstream(bits)
+    with pytest.raises(measure.MeasureError, match="off the frame grid"):
+        measure.frame_bits(times, values, FIRST + FRAME / 2, FRAME, 125, 1.8)
+
+
+def test_too_few_frames_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.window_mean([1] * 120, 25, 100)
+
+
+def test_supply_power_sign_and_scale():
+    times = [0.0, 1e-6, 2e-6, 3e-6]
+    drawn = [-100e-6] * 4
+    assert measure.supply_power(times, [drawn], [1.8], 0.5e-6, 2.5e-6) == pytest.approx(180e-6)
+    assert measure.supply_power(times, [drawn, [-50e-6] * 4], [1.8, 1.8], 0.5e-6, 2.5e-6) == pytest.approx(270e-6)
+
+
+def test_average_trapezoid():
+    times = [0.0, 1.0, 2.0]
+    assert measure.average(times, [0.0, 2.0, 0.0], 0.0, 2.0) == pytest.approx(1.0)
+    assert measure.average(times, [0.0, 2.0, 0.0], 0.5, 1.0) == pytest.approx(1.5)
+
+
+def test_peak_difference_picks_largest_in_either_order():
+    times = [0.0, 1.0, 2.0, 3.0]
+    plus = [1.05, 1.15, 1.00, 1.05]
+    minus = [1.05, 1.00, 1.12, 1.05]
+    assert measure.peak_difference(times, plus, minus, 0.0, 3.0) == pytest.approx(0.15)
+    assert measure.peak_difference(times, plus[::-1], minus[::-1], 0.0, 3.0) == pytest.approx(0.15)
+    assert measure.peak_difference(times, minus, plus, 0.0, 3.0) == pytest.approx(0.15)
+
+
+def test_window_outside_run_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.average([0.0, 1.0], [1.0, 1.0], 0.5, 2.0)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="cannot read"):
+        measure.read_wrdata(tmp_path / "absent.dat", ["bit"])
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "loop.dat"
+    path.write_text("0 0\n1e-9 nonsense\n")
+    with pytest.raises(measure.MeasureError, match="not a row of numbers"):
+        measure.read_wrdata(path, ["bit"])
+    path.write_text("0 0 0\n1e-9 1 1e-9\n")
+    with pytest.raises(measure.MeasureError, match="columns"):
+        measure.read_wrdata(path, ["bit"])
+
+
+def test_wrdata_columns(tmp_path):
+    path = tmp_path / "loop.dat"
+    path.write_text(" 0.0 1.0 0.0 -2.0\n 1.0e-6 1.5 1.0e-6 -3.0\n")
+    waves = measure.read_wrdata(path, ["a", "b"])
+    assert waves["a"] == ([0.0, 1e-6], [1.0, 1.5])
+    assert waves["b"][1] == [-2.0, -3.0]
+
+
+def test_charge_of_a_constant_current():
+    times = [0.0, 1e-6, 2e-6]
+    assert measure.charge(times, [1e-6, 1e-6, 1e-6], 0.5e-6, 1.5e-6) == pytest.approx(1e-12)
+    assert measure.charge(times, [-2e-6, -2e-6, -2e-6], 0.0, 2e-6) == pytest.approx(-4e-12)
+
+
+def test_charge_gains_known_answer():
+    charge_in = [1.2e-12, 1.2e-12, -1.2e-12]
+    charge_out = [0.0, 0.15e-12, 0.30e-12, 0.15e-12]
+    assert measure.charge_gains(charge_in, charge_out) == pytest.approx([0.125, 0.125, 0.125])
+    doubled = [2 * value for value in charge_out]
+    assert measure.worst_error_pct(measure.charge_gains(charge_in, doubled), 0.125) == pytest.approx(100)
+    flipped = [-value for value in charge_out]
+    assert measure.worst_error_pct(measure.charge_gains(charge_in, flipped), 0.125) == pytest.approx(200)
+
+
+def test_worst_error_picks_largest_in_either_order():
+    assert measure.worst_error_pct([0.126, 0.121], 0.125) == pytest.approx(3.2)
+    assert measure.worst_error_pct([0.121, 0.126], 0.125) == pytest.approx(3.2)
+
+
+def test_charge_gains_needs_one_more_transfer():
+    with pytest.raises(measure.MeasureError):
+        measure.charge_gains([1e-12, 1e-12], [0.0, 1e-13])
+    with pytest.raises(measure.MeasureError, match="no charge"):
+        measure.charge_gains([0.0], [0.0, 1e-13])

@@ -1,0 +1,49 @@
+"""Loop bench figures: bitstream mean and its error, supply power and the integrators' peak swings."""
+
+import argparse
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from measure import MeasureError, frame_bits, peak_difference, read_wrdata, supply_power, window_mean  # noqa: E402
+
+NAMES = ["bit", "i_vdda", "i_vddd", "i_vforce", "out1p", "out1n", "out2p", "out2n", "position"]
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--first-frame", type=float, required=True, help="start of the loop's first frame, s")
+    parser.add_argument("--frame", type=float, default=4e-6)
+    parser.add_argument("--discard", type=int, default=25)
+    parser.add_argument("--count", type=int, default=100)
+    parser.add_argument("--target", type=float, default=0.25)
+    parser.add_argument("--data", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "loop.dat"))
+    args = parser.parse_args()
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    vddd = float(os.environ.get("SIGNOFF_VDDD", str(vdd)))
+    try:
+        waves = read_wrdata(args.data, NAMES)
+        times = waves["bit"][0]
+        frames = args.discard + args.count
+        bits = frame_bits(times, waves["bit"][1], args.first_frame, args.frame, frames, vddd)
+        mean = window_mean(bits, args.discard, args.count)
+        start = args.first_frame + args.discard * args.frame
+        stop = start + args.count * args.frame
+        power = supply_power(times, [waves["i_vdda"][1], waves["i_vddd"][1]], [vdd, vddd], start, stop)
+        force = supply_power(times, [waves["i_vforce"][1]], [1.5], start, stop)
+        swing1 = peak_difference(times, waves["out1p"][1], waves["out1n"][1], start, stop)
+        swing2 = peak_difference(times, waves["out2p"][1], waves["out2n"][1], start, stop)
+    except MeasureError as error:
+        print(f"error: {error}")
+        return 1
+    print(f"mean = {mean:.4f}")
+    print(f"mean_error = {abs(mean - args.target):.4f}")
+    print(f"power_mw = {power * 1e3:.4f}")
+    print(f"force_reference_mw = {force * 1e3:.4f}")
+    print(f"out1_peak_v = {swing1:.4f}")
+    print(f"out2_peak_v = {swing2:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,124 @@
+"""Figures of the loop bench, taken from ngspice's wrdata output."""
+
+import math
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_wrdata(path, names):
+    """Columns of a wrdata file as {name: (times, values)}, one pair of columns for each name."""
+    try:
+        lines = open(path).read().split("\n")
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    rows = []
+    for number, line in enumerate(lines, 1):
+        if not line.strip():
+            continue
+        try:
+            row = [float(word) for word in line.split()]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a row of numbers") from None
+        if len(row) != 2 * len(names) or not all(map(math.isfinite, row)):
+            raise MeasureError(f"{path}:{number}: expected {2 * len(names)} finite columns, found {len(row)}")
+        rows.append(row)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    times = [row[0] for row in rows]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise MeasureError(f"{path}: time does not increase")
+    return {name: (times, [row[2 * index + 1] for row in rows]) for index, name in enumerate(names)}
+
+
+def value_at(times, values, when):
+    """Linear interpolation of a waveform."""
+    if not times[0] <= when <= times[-1]:
+        raise MeasureError(f"{when:g} s lies outside the run ({times[0]:g} to {times[-1]:g} s)")
+    low, high = 0, len(times) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if times[middle] <= when:
+            low = middle
+        else:
+            high = middle
+    span = times[high] - times[low]
+    share = (when - times[low]) / span if span else 0.0
+    return values[low] + share * (values[high] - values[low])
+
+
+def frame_bits(times, bit, first_frame, frame, count, high):
+    """The bit of each frame, as +1 or -1, read in the middle of the frame.
+
+    The bit may change only at a frame's start, so every crossing of half the logic level must fall
+    within a tenth of a frame of a frame boundary; a bitstream on another grid is an error."""
+    for earlier, later, value_before, value_after in zip(times, times[1:], bit, bit[1:]):
+        if (value_before - high / 2) * (value_after - high / 2) < 0:
+            crossing = earlier + (high / 2 - value_before) / (value_after - value_before) * (later - earlier)
+            offset = (crossing - first_frame) / frame
+            if abs(offset - round(offset)) > 0.1:
+                raise MeasureError(f"the bit changes at {crossing * 1e6:.3f} us, off the frame grid")
+    bits = []
+    for index in range(count):
+        level = value_at(times, bit, first_frame + (index + 0.5) * frame)
+        if abs(level - high / 2) < high / 4:
+            raise MeasureError(f"frame {index}: bit level {level:.3f} V is neither 0 nor 1")
+        bits.append(1 if level > high / 2 else -1)
+    return bits
+
+
+def window_mean(bits, discard, count):
+    if len(bits) < discard + count:
+        raise MeasureError(f"{len(bits)} frames, {discard + count} needed")
+    return sum(bits[discard:discard + count]) / count
+
+
+def average(times, values, start, stop):
+    """Time average of a waveform between start and stop, by the trapezoid rule."""
+    if not times[0] <= start < stop <= times[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run")
+    points = [(start, value_at(times, values, start))]
+    points += [(time, value) for time, value in zip(times, values) if start < time < stop]
+    points.append((stop, value_at(times, values, stop)))
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return area / (stop - start)
+
+
+def supply_power(times, currents, volts, start, stop):
+    """Power drawn from the supplies. ngspice gives a source's current flowing into its positive node, so a
+    supply that delivers power shows a negative current."""
+    return sum(-level * average(times, current, start, stop) for current, level in zip(currents, volts))
+
+
+def peak_difference(times, plus, minus, start, stop):
+    """Largest absolute differential value inside the window."""
+    inside = [abs(p - m) for time, p, m in zip(times, plus, minus) if start <= time <= stop]
+    if not inside:
+        raise MeasureError("no sample inside the window")
+    return max(inside)
+
+
+def charge(times, current, start, stop):
+    """Charge carried by a current between start and stop."""
+    return average(times, current, start, stop) * (stop - start)
+
+
+def charge_gains(charge_in, charge_out):
+    """Incremental charge gain of each input frame: the change of the transferred charge that follows the
+    frame, over the frame's own input charge. charge_out holds one more frame than charge_in."""
+    if len(charge_out) != len(charge_in) + 1:
+        raise MeasureError(f"{len(charge_in)} input frames need {len(charge_in) + 1} transfers, found {len(charge_out)}")
+    gains = []
+    for index, taken in enumerate(charge_in):
+        if abs(taken) < 1e-15:
+            raise MeasureError(f"input frame {index} carried no charge")
+        gains.append((charge_out[index + 1] - charge_out[index]) / taken)
+    return gains
+
+
+def worst_error_pct(values, target):
+    """Largest relative distance from the target, in percent."""
+    if not values:
+        raise MeasureError("no value to judge")
+    return max(abs(value / target - 1) * 100 for value in values)
