@@ -1,5 +1,7 @@
 orpine loop at 0.25 FS, transistors
 .param vdd=1.8 vddd=1.8
+* gear, because the trapezoidal method chatters on the first switch edges
+.options method=gear
 .include sensor_params.spice
 .include sensor.inc
 .include phasegen.inc
@@ -38,7 +40,10 @@ xdut clk rst_n ibias vcmi vcmo vforce e1 e3 mass bit vdda vddd 0 orpine
 xsensor e1 mass e3 sensor accel={accel} position0={position0}
 cbit bit 0 100f
 
-.ic v(xsensor.pos)={position0} v(xsensor.vel)=0
+* integrators start at zero, with every capacitor at vcmo - vcmi
+.ic v(xsensor.pos)={position0} v(xsensor.vel)=0 v(mass)={vcmi}
+.ic v(xdut.out1p)={vcmo} v(xdut.out1n)={vcmo} v(xdut.out2p)={vcmo} v(xdut.out2n)={vcmo}
+.ic v(xdut.xint1.sump)={vcmi} v(xdut.xint1.sumn)={vcmi} v(xdut.sum2p)={vcmi} v(xdut.sum2n)={vcmi}
 
 .tran 20n 502u
 

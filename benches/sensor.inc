@@ -6,9 +6,18 @@
 .param c0={calpha/2}
 .param kforce={2*kdelta/((vforce-0.2)**2-0.04)}
 
-* gaps, charge conserving
-bgap12 e1 mass i=ddt(c0*(1+v(pos))*(v(e1)-v(mass)))
-bgap23 e3 mass i=ddt(c0*(1-v(pos))*(v(e3)-v(mass)))
+* gaps, charge conserving: i = c0 (1 +- p) dv/dt +- c0 v dp/dt
+* dv/dt comes from a 1 nF copy of each gap voltage, because ddt() in a b source stalled the solver
+cfix12 e1 mass {c0}
+ediff12 diff12 0 e1 mass 1
+vdiff12 diff12 diffc12 0
+cdiff12 diffc12 0 1n
+bgap12 e1 mass i=c0*(v(pos)*i(vdiff12)/1n+(v(e1)-v(mass))*omega0*v(vel))
+cfix23 e3 mass {c0}
+ediff23 diff23 0 e3 mass 1
+vdiff23 diff23 diffc23 0
+cdiff23 diffc23 0 1n
+bgap23 e3 mass i=-c0*(v(pos)*i(vdiff23)/1n+(v(e3)-v(mass))*omega0*v(vel))
 
 * position and scaled velocity (v / omega0) on 1 nF integrators
 cpos pos 0 1n ic={position0}

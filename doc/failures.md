@@ -1,0 +1,63 @@
+# Design failures
+
+Each entry gives the symptom, its cause and the fix, in the order met.
+
+## Well diode stalls the solver
+Symptom: the OTA benches showed a false leak of 0.2 to 1.4 uA on every channel plate, loop gains with a crossover of tens of Hz, and the start-up transient ran for over 15 minutes.
+Cause: the kit's p-well to deep n-well diode (sky130_fd_pr__model__parasitic__diode_pw2dn) scales its series resistance down with area, to about 1e-11 ohm for an 8 x 8 um well, which leaves the matrix ill-conditioned.
+Fix: the gate-capacitor unit carries its well junction as an estimated 25 fF capacitor to the deep n-well, the value of the kit's diode at 1.6 V reverse bias. The extracted layout will replace it.
+
+## Transient stalls in the first nanoseconds
+Symptom: the loop bench stopped with "timestep too small" between 2 ns and 200 ns, blamed on bridge outputs and device body nodes, even with every phase held still.
+Cause: the sensor's gaps were written as b sources with ddt(), whose own history does not follow ngspice's integration and stalled the step control. The trapezoidal method also chattered on the first switch edges.
+Fix: each gap is a fixed capacitor C0 plus a b source for C0·p·dv/dt + C0·v·dp/dt, with dv/dt read from a 1 nF copy of the gap voltage and dp/dt from the mechanics' own state. Every bench runs with method=gear.
+
+## Comparator hysteresis
+Symptom: +0.5 mV was decided wrongly right after a negative decision.
+Cause: the set-reset latch gates loaded the two StrongARM nodes unequally, depending on the bit held.
+Fix: inverter buffers between the StrongARM and a NOR latch.
+
+## Switch gates driven too hard
+Symptom: 0.16 ns edges on the switch drives, with more injection than needed.
+Cause: the output inverters (2/4 um) were sized for a load larger than the real one.
+Fix: minimum-size output inverters give 0.5 to 1.3 ns, and a shorter delay channel (1.3 um) brings Td at tt to 4.4 ns.
+
+## Falling-edge set registers
+Symptom: synthesis mapped four reset-high outputs to dfstp with an inverted clock.
+Cause: sky130_fd_sc_hd has no falling-edge register with set other than dfbbn.
+Fix: those outputs are stored inverted in dfrtn cells and leave through an inverter.
+
+## OTA tail out of headroom
+Symptom: the tail node sat at 1.29 V at tt, with no room left at ss_cold.
+Cause: pfet_01v8 has a threshold near 1.05 V at the input's bias.
+Fix: the input pair is pfet_01v8_lvt.
+
+## OTA gain at ff_hot
+Symptom: 55 dB of DC gain at ff_hot.
+Cause: with wells tied to source, the input's source sat only 0.1 V above the fold node.
+Fix: input wells on vdda.
+
+## Common-mode loop without gain
+Symptom: 27 dB of common-mode loop gain at DC and a crossover near 4 Hz.
+Cause: the CMFB amplifier's diode loads sat above its PMOS source.
+Fix: lvt diode loads and input wells on vdda.
+
+## OTA gain at ss_cold
+Symptom: 64.6 dB at ss_cold.
+Cause: the top PMOS had only 0.15 V across it.
+Fix: a weaker vbpc diode and L = 3 um for every PMOS mirror device, which gives 74 to 75.6 dB.
+
+## Common-mode margin of OTA2
+Symptom: 62.5 degrees of common-mode phase margin.
+Cause: a pole at cmctl from large common-mode sink devices.
+Fix: smaller lvt devices (W = 16 um, L = 2 um) at twice the diode current, which gives 82 degrees.
+
+## Noise estimate swamped by plate leakage
+Symptom: the .noise estimate read 100 to 260 uV in band.
+Cause: junction shot noise of the floating plates integrates through the 1 GH bias paths at low frequency, which the switched circuit never sees.
+Fix: the noise run swaps the 1 GH plate paths for 1 uH.
+
+## Start-up figure held by clock spikes
+Symptom: settle_us stuck at the end of the window.
+Cause: clock feedthrough puts spikes of 7% on the supply current.
+Fix: each current is averaged over every 1 us clock period before it is judged.
