@@ -49,7 +49,9 @@ cbit bit 0 100f
 
 .control
 save v(bit) i(vdda) i(vddd) i(vforce) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n) v(xsensor.pos)
++ v(xdut.xint1.sump) v(xdut.xint1.sumn) v(xdut.sum2p) v(xdut.sum2n)
 run
 wrdata loop.dat v(bit) i(vdda) i(vddd) i(vforce) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n) v(xsensor.pos)
++ v(xdut.xint1.sump) v(xdut.xint1.sumn) v(xdut.sum2p) v(xdut.sum2n)
 .endc
 .end

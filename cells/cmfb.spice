@@ -29,9 +29,9 @@ Xsense dsense sense cmt vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 as=5.8 ad
 Xref cmctl vcmi cmt vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 as=5.8 ad=5.8 ps=21.16 pd=1.16
 
 * diode loads, 5 uA at low vgs, half of each ota common-mode sink
-Xdsense dsense dsense vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+Xdsense dsense dsense vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=3.5 as=4.06 ad=4.06 ps=28.58 pd=28.58
 * diode load that sets cmctl
-Xdref cmctl cmctl vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+Xdref cmctl cmctl vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=3.5 as=4.06 ad=4.06 ps=28.58 pd=28.58
 
 * estimated wire load
 csense sense vss 3f

@@ -82,3 +82,8 @@ The plan was checked by hand calculation against the specification before any ci
      - medium
      - rst_n clears the registers. After its release the phase generator holds both integrators in reset for 256 frames while the electrodes alternate bit-1 and bit-0 frames, then starts the loop.
      - rtl bench checks the hold length and the alternation. The model's reset sequence is not yet built.
+   * - R15
+     - Each electrode edge puts the position charge on one OTA1 input only. Half of it is common mode, which the floating summing nodes take as a 13 mV step (Q/2 over Am1 and the input parasitics), and the mass carries Cm times that step from the first input to the second. The position charge then reaches u1 short by about Cm/(Am1 + Cpar), 5.8% with Cm = 1.4 pF.
+     - medium
+     - Not fixed in the first cut. An input common-mode hold on the summing nodes during h3 to h6 is the candidate fix. The loop's mean moves by about 0.007 at 0.25 FS.
+     - chargegain bench, which injects through the mass port and reads 5.9% at tt.

@@ -134,3 +134,26 @@ def test_charge_gains_needs_one_more_transfer():
         measure.charge_gains([1e-12, 1e-12], [0.0, 1e-13])
     with pytest.raises(measure.MeasureError, match="no charge"):
         measure.charge_gains([0.0], [0.0, 1e-13])
+
+
+def test_least_difference_known_answer_and_order():
+    times = [0.0, 1.0, 2.0]
+    highs = [[1.05, 0.98, 1.10], [1.05, 1.12, 0.99]]
+    lows = [[0.20, 0.21, 0.20], [0.20, 0.19, 0.22]]
+    assert measure.least_difference(times, highs, lows, 0.0, 2.0) == pytest.approx(0.77)
+    assert measure.least_difference(times, highs[::-1], lows[::-1], 0.0, 2.0) == pytest.approx(0.77)
+    assert measure.least_difference(times, highs, lows, 0.0, 0.5) == pytest.approx(0.85)
+    with pytest.raises(measure.MeasureError):
+        measure.least_difference(times, highs, lows, 5.0, 6.0)
+
+
+def test_peak_at_reads_only_the_instants():
+    times = [0.0, 1.0, 2.0, 3.0]
+    plus = [1.05, 1.30, 1.10, 1.05]
+    minus = [1.05, 1.00, 1.00, 1.12]
+    assert measure.peak_at(times, plus, minus, [0.0, 2.0]) == pytest.approx(0.10)
+    assert measure.peak_at(times, plus, minus, [2.0, 3.0]) == pytest.approx(0.10)
+    assert measure.peak_at(times, plus, minus, [3.0, 2.0]) == pytest.approx(0.10)
+    assert measure.peak_at(times, plus, minus, [1.0]) == pytest.approx(0.30)
+    with pytest.raises(measure.MeasureError):
+        measure.peak_at(times, plus, minus, [])

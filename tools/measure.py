@@ -122,3 +122,19 @@ def worst_error_pct(values, target):
     if not values:
         raise MeasureError("no value to judge")
     return max(abs(value / target - 1) * 100 for value in values)
+
+
+def least_difference(times, highs, lows, start, stop):
+    """Least value of the lowest of highs less the highest of lows, inside the window."""
+    inside = [min(high[index] for high in highs) - max(low[index] for low in lows)
+              for index, time in enumerate(times) if start <= time <= stop]
+    if not inside:
+        raise MeasureError("no sample inside the window")
+    return min(inside)
+
+
+def peak_at(times, plus, minus, instants):
+    """Largest absolute differential value at the given instants."""
+    if not instants:
+        raise MeasureError("no instant to read")
+    return max(abs(value_at(times, plus, when) - value_at(times, minus, when)) for when in instants)
