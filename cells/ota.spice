@@ -3,7 +3,8 @@
 * tail, 40 uA from eight bias units
 Xtail tail vbp vdda vdda sky130_fd_pr__pfet_01v8 w=192 l=3 nf=8 as=55.68 ad=55.68 ps=52.64 pd=4.64
 
-* input pair, standard vt at 900 um2 each because the lvt pair alone gave 0.9 mV of offset; leaves 0.2 V on the tail at ss cold
+* input pair, standard vt at 900 um2 each because the lvt pair alone gave 0.9 mV of offset
+* its higher vgs still leaves 0.24 V on the tail at ss cold, and the fold node is far below the drain limit
 Xinp foldn inp tail vdda sky130_fd_pr__pfet_01v8 w=600 l=1.5 nf=30 as=174 ad=174 ps=57.4 pd=17.4
 * matched half of the input pair
 Xinn foldp inn tail vdda sky130_fd_pr__pfet_01v8 w=600 l=1.5 nf=30 as=174 ad=174 ps=57.4 pd=17.4
@@ -13,7 +14,8 @@ Xsinkp foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=72 l=12 nf=4 as=20.88 ad=20.8
 * matched fold sink
 Xsinkn foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=72 l=12 nf=4 as=20.88 ad=20.88 ps=38.32 pd=2.32
 
-* common-mode share of the sinks, 10 uA, twice the cmfb diode; 98 um2 for offset, more gate area on cmctl costs ota2 common-mode margin
+* common-mode share of the sinks, 10 uA, twice the cmfb diode at its length
+* 98 um2 is a compromise, because more gate area on cmctl costs ota2 common-mode phase margin and a smaller current slows ota1 settling
 Xcmp foldp cmctl vss vss sky130_fd_pr__nfet_01v8_lvt w=28 l=3.5 as=8.12 ad=8.12 ps=56.58 pd=56.58
 * common-mode share, other side
 Xcmn foldn cmctl vss vss sky130_fd_pr__nfet_01v8_lvt w=28 l=3.5 as=8.12 ad=8.12 ps=56.58 pd=56.58

@@ -157,3 +157,14 @@ def test_peak_at_reads_only_the_instants():
     assert measure.peak_at(times, plus, minus, [1.0]) == pytest.approx(0.30)
     with pytest.raises(measure.MeasureError):
         measure.peak_at(times, plus, minus, [])
+
+
+def test_least_at_known_answer():
+    times = [0.0, 1.0, 2.0]
+    highs = [[1.05, 0.90, 1.10], [1.05, 1.12, 0.99]]
+    lows = [[0.20, 0.30, 0.20], [0.20, 0.19, 0.22]]
+    assert measure.least_at(times, highs, lows, [0.0, 2.0]) == pytest.approx(0.77)
+    assert measure.least_at(times, highs, lows, [2.0, 0.0]) == pytest.approx(0.77)
+    assert measure.least_at(times, highs, lows, [1.0]) == pytest.approx(0.60)
+    with pytest.raises(measure.MeasureError):
+        measure.least_at(times, highs, lows, [])

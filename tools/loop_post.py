@@ -5,7 +5,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, frame_bits, least_difference, peak_at, peak_difference, read_wrdata, supply_power, window_mean  # noqa: E402
+from measure import MeasureError, frame_bits, least_at, least_difference, peak_at, peak_difference, read_wrdata, supply_power, window_mean  # noqa: E402
 
 NAMES = ["bit", "i_vdda", "i_vddd", "i_vforce", "out1p", "out1n", "out2p", "out2n", "position", "sum1p", "sum1n", "sum2p", "sum2n"]
 
@@ -37,6 +37,10 @@ def main():
         settled2 = [args.first_frame + (args.discard + index) * args.frame + 2.9 * args.frame / 8 for index in range(args.count)]
         held1 = peak_at(times, waves["out1p"][1], waves["out1n"][1], settled1)
         held2 = peak_at(times, waves["out2p"][1], waves["out2n"][1], settled2)
+        outs1, sums1 = [waves["out1p"][1], waves["out1n"][1]], [waves["sum1p"][1], waves["sum1n"][1]]
+        outs2, sums2 = [waves["out2p"][1], waves["out2n"][1]], [waves["sum2p"][1], waves["sum2n"][1]]
+        held_gate1 = least_at(times, outs1, sums1, settled1)
+        held_gate2 = least_at(times, outs2, sums2, settled2)
         gate1 = least_difference(times, [waves["out1p"][1], waves["out1n"][1]], [waves["sum1p"][1], waves["sum1n"][1]], start, stop)
         gate2 = least_difference(times, [waves["out2p"][1], waves["out2n"][1]], [waves["sum2p"][1], waves["sum2n"][1]], start, stop)
     except MeasureError as error:
@@ -50,6 +54,8 @@ def main():
     print(f"out2_peak_v = {swing2:.4f}")
     print(f"out1_settled_peak_v = {held1:.4f}")
     print(f"out2_settled_peak_v = {held2:.4f}")
+    print(f"am1_settled_least_vgc = {held_gate1:.4f}")
+    print(f"am2_settled_least_vgc = {held_gate2:.4f}")
     print(f"am1_least_vgc = {gate1:.4f}")
     print(f"am2_least_vgc = {gate2:.4f}")
     return 0

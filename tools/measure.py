@@ -138,3 +138,11 @@ def peak_at(times, plus, minus, instants):
     if not instants:
         raise MeasureError("no instant to read")
     return max(abs(value_at(times, plus, when) - value_at(times, minus, when)) for when in instants)
+
+
+def least_at(times, highs, lows, instants):
+    """Least value of the lowest of highs less the highest of lows, read at the given instants."""
+    if not instants:
+        raise MeasureError("no instant to read")
+    return min(min(value_at(times, high, when) for high in highs) - max(value_at(times, low, when) for low in lows)
+               for when in instants)
