@@ -237,7 +237,7 @@ if cm_pm_deg > 0
 end
 
 * differential slew and settling after a 150 mV step at the gates
-* 1 GH paths stall the transient's first step at some corners, and 1 kH still leaves them open above 1 MHz
+* 1 GH paths can stall the transient's first step, and 1 kH still leaves them open above 1 MHz (its resonance with am1 lies near 1.2 MHz, well under the loop's crossover)
 alter ldcp = 1e3
 alter ldcn = 1e3
 alter ldcs = 1e3

@@ -188,10 +188,10 @@ if cm_pm_deg > 0
 end
 
 * differential slew and settling after a 150 mV step at the gates
-* 1 GH paths stall the transient's first step at some corners, and 1 kH still leaves them open above 1 MHz
-alter ldcp = 1e3
-alter ldcn = 1e3
-alter ldcs = 1e3
+* 1 GH paths can stall the transient's first step, and 100 kH still leaves them open at the step's frequencies
+alter ldcp = 1e5
+alter ldcn = 1e5
+alter ldcs = 1e5
 tran 0.5n 3u
 let vod = v(outp) - v(outn)
 let slope = abs(deriv(vod))

@@ -42,8 +42,40 @@ Two commands do the set-up on a fresh machine:
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from schematic netlists (no layout is drawn yet) and was printed by `signoff run signoff/orpine.toml -j 7` on this revision, unless the row names another run. That run ended SIGNOFF OPEN: every miss is listed in signoff/pending.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| Bitstream mean at 0.25 FS (100 frames after 25) | 0.25 +- 0.04 (tt), +- 0.05 | 0.24 | 0.24 | 0.26 | met |
+| Supply power, vdda and vddd | 0.6 mW at tt | 0.371 mW | 0.334 mW | 0.416 mW | met |
+| First integrator charge gain against Ao/Am1 | 3% | 5.29% | 5.08% | 5.60% | unmet, pending |
+| First integrator charge error, mean and 3 sigma of 30 samples | +-1.5% at tt | -1.57% | | | unmet, pending |
+| OTA1 DC gain, loaded | 60 dB | 80.3 dB | 77.9 dB | 80.4 dB | met |
+| OTA1 phase margin, differential and common mode | 60 deg | 84.4 / 78.1 | 84.2 / 79.4 | 84.3 / 78.1 | met |
+| OTA2 DC gain, loaded | 60 dB | 80.2 dB | 77.9 dB | 80.4 dB | met |
+| OTA2 phase margin, differential and common mode | 60 deg | 81.9 / 66.3 | 81.8 / 67.5 | 81.8 / 66.1 | met |
+| Bias start-up after the supply ramp | 20 us | 1 us | 1 us | 0 us | met |
+| Switch on-resistance at 1.05 V (project row) | 3 kohm | 1.13 | 1.46 | 0.76 | met |
+| Phase generator testbench failures | 0 | 0 | | | met |
+| Model SNDR, model agreement, flow slack and violations | | | | | not built, pending |
+
+Other figures of the same run:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| u1 peak at the end of integration (differential) | 0.126 V | 0.130 V | 0.125 V |
+| u2 peak at the end of integration (differential) | 0.097 V | 0.103 V | 0.097 V |
+| u1 and u2 peaks including the edge transients | 0.27 / 0.23 V | 0.27 / 0.24 V | 0.28 / 0.23 V |
+| Least gate-to-channel voltage of Am1 at the end of integration | 0.785 V | 0.784 V | 0.784 V |
+| Least gate-to-channel voltage of Am1 during the edge transients | 0.64 V | 0.65 V | 0.63 V |
+| OTA1 crossover, slew, settling to 1e-4 | 5.3 MHz, 28 V/us, 337 ns | 6.2 MHz, 30 V/us, 273 ns | 4.8 MHz, 27 V/us, 379 ns |
+| OTA input noise in 1 kHz, .noise estimate | 4.0 uV | 3.5 uV | 4.3 uV |
+| Switch on-resistance at 0.2 V and 1.5 V | 0.87 / 0.62 kohm | 0.93 / 0.61 kohm | 0.81 / 0.62 kohm |
+
+The Am1 gate-to-channel voltage dips below 0.75 V for a few tens of nanoseconds after each electrode and DAC edge, before OTA1 settles. The charge that the integrator keeps is set at the end of each slot, where every corner holds 0.78 V or more.
+
+One run at -0.25 FS (`signoff sim signoff/orpine.toml loop --corner tt --at fsinput=-0.25`) gave a mean of -0.26, so both feedback paths keep their sign for either direction of acceleration.
 
 ## Simulation time
 
-TIME_NOTE
+The whole loop (126 frames, about 1,300 transistors and the phase generator in Icarus through d_cosim) took 29 minutes of one core at tt, about 14 s a frame, against the 3 s a frame that the plan allowed. The three corners run side by side, so the loop sets the length of CI at about 35 minutes. The first five frames of the first whole netlist took 78 s.

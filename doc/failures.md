@@ -61,3 +61,23 @@ Fix: the noise run swaps the 1 GH plate paths for 1 uH.
 Symptom: settle_us stuck at the end of the window.
 Cause: clock feedthrough puts spikes of 7% on the supply current.
 Fix: each current is averaged over every 1 us clock period before it is judged.
+
+## Charge gain short by 5.9%
+Symptom: the chargegain bench read a gain of 0.1191 against the drawn 7/56 at tt, the same for both signs of input.
+Cause: each electrode edge puts its charge on one summing node only. Its common-mode half lifts both floating summing nodes by about 13 mV, and the mass carries its 1.4 pF times that step from the first input to the second. The loss is about Cm/(Am1 + Cpar). Ao itself transfers exactly 7/12 of u1 into the second integrator, so the ratio Ao/Am1 is not at fault.
+Fix: none yet. The row is listed as pending (design review R15). An input common-mode hold on the summing nodes is the candidate.
+
+## Offset of the first integrator, first attempt
+Symptom: |mean| + 3 sigma of 2.01% over 30 samples at tt (sigma 0.61%) against 1.5%.
+Cause: the OTA's input offset had sigma 1.3 mV. The lvt input pair alone gave 0.88 mV, because the kit's mismatch coefficient for pfet_01v8_lvt (10.9 mV um) is nearly twice that of pfet_01v8, and the common-mode sink devices (32 um2) gave 0.68 mV.
+Fix: a pfet_01v8 input pair of 900 um2 a side, longer top sources and fold sinks, and common-mode devices of 98 um2. sigma(Vos) is now 0.44 mV over seeds 1 to 12.
+
+## Offset of the first integrator, second attempt
+Symptom: 1.57% after the OTA change (sigma 0.51%), still above 1.5%.
+Cause: about 0.28% of charge error comes with each mV of OTA offset, so some 0.49% of sigma lies outside the OTA. The summing nodes' common mode is held by nothing, and the mass, which meets the two inputs in turn, converts its spread into a differential charge.
+Fix: none yet. The row is listed as pending with the charge-gain row, since one input common-mode hold serves both.
+
+## OTA bench transient stalls
+Symptom: the slew and settling transient of the OTA benches stopped at its first step ("timestep too small") at some corners and for some sizes, with healthy AC results.
+Cause: the 1 GH inductors that give the floating plates their operating point make the first step stiff.
+Fix: the benches set those inductors to 1 kH before the transient, which still leaves them open above 1 MHz.
