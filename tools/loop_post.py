@@ -31,18 +31,18 @@ def main():
         stop = start + args.count * args.frame
         power = supply_power(times, [waves["i_vdda"][1], waves["i_vddd"][1]], [vdd, vddd], start, stop)
         force = supply_power(times, [waves["i_vforce"][1]], [1.5], start, stop)
-        swing1 = peak_difference(times, waves["out1p"][1], waves["out1n"][1], start, stop)
-        swing2 = peak_difference(times, waves["out2p"][1], waves["out2n"][1], start, stop)
-        settled1 = [args.first_frame + (args.discard + index) * args.frame + 6.9 * args.frame / 8 for index in range(args.count)]
-        settled2 = [args.first_frame + (args.discard + index) * args.frame + 2.9 * args.frame / 8 for index in range(args.count)]
-        held1 = peak_at(times, waves["out1p"][1], waves["out1n"][1], settled1)
-        held2 = peak_at(times, waves["out2p"][1], waves["out2n"][1], settled2)
         outs1, sums1 = [waves["out1p"][1], waves["out1n"][1]], [waves["sum1p"][1], waves["sum1n"][1]]
         outs2, sums2 = [waves["out2p"][1], waves["out2n"][1]], [waves["sum2p"][1], waves["sum2n"][1]]
+        swing1 = peak_difference(times, *outs1, start, stop)
+        swing2 = peak_difference(times, *outs2, start, stop)
+        settled1 = [args.first_frame + (args.discard + index) * args.frame + 6.9 * args.frame / 8 for index in range(args.count)]
+        settled2 = [args.first_frame + (args.discard + index) * args.frame + 2.9 * args.frame / 8 for index in range(args.count)]
+        held1 = peak_at(times, *outs1, settled1)
+        held2 = peak_at(times, *outs2, settled2)
         held_gate1 = least_at(times, outs1, sums1, settled1)
         held_gate2 = least_at(times, outs2, sums2, settled2)
-        gate1 = least_difference(times, [waves["out1p"][1], waves["out1n"][1]], [waves["sum1p"][1], waves["sum1n"][1]], start, stop)
-        gate2 = least_difference(times, [waves["out2p"][1], waves["out2n"][1]], [waves["sum2p"][1], waves["sum2n"][1]], start, stop)
+        gate1 = least_difference(times, outs1, sums1, start, stop)
+        gate2 = least_difference(times, outs2, sums2, start, stop)
     except MeasureError as error:
         print(f"error: {error}")
         return 1
