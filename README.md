@@ -78,4 +78,4 @@ One run at -0.25 FS (`signoff sim signoff/orpine.toml loop --corner tt --at fsin
 
 ## Simulation time
 
-The whole loop (126 frames, 1,000 transistors, 168 of them gate capacitors, and the phase generator in Icarus through d_cosim) took 29 minutes of one core at tt, about 14 s a frame, against the 3 s a frame that the plan allowed. The three corners run side by side, so the loop sets the length of CI at about 35 minutes. The first five frames of the first whole netlist took 78 s.
+The whole loop (126 frames, 1,000 transistors, 168 of them gate capacitors, and the phase generator in Icarus through d_cosim) took 29 minutes of one core at tt, about 14 s a frame, against the 3 s a frame that the plan allowed. The three corners run side by side, so the loop sets the length of CI, which took 32 minutes on 8 cores. The first five frames of the first whole netlist took 78 s.
