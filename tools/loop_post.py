@@ -29,14 +29,15 @@ def main():
         mean = window_mean(bits, args.discard, args.count)
         start = args.first_frame + args.discard * args.frame
         stop = start + args.count * args.frame
+        frame_starts = [start + index * args.frame for index in range(args.count)]
         power = supply_power(times, [waves["i_vdda"][1], waves["i_vddd"][1]], [vdd, vddd], start, stop)
         force = supply_power(times, [waves["i_vforce"][1]], [1.5], start, stop)
         outs1, sums1 = [waves["out1p"][1], waves["out1n"][1]], [waves["sum1p"][1], waves["sum1n"][1]]
         outs2, sums2 = [waves["out2p"][1], waves["out2n"][1]], [waves["sum2p"][1], waves["sum2n"][1]]
         swing1 = peak_difference(times, *outs1, start, stop)
         swing2 = peak_difference(times, *outs2, start, stop)
-        settled1 = [args.first_frame + (args.discard + index) * args.frame + 6.9 * args.frame / 8 for index in range(args.count)]
-        settled2 = [args.first_frame + (args.discard + index) * args.frame + 2.9 * args.frame / 8 for index in range(args.count)]
+        settled1 = [when + 6.9 * args.frame / 8 for when in frame_starts]
+        settled2 = [when + 2.9 * args.frame / 8 for when in frame_starts]
         held1 = peak_at(times, *outs1, settled1)
         held2 = peak_at(times, *outs2, settled2)
         held_gate1 = least_at(times, outs1, sums1, settled1)
