@@ -54,14 +54,12 @@ rcomp ph_comp comp_clk 2k
 relec ph_elec elec 2k
 rcm ph_cm cm_ph 2k
 
-* drivers, the second one resets the second integrator after every transfer
+* drivers; one more early driver, as in the clock drivers, resets the second integrator
+* after every transfer
 xdrive1 mass_cm mass_p mass_n ref1_int ref1_cm dac1 ao_s ao_t ref2_int ref2_cm dac2 rst1 comp_clk elec cm_ph
 + mcm mcm_b mp mp_b mn mn_b r1i r1i_b r1c r1c_b d1h d1h_b d1l d1l_b aosc aosc_b aosg aosg_b aotc aotc_b aotg aotg_b
 + r2i r2i_b r2c r2c_b d2h d2h_b d2l d2l_b rst rst_b cclk s1 s1b cm1 cm1_b cm2 cm2_b vddd 0 clockdrv
-xdrive2 mass_cm mass_p mass_n ref1_int ref1_cm dac1 ao_s ao_t ref2_int ref2_cm dac2 rst2 comp_clk elec cm_ph
-+ x_mcm x_mcm_b x_mp x_mp_b x_mn x_mn_b x_r1i x_r1i_b x_r1c x_r1c_b x_d1h x_d1h_b x_d1l x_d1l_b x_aosc x_aosc_b
-+ x_aosg x_aosg_b x_aotc x_aotc_b x_aotg x_aotg_b x_r2i x_r2i_b x_r2c x_r2c_b x_d2h x_d2h_b x_d2l x_d2l_b
-+ rst2s rst2s_b x_cclk x_s1 x_s1b x_cm1 x_cm1_b x_cm2 x_cm2_b vddd 0 clockdrv
+xdrive2 rst2 rst2s rst2s_b vddd 0 clk_early
 
 xbias ibias vbp vbpc vbnc vbn vdda 0 bias
 

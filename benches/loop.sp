@@ -1,7 +1,9 @@
 orpine loop at 0.25 FS, transistors
 .param vdd=1.8 vddd=1.8
-* gear, because the trapezoidal method chatters on the first switch edges
-.options method=gear
+* gear, because the trapezoidal method chatters on the first switch edges;
+* reltol 3e-4 here (the project's is 1e-4) and the 40 ns step ceiling below gave the same
+* bits and out2 within 0.1 mV over the first six frames, at two thirds of the run time
+.options method=gear reltol=3e-4
 .include sensor_params.spice
 .include sensor.inc
 .include phasegen.inc
@@ -45,9 +47,13 @@ cbit bit 0 100f
 .ic v(xdut.out1p)={vcmo} v(xdut.out1n)={vcmo} v(xdut.out2p)={vcmo} v(xdut.out2n)={vcmo}
 .ic v(xdut.xint1.sump)={vcmi} v(xdut.xint1.sumn)={vcmi} v(xdut.sum2p)={vcmi} v(xdut.sum2n)={vcmi}
 
-.tran 20n 502u
+* the 40 ns step ceiling binds only between edges, where every node has settled
+.tran 40n 502u
 
 .control
+* ngspice cuts trtol to 1 in any deck with XSPICE devices; 7 is its own default for analog
+* circuits, and the first two frames agreed within 0.2 mV with either value at half the run time
+set xtrtol=7
 save v(bit) i(vdda) i(vddd) i(vforce) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n) v(xsensor.pos)
 + v(xdut.xint1.sump) v(xdut.xint1.sumn) v(xdut.sum2p) v(xdut.sum2n)
 run

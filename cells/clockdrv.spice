@@ -19,13 +19,6 @@ Xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 p
 Xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 .ends clockdrv_invout
 
-.subckt clockdrv_slow a y vdd vss
-* long channel sets about 1 ns a stage with little spread over corners
-Xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.3 as=0.12 ad=0.12 ps=1.42 pd=1.42
-* same length as the pmos
-Xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.3 as=0.12 ad=0.12 ps=1.42 pd=1.42
-.ends clockdrv_slow
-
 .subckt clockdrv_nand a b y vdd vss
 * pull-up pair
 Xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -40,18 +33,17 @@ Cmid mid vss 1f
 .ends clockdrv_nand
 
 .subckt clockdrv_delay a y vdd vss
-x1 a n1 vdd vss clockdrv_slow
-x2 n1 n2 vdd vss clockdrv_slow
-x3 n2 n3 vdd vss clockdrv_slow
-x4 n3 n4 vdd vss clockdrv_slow
-x5 n4 n5 vdd vss clockdrv_inv
-x6 n5 y vdd vss clockdrv_inv
+* two long-channel stages give about 2 ns each (4.7 ns to the late driver's opening at tt);
+* the pmos at twice the nmos width balances rise and fall, so both edges of a see one delay
+Xp1 n1 a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=2 as=0.24 ad=0.24 ps=2.26 pd=2.26
+* minimum width, length sets the delay
+Xn1 n1 a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* second stage, same as the first
+Xp2 y n1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=2 as=0.24 ad=0.24 ps=2.26 pd=2.26
+* same as xn1
+Xn2 y n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42
 * estimated wire load
 C1 n1 vss 2f
-C2 n2 vss 2f
-C3 n3 vss 2f
-C4 n4 vss 2f
-C5 n5 vss 2f
 .ends clockdrv_delay
 
 * en from one stage and en_b from two, taking the active-low enable
