@@ -50,8 +50,8 @@ The plan was checked by hand calculation against the specification before any ci
    * - R8
      - 130 frames of the whole netlist may take longer than CI allows.
      - medium
-     - Five frames are timed first, the loop bench has its minutes setting, and the corners run side by side.
-     - README quotes the time a frame from the CI log.
+     - Five frames are timed first, the loop bench has its minutes setting, and the corners run side by side. A CI run still stopped the loop at 90 minutes; the clock drivers' delays now have two stages, and the loop deck lifts the trtol that XSPICE cuts to 1 back to 7 (doc/failures.md).
+     - README gives the loop's run time from the sign-off run; the clockdrv bench checks the drivers' ordering at every corner.
    * - R9
      - An overload of 1.2 FS for 1000 frames never recovers in an unclipped model, and the sensor's gap capacitance goes negative.
      - medium

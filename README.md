@@ -42,20 +42,22 @@ Two commands do the set-up on a fresh machine:
 
 ## Results
 
-Every figure below comes from schematic netlists (no layout is drawn yet) and was printed by `signoff run signoff/orpine.toml -j 7` on this revision, unless the row names another run. That run ended SIGNOFF OPEN: every miss is listed in signoff/pending.
+Every figure below comes from schematic netlists (no layout is drawn yet) and was printed by `signoff run signoff/orpine.toml -j 8` on this revision, unless the row names another run. That run ended SIGNOFF OPEN: every miss is listed in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Bitstream mean at 0.25 FS (100 frames after 25) | 0.25 +- 0.04 (tt), +- 0.05 | 0.24 | 0.24 | 0.26 | met |
-| Supply power, vdda and vddd | 0.6 mW at tt | 0.371 mW | 0.334 mW | 0.416 mW | met |
-| First integrator charge gain against Ao/Am1 | 3% | 5.29% | 5.08% | 5.60% | unmet, pending |
-| First integrator charge error, mean and 3 sigma of 30 samples | +-1.5% at tt | -1.57% | | | unmet, pending |
+| Bitstream mean at 0.25 FS (100 frames after 25) | 0.25 +- 0.04 (tt), +- 0.05 | 0.26 | 0.24 | 0.24 | met |
+| Supply power, vdda and vddd | 0.6 mW at tt | 0.370 mW | 0.333 mW | 0.414 mW | met |
+| First integrator charge gain against Ao/Am1 | 3% | 4.73% | 4.68% | 4.47% | unmet, pending |
+| First integrator charge error, mean and 3 sigma of 30 samples | +-1.5% at tt | -1.52% / +1.55% | | | unmet, pending |
 | OTA1 DC gain, loaded | 60 dB | 80.3 dB | 77.9 dB | 80.4 dB | met |
 | OTA1 phase margin, differential and common mode | 60 deg | 84.4 / 78.1 | 84.2 / 79.4 | 84.3 / 78.1 | met |
 | OTA2 DC gain, loaded | 60 dB | 80.2 dB | 77.9 dB | 80.4 dB | met |
 | OTA2 phase margin, differential and common mode | 60 deg | 81.9 / 66.3 | 81.8 / 67.5 | 81.8 / 66.1 | met |
 | Bias start-up after the supply ramp | 20 us | 1 us | 1 us | 0 us | met |
 | Switch on-resistance at 1.05 V (project row) | 3 kohm | 1.13 | 1.46 | 0.76 | met |
+| Clock drivers, break-before-make gap (project row) | at least 1 ns | 2.31 ns | 3.03 ns | 1.94 ns | met |
+| Clock drivers, gate-side opening after channel side (project row) | at least 1 ns | 3.93 ns | 5.70 ns | 3.16 ns | met |
 | Phase generator testbench failures | 0 | 0 | | | met |
 | Model SNDR, model agreement, flow slack and violations | | | | | not built, pending |
 
@@ -63,10 +65,10 @@ Other figures of the same run:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| u1 peak at the end of integration (differential) | 0.126 V | 0.130 V | 0.125 V |
-| u2 peak at the end of integration (differential) | 0.097 V | 0.103 V | 0.097 V |
-| u1 and u2 peaks including the edge transients | 0.27 / 0.23 V | 0.27 / 0.24 V | 0.28 / 0.23 V |
-| Least gate-to-channel voltage of Am1 at the end of integration | 0.785 V | 0.784 V | 0.784 V |
+| u1 peak at the end of integration (differential) | 0.129 V | 0.130 V | 0.131 V |
+| u2 peak at the end of integration (differential) | 0.097 V | 0.102 V | 0.097 V |
+| u1 and u2 peaks including the edge transients | 0.28 / 0.23 V | 0.27 / 0.24 V | 0.28 / 0.24 V |
+| Least gate-to-channel voltage of Am1 at the end of integration | 0.784 V | 0.784 V | 0.782 V |
 | Least gate-to-channel voltage of Am1 during the edge transients | 0.64 V | 0.65 V | 0.63 V |
 | OTA1 crossover, slew, settling to 1e-4 | 5.3 MHz, 28 V/us, 337 ns | 6.2 MHz, 30 V/us, 273 ns | 4.8 MHz, 27 V/us, 379 ns |
 | OTA input noise in 1 kHz, .noise estimate | 4.0 uV | 3.5 uV | 4.3 uV |
@@ -78,4 +80,4 @@ One run at -0.25 FS (`signoff sim signoff/orpine.toml loop --corner tt --at fsin
 
 ## Simulation time
 
-The whole loop (126 frames, 1,000 transistors, 168 of them gate capacitors, and the phase generator in Icarus through d_cosim) took 29 minutes of one core at tt, about 14 s a frame, against the 3 s a frame that the plan allowed. The three corners run side by side, so the loop sets the length of CI, which took 32 minutes on 8 cores. The first five frames of the first whole netlist took 78 s.
+The whole loop (126 frames, 808 transistors, 168 of them gate capacitors, and the phase generator in Icarus through d_cosim) took 26 minutes at each corner in the sign-off run above, about 12 s a frame on one core, against the 3 s a frame that the plan allowed; that whole run took 26 minutes on 8 cores. The loop deck lifts the trtol that ngspice cuts to 1 for XSPICE decks back to its analog default of 7, and runs at reltol 3e-4; the deck's comments give the checks behind both. Before these changes the netlist had 1,000 transistors and ran at trtol 1: a CI run stopped the loop at its 90-minute limit, and on the machine of this run its first two frames took 122 s (doc/failures.md).
