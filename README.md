@@ -76,7 +76,7 @@ Other figures of the same run:
 
 The Am1 gate-to-channel voltage dips below 0.75 V for a few tens of nanoseconds after each electrode and DAC edge, before OTA1 settles. The charge that the integrator keeps is set at the end of each slot, where every corner holds 0.78 V or more.
 
-One run at -0.25 FS (`signoff sim signoff/orpine.toml loop --corner tt --at fsinput=-0.25`) gave a mean of -0.26, so both feedback paths keep their sign for either direction of acceleration.
+One run at -0.25 FS (`signoff sim signoff/orpine.toml loop --corner tt --at fsinput=-0.25`) gave a mean of -0.24 on this revision (its mean_error line reads 0.49, because the post script measures against +0.25), so both feedback paths keep their sign for either direction of acceleration. It took 32 minutes, the first 19 of them beside a CI run.
 
 ## Simulation time
 
