@@ -85,4 +85,4 @@ Fix: the benches set those inductors to 1 kH before the transient, which still l
 ## Loop past CI's time-out
 Symptom: CI stopped the loop bench at its 90-minute limit at every corner. Rerun on a machine of the same kind, the first two frames (8.5 us) took 122 s.
 Cause: ngspice cuts trtol from 7 to 1 in any deck with XSPICE devices, so every switch edge was resolved in steps of tens of picoseconds, and 558 of the loop's 1,000 transistors were clock drivers, whose delays of four long-channel stages and two inverters switched one after another on each edge. The offset and charge-gain fixture also carried a whole second set of clock drivers for one reset line.
-Fix: each delay is two long-channel stages (L = 2 um, pmos at twice the nmos width), which keeps the late driver's opening at 4.7 ns at tt (4.7 ns before) and cuts the clock drivers to 366 transistors; a new bench, clockdrv, checks break-before-make and the bottom-plate order at every corner. The loop deck sets xtrtol = 7, reltol = 3e-4 and a 40 ns step ceiling, each checked against the tighter setting over the first frames (the deck's comments give the figures). The fixture resets the second integrator from one early driver. At tt the loop now takes 27 minutes with six other runs beside it. A looser reltol of 1e-3 was tried and dropped: it decided one comparator input of -12.8 mV wrongly. The new drivers close the channel-side switches 1.1 ns sooner, and the same sign-off run read the charge gain at 4.5% to 4.7% (5.1% to 5.6% before) and the offset bound at 1.55% (1.57% before); both rows stay pending.
+Fix: each delay is two long-channel stages (L = 2 um, pmos at twice the nmos width), which keeps the late driver's opening at 4.7 ns at tt (4.7 ns before) and cuts the clock drivers to 366 transistors; a new bench, clockdrv, checks break-before-make and the bottom-plate order at every corner. The loop deck sets xtrtol = 7, reltol = 3e-4 and a 40 ns step ceiling, each checked against the tighter setting over the first frames (the deck's comments give the figures). The fixture resets the second integrator from one early driver. The loop now took 27 minutes in `signoff sim signoff/orpine.toml loop --corner tt`, with six other runs beside it, and about 26 minutes a corner in the sign-off run of the README. A looser reltol of 1e-3 was tried and dropped: it decided one comparator input of -12.8 mV wrongly. The new drivers close the channel-side switches 1.1 ns sooner, and the same sign-off run read the charge gain at 4.5% to 4.7% (5.1% to 5.6% before) and the offset bound at 1.55% (1.57% before); both rows stay pending.
