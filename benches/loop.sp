@@ -7,6 +7,7 @@ orpine loop at 0.25 FS, transistors
 .include sensor_params.spice
 .include sensor.inc
 .include phasegen.inc
+.include int1_wells.inc
 .include ../cells/orpine.spice
 
 * input and start state
@@ -39,6 +40,7 @@ vrst rst_src 0 pwl(0 0 0.3u 0 0.302u {vddd})
 rrst rst_src rst_n 1k
 
 xdut clk rst_n ibias vcmi vcmo vforce e1 e3 mass bit vdda vddd 0 orpine
+xwells1 xdut.xint1.sump xdut.xint1.sumn xdut.xint1.refcp xdut.xint1.refcn xdut.xint1.aocp xdut.xint1.aocn vdda int1_wells
 xsensor e1 mass e3 sensor accel={accel} position0={position0}
 cbit bit 0 100f
 

@@ -3,6 +3,7 @@ orpine first integrator charge error at zero input
 * gear, because the trapezoidal method chatters on the first switch edges
 .options method=gear
 .include sensor_params.spice
+.include int1_wells.inc
 .include int1_fixture.inc
 .include ../cells/orpine.spice
 

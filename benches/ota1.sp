@@ -1,91 +1,20 @@
 ota1 loaded by the first integrator in its integration slot
 .param vdd=1.8 vddd=1.8
-.param vcmi=0.2 vcmo=1.05 vforce=1.5
+.include sensor_params.spice
 * sparse solver, klu breaks .noise
 .options sparse
 
 .include ../cells/gatecap.spice
+.include ../cells/am1_array.spice
+.include ../cells/ao_array.spice
+.include ../cells/cref1_array.spice
 .include ../cells/tgate.spice
+.include ../cells/ota_core.spice
 .include ../cells/ota.spice
+.include ../cells/cmfb_core.spice
 .include ../cells/cmfb.spice
 .include ../cells/bias.spice
-
-* am1, feedback plate
-.subckt am1_array g ch dnw
-x0 g ch dnw gatecap
-x1 g ch dnw gatecap
-x2 g ch dnw gatecap
-x3 g ch dnw gatecap
-x4 g ch dnw gatecap
-x5 g ch dnw gatecap
-x6 g ch dnw gatecap
-x7 g ch dnw gatecap
-x8 g ch dnw gatecap
-x9 g ch dnw gatecap
-x10 g ch dnw gatecap
-x11 g ch dnw gatecap
-x12 g ch dnw gatecap
-x13 g ch dnw gatecap
-x14 g ch dnw gatecap
-x15 g ch dnw gatecap
-x16 g ch dnw gatecap
-x17 g ch dnw gatecap
-x18 g ch dnw gatecap
-x19 g ch dnw gatecap
-x20 g ch dnw gatecap
-x21 g ch dnw gatecap
-x22 g ch dnw gatecap
-x23 g ch dnw gatecap
-x24 g ch dnw gatecap
-x25 g ch dnw gatecap
-x26 g ch dnw gatecap
-x27 g ch dnw gatecap
-x28 g ch dnw gatecap
-x29 g ch dnw gatecap
-x30 g ch dnw gatecap
-x31 g ch dnw gatecap
-x32 g ch dnw gatecap
-x33 g ch dnw gatecap
-x34 g ch dnw gatecap
-x35 g ch dnw gatecap
-x36 g ch dnw gatecap
-x37 g ch dnw gatecap
-x38 g ch dnw gatecap
-x39 g ch dnw gatecap
-x40 g ch dnw gatecap
-x41 g ch dnw gatecap
-x42 g ch dnw gatecap
-x43 g ch dnw gatecap
-x44 g ch dnw gatecap
-x45 g ch dnw gatecap
-x46 g ch dnw gatecap
-x47 g ch dnw gatecap
-x48 g ch dnw gatecap
-x49 g ch dnw gatecap
-x50 g ch dnw gatecap
-x51 g ch dnw gatecap
-x52 g ch dnw gatecap
-x53 g ch dnw gatecap
-x54 g ch dnw gatecap
-x55 g ch dnw gatecap
-.ends am1_array
-* ao on the output
-.subckt ao_array g ch dnw
-x0 g ch dnw gatecap
-x1 g ch dnw gatecap
-x2 g ch dnw gatecap
-x3 g ch dnw gatecap
-x4 g ch dnw gatecap
-x5 g ch dnw gatecap
-x6 g ch dnw gatecap
-.ends ao_array
-* cref1, channel on the summing node
-.subckt cref1_array g ch dnw
-x0 g ch dnw gatecap
-x1 g ch dnw gatecap
-x2 g ch dnw gatecap
-x3 g ch dnw gatecap
-.ends cref1_array
+.include int1_wells.inc
 
 * supplies and references
 vdda vdda 0 {vdd}
@@ -133,12 +62,12 @@ vinjc cmo cma dc 0 ac 0
 iinjc 0 cmo dc 0 ac 0
 
 * am1 from each output to the opposite summing node
-xamp outn sp vdda am1_array
-xamn outp sn vdda am1_array
+xamp outn sp am1_array
+xamn outp sn am1_array
 
 * cref1 channels switched onto the summing nodes, gates at rest
-xrefp vforce refcp vdda cref1_array
-xrefn vcmo refcn vdda cref1_array
+xrefp vforce refcp cref1_array
+xrefn vcmo refcn cref1_array
 xsrp sp refcp on off vddd 0 tgate
 xsrn sn refcn on off vddd 0 tgate
 
@@ -153,12 +82,13 @@ ve1 e1 0 0
 ve3 e3 0 0
 
 * ao gates on the outputs
-xaop outn aocp vdda ao_array
-xaon outp aocn vdda ao_array
+xaop outn aocp ao_array
+xaon outp aocn ao_array
 raocp aocp vcmi 1k
 raocn aocn vcmi 1k
 
-* estimated wire load
+* estimated well junctions and wire load
+xwells sp sn refcp refcn aocp aocn vdda int1_wells
 cwsp sp 0 40f
 cwsn sn 0 40f
 cwop outp 0 40f
@@ -237,7 +167,7 @@ if cm_pm_deg > 0
 end
 
 * differential slew and settling after a 150 mV step at the gates
-* 1 GH paths can stall the transient's first step, and 1 kH still leaves them open above 1 MHz (its resonance with am1 lies near 1.2 MHz, well under the loop's crossover)
+* 1 GH paths can stall the transient's first step, and 1 kH still leaves them open above 1 MHz (its resonance with am1 lies near 1.2 kHz, far under the loop's crossover)
 alter ldcp = 1e3
 alter ldcn = 1e3
 alter ldcs = 1e3

@@ -1,44 +1,19 @@
 ota2 loaded by the second integrator in its integration slot
 .param vdd=1.8 vddd=1.8
-.param vcmi=0.2 vcmo=1.05 vforce=1.5
+.include sensor_params.spice
 * sparse solver, klu breaks .noise
 .options sparse
 
 .include ../cells/gatecap.spice
+.include ../cells/am2_array.spice
+.include ../cells/ao_array.spice
+.include ../cells/cref2_array.spice
 .include ../cells/tgate.spice
+.include ../cells/ota_core.spice
 .include ../cells/ota.spice
+.include ../cells/cmfb_core.spice
 .include ../cells/cmfb.spice
 .include ../cells/bias.spice
-
-* am2, feedback plate
-.subckt am2_array g ch dnw
-x0 g ch dnw gatecap
-x1 g ch dnw gatecap
-x2 g ch dnw gatecap
-x3 g ch dnw gatecap
-x4 g ch dnw gatecap
-x5 g ch dnw gatecap
-x6 g ch dnw gatecap
-x7 g ch dnw gatecap
-x8 g ch dnw gatecap
-x9 g ch dnw gatecap
-x10 g ch dnw gatecap
-x11 g ch dnw gatecap
-.ends am2_array
-* ao of the first integrator, channel on the summing node
-.subckt ao_array g ch dnw
-x0 g ch dnw gatecap
-x1 g ch dnw gatecap
-x2 g ch dnw gatecap
-x3 g ch dnw gatecap
-x4 g ch dnw gatecap
-x5 g ch dnw gatecap
-x6 g ch dnw gatecap
-.ends ao_array
-* cref2, channel on the summing node
-.subckt cref2_array g ch dnw
-x0 g ch dnw gatecap
-.ends cref2_array
 
 * supplies and references
 vdda vdda 0 {vdd}
@@ -86,18 +61,18 @@ vinjc cmo cma dc 0 ac 0
 iinjc 0 cmo dc 0 ac 0
 
 * am2 from each output to the opposite summing node
-xamp outn sp vdda am2_array
-xamn outp sn vdda am2_array
+xamp outn sp am2_array
+xamn outp sn am2_array
 
 * ao channels switched onto the summing nodes, gates at vcmo
-xaop vcmo aocp vdda ao_array
-xaon vcmo aocn vdda ao_array
+xaop vcmo aocp ao_array
+xaon vcmo aocn ao_array
 xsap sp aocp on off vddd 0 tgate
 xsan sn aocn on off vddd 0 tgate
 
 * cref2 channels at rest on the summing nodes
-xrefp vcmo refcp vdda cref2_array
-xrefn vcmo refcn vdda cref2_array
+xrefp vcmo refcp cref2_array
+xrefn vcmo refcn cref2_array
 xsrp sp refcp on off vddd 0 tgate
 xsrn sn refcn on off vddd 0 tgate
 
@@ -109,7 +84,11 @@ rcdp cd cdp 10k
 rcdn cd cdn 10k
 rcs cs 0 100k
 
-* estimated wire load
+* estimated well junctions and wire load, as in the second integrator
+cjsp sp vdda 300f
+cjsn sn vdda 300f
+cjrefcp refcp vdda 25f
+cjrefcn refcn vdda 25f
 cwsp sp 0 40f
 cwsn sn 0 40f
 cwop outp 0 20f
@@ -188,10 +167,10 @@ if cm_pm_deg > 0
 end
 
 * differential slew and settling after a 150 mV step at the gates
-* 1 GH paths can stall the transient's first step, and 100 kH still leaves them open at the step's frequencies
-alter ldcp = 1e5
-alter ldcn = 1e5
-alter ldcs = 1e5
+* 1 GH paths can stall the transient's first step, and 10 kH still leaves them open at the step's frequencies (resonance with am2 near 0.8 kHz)
+alter ldcp = 1e4
+alter ldcn = 1e4
+alter ldcs = 1e4
 tran 0.5n 3u
 let vod = v(outp) - v(outn)
 let slope = abs(deriv(vod))

@@ -4,7 +4,8 @@
 
 .subckt sensor e1 mass e3 accel=0 position0=0
 .param c0={calpha/2}
-.param kforce={2*kdelta/((vforce-0.2)**2-0.04)}
+* a bit-1 frame gives a mean force of kdelta whatever the mass level vcmi
+.param kforce={2*kdelta/(vforce**2-2*vforce*vcmi)}
 
 * gaps, charge conserving: i = c0 (1 +- p) dv/dt +- c0 v dp/dt
 * dv/dt comes from a 1 nF copy of each gap voltage, because ddt() in a b source stalled the solver

@@ -4,8 +4,8 @@
 .param omega0=2.0e4
 .param damping=1.5
 .param vforce=1.5
-.param vcmi=0.2
-.param vcmo=1.05
+.param vcmi=0.16
+.param vcmo=1.03
 .param cref=400e-15
 .param ratio={calpha*kdelta/cref}
 .param afs={(1+ratio)*cref/calpha}

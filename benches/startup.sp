@@ -1,87 +1,16 @@
 startup of the bias block and both amplifiers on a supply ramp
 .param vdd=1.8 vddd=1.8
-.param vcmi=0.2 vcmo=1.05
+.include sensor_params.spice
 
 .include ../cells/gatecap.spice
+.include ../cells/am1_array.spice
+.include ../cells/am2_array.spice
 .include ../cells/tgate.spice
+.include ../cells/ota_core.spice
 .include ../cells/ota.spice
+.include ../cells/cmfb_core.spice
 .include ../cells/cmfb.spice
 .include ../cells/bias.spice
-
-* am1
-.subckt am1_array g ch dnw
-x0 g ch dnw gatecap
-x1 g ch dnw gatecap
-x2 g ch dnw gatecap
-x3 g ch dnw gatecap
-x4 g ch dnw gatecap
-x5 g ch dnw gatecap
-x6 g ch dnw gatecap
-x7 g ch dnw gatecap
-x8 g ch dnw gatecap
-x9 g ch dnw gatecap
-x10 g ch dnw gatecap
-x11 g ch dnw gatecap
-x12 g ch dnw gatecap
-x13 g ch dnw gatecap
-x14 g ch dnw gatecap
-x15 g ch dnw gatecap
-x16 g ch dnw gatecap
-x17 g ch dnw gatecap
-x18 g ch dnw gatecap
-x19 g ch dnw gatecap
-x20 g ch dnw gatecap
-x21 g ch dnw gatecap
-x22 g ch dnw gatecap
-x23 g ch dnw gatecap
-x24 g ch dnw gatecap
-x25 g ch dnw gatecap
-x26 g ch dnw gatecap
-x27 g ch dnw gatecap
-x28 g ch dnw gatecap
-x29 g ch dnw gatecap
-x30 g ch dnw gatecap
-x31 g ch dnw gatecap
-x32 g ch dnw gatecap
-x33 g ch dnw gatecap
-x34 g ch dnw gatecap
-x35 g ch dnw gatecap
-x36 g ch dnw gatecap
-x37 g ch dnw gatecap
-x38 g ch dnw gatecap
-x39 g ch dnw gatecap
-x40 g ch dnw gatecap
-x41 g ch dnw gatecap
-x42 g ch dnw gatecap
-x43 g ch dnw gatecap
-x44 g ch dnw gatecap
-x45 g ch dnw gatecap
-x46 g ch dnw gatecap
-x47 g ch dnw gatecap
-x48 g ch dnw gatecap
-x49 g ch dnw gatecap
-x50 g ch dnw gatecap
-x51 g ch dnw gatecap
-x52 g ch dnw gatecap
-x53 g ch dnw gatecap
-x54 g ch dnw gatecap
-x55 g ch dnw gatecap
-.ends am1_array
-* am2
-.subckt am2_array g ch dnw
-x0 g ch dnw gatecap
-x1 g ch dnw gatecap
-x2 g ch dnw gatecap
-x3 g ch dnw gatecap
-x4 g ch dnw gatecap
-x5 g ch dnw gatecap
-x6 g ch dnw gatecap
-x7 g ch dnw gatecap
-x8 g ch dnw gatecap
-x9 g ch dnw gatecap
-x10 g ch dnw gatecap
-x11 g ch dnw gatecap
-.ends am2_array
 
 * supplies ramp from zero in 10 us
 vsupply supply 0 pwl(0 0 10u {vdd})
@@ -121,8 +50,8 @@ vmeas2 vdda vdda2 0
 * first integrator
 xota1 s1p s1n o1p o1n cmctl1 vbp vbpc vbnc vbn vdda1 0 ota
 xcmfb1 o1p o1n cmctl1 cm1 cm1_b cm2 cm2_b vcmo vcmi vbp vdda 0 cmfb
-xam1p o1n s1p vdda am1_array
-xam1n o1p s1n vdda am1_array
+xam1p o1n s1p am1_array
+xam1n o1p s1n am1_array
 xr1op vcmo o1p rst rst_b vddd 0 tgate
 xr1on vcmo o1n rst rst_b vddd 0 tgate
 xr1sp vcmi s1p rst rst_b vddd 0 tgate
@@ -131,8 +60,8 @@ xr1sn vcmi s1n rst rst_b vddd 0 tgate
 * second integrator
 xota2 s2p s2n o2p o2n cmctl2 vbp vbpc vbnc vbn vdda2 0 ota
 xcmfb2 o2p o2n cmctl2 cm1 cm1_b cm2 cm2_b vcmo vcmi vbp vdda 0 cmfb
-xam2p o2n s2p vdda am2_array
-xam2n o2p s2n vdda am2_array
+xam2p o2n s2p am2_array
+xam2n o2p s2n am2_array
 xr2op vcmo o2p rst rst_b vddd 0 tgate
 xr2on vcmo o2n rst rst_b vddd 0 tgate
 xr2sp vcmi s2p rst rst_b vddd 0 tgate

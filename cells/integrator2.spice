@@ -6,34 +6,12 @@ xota sump sumn outp outn cmctl vbp vbpc vbnc vbn vdda vss ota
 xcmfb outp outn cmctl cm1 cm1_b cm2 cm2_b vcmo vcmi vbp vdda vss cmfb
 
 * am2, 12 units a side
-xamp0 outn sump vdda gatecap
-xamp1 outn sump vdda gatecap
-xamp2 outn sump vdda gatecap
-xamp3 outn sump vdda gatecap
-xamp4 outn sump vdda gatecap
-xamp5 outn sump vdda gatecap
-xamp6 outn sump vdda gatecap
-xamp7 outn sump vdda gatecap
-xamp8 outn sump vdda gatecap
-xamp9 outn sump vdda gatecap
-xamp10 outn sump vdda gatecap
-xamp11 outn sump vdda gatecap
-xamn0 outp sumn vdda gatecap
-xamn1 outp sumn vdda gatecap
-xamn2 outp sumn vdda gatecap
-xamn3 outp sumn vdda gatecap
-xamn4 outp sumn vdda gatecap
-xamn5 outp sumn vdda gatecap
-xamn6 outp sumn vdda gatecap
-xamn7 outp sumn vdda gatecap
-xamn8 outp sumn vdda gatecap
-xamn9 outp sumn vdda gatecap
-xamn10 outp sumn vdda gatecap
-xamn11 outp sumn vdda gatecap
+xamp outn sump am2_array
+xamn outp sumn am2_array
 
 * cref2, one unit a side, qref2 = 2 ao/am1 qref1 so that c = 2a
-xcrp0 refgp refcp vdda gatecap
-xcrn0 refgn refcn vdda gatecap
+xcrp refgp refcp cref2_array
+xcrn refgn refcn cref2_array
 
 * cref2 channel side
 xsrip sump refcp r2i r2i_b vddd vss tgate
@@ -63,4 +41,10 @@ cwrefgn refgn vss 10f
 cwrefcp refcp vss 10f
 cwrefcn refcn vss 10f
 cwcmctl cmctl vss 5f
+
+* estimated p-well to deep n-well junctions, 25 fF a unit at 1.6 V reverse bias
+cjsump sump vdda 300f
+cjsumn sumn vdda 300f
+cjrefcp refcp vdda 25f
+cjrefcn refcn vdda 25f
 .ends integrator2
