@@ -5,6 +5,7 @@ orpine first integrator charge gain against ao/am1
 .include sensor_params.spice
 .include int1_wells.inc
 .include int1_fixture.inc
+.include gatebias.inc
 .include ../cells/orpine.spice
 
 * e1 steps of 1.44 V give 0.6 pC a side, so u1 walks to -0.2 V and back to +0.2 V
@@ -16,12 +17,17 @@ ve1 e1_src 0 pwl(0.000u 1.500 8.200u 1.500 8.205u 1.500 10.000u 1.500 10.005u 0.
 + 34.000u 0.000 34.005u 1.440 35.000u 1.440 35.005u 0.000 36.200u 0.000 36.205u 0.000 38.000u 0.000 38.005u 1.440
 + 39.000u 1.440 39.005u 0.000 40.200u 0.000 40.205u 0.000 42.000u 0.000 42.005u 1.440 43.000u 1.440 43.005u 0.000)
 
+xgate least out1n xint1.sump out1p xint1.sumn xint1.refgp xint1.refcp xint1.refgn xint1.refcn
++ xint1.aogp xint1.aocp xint1.aogn xint1.aocn xint1.sense xint1.crgp xint1.crcp xint1.crgn xint1.crcn
++ out2n sum2p out2p sum2n xint2.refgp xint2.refcp xint2.refgn xint2.refcn
++ xint2.xcmfb.sense xint2.xcmfb.crgp xint2.xcmfb.crcp xint2.xcmfb.crgn xint2.xcmfb.crcn gatebias
+
 .ic v(out1p)={vcmo} v(out1n)={vcmo} v(out2p)={vcmo} v(out2n)={vcmo}
 .tran 10n 48u
 
 .control
-save i(vqin) i(vqoutp) i(vqoutn) v(out1p) v(out1n)
+save i(vqin) i(vqoutp) i(vqoutn) v(out1p) v(out1n) v(least)
 run
-wrdata chargegain.dat i(vqin) i(vqoutp) i(vqoutn) v(out1p) v(out1n)
+wrdata chargegain.dat i(vqin) i(vqoutp) i(vqoutn) v(out1p) v(out1n) v(least)
 .endc
 .end

@@ -1,5 +1,6 @@
 clock driver ordering: break-before-make and bottom-plate order
 .param vdd=1.8 vddd=1.8
+.include sensor_params.spice
 .include ../cells/tgate.spice
 .include ../cells/clockdrv.spice
 
@@ -19,7 +20,7 @@ xla a la lab vddd 0 clk_late
 xlb b lb lbb vddd 0 clk_late
 
 * each driver loads three switches and 20 fF of wire on each of its two lines
-vsig sig 0 1.05
+vsig sig 0 {vcmo}
 xt1 sig t1 ea eab vddd 0 tgate
 xt2 sig t2 ea eab vddd 0 tgate
 xt3 sig t3 ea eab vddd 0 tgate

@@ -3,11 +3,12 @@ orpine loop at 0.25 FS, transistors
 * gear, because the trapezoidal method chatters on the first switch edges;
 * reltol 3e-4 here (the project's is 1e-4) and the 40 ns step ceiling below gave the same
 * bits and out2 within 0.1 mV over the first six frames, at two thirds of the run time
-.options method=gear reltol=3e-4
+.options method=gear reltol=3e-4 klu
 .include sensor_params.spice
 .include sensor.inc
 .include phasegen.inc
 .include int1_wells.inc
+.include gatebias.inc
 .include ../cells/orpine.spice
 
 * input and start state
@@ -41,6 +42,11 @@ rrst rst_src rst_n 1k
 
 xdut clk rst_n ibias vcmi vcmo vforce e1 e3 mass bit vdda vddd 0 orpine
 xwells1 xdut.xint1.sump xdut.xint1.sumn xdut.xint1.refcp xdut.xint1.refcn xdut.xint1.aocp xdut.xint1.aocn vdda int1_wells
+xgate least xdut.out1n xdut.xint1.sump xdut.out1p xdut.xint1.sumn xdut.xint1.refgp xdut.xint1.refcp
++ xdut.xint1.refgn xdut.xint1.refcn xdut.xint1.aogp xdut.xint1.aocp xdut.xint1.aogn xdut.xint1.aocn
++ xdut.xint1.sense xdut.xint1.crgp xdut.xint1.crcp xdut.xint1.crgn xdut.xint1.crcn
++ xdut.out2n xdut.sum2p xdut.out2p xdut.sum2n xdut.xint2.refgp xdut.xint2.refcp xdut.xint2.refgn xdut.xint2.refcn
++ xdut.xint2.xcmfb.sense xdut.xint2.xcmfb.crgp xdut.xint2.xcmfb.crcp xdut.xint2.xcmfb.crgn xdut.xint2.xcmfb.crcn gatebias
 xsensor e1 mass e3 sensor accel={accel} position0={position0}
 cbit bit 0 100f
 
@@ -56,10 +62,8 @@ cbit bit 0 100f
 * ngspice cuts trtol to 1 in any deck with XSPICE devices; 7 is its own default for analog
 * circuits, and the first two frames agreed within 0.2 mV with either value at half the run time
 set xtrtol=7
-save v(bit) i(vdda) i(vddd) i(vforce) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n) v(xsensor.pos)
-+ v(xdut.xint1.sump) v(xdut.xint1.sumn) v(xdut.sum2p) v(xdut.sum2n)
+save v(bit) i(vdda) i(vddd) i(vforce) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n) v(xsensor.pos) v(least)
 run
-wrdata loop.dat v(bit) i(vdda) i(vddd) i(vforce) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n) v(xsensor.pos)
-+ v(xdut.xint1.sump) v(xdut.xint1.sumn) v(xdut.sum2p) v(xdut.sum2n)
+wrdata loop.dat v(bit) i(vdda) i(vddd) i(vforce) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n) v(xsensor.pos) v(least)
 .endc
 .end

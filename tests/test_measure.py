@@ -136,17 +136,6 @@ def test_charge_gains_needs_one_more_transfer():
         measure.charge_gains([0.0], [0.0, 1e-13])
 
 
-def test_least_difference_known_answer_and_order():
-    times = [0.0, 1.0, 2.0]
-    highs = [[1.05, 0.98, 1.10], [1.05, 1.12, 0.99]]
-    lows = [[0.20, 0.21, 0.20], [0.20, 0.19, 0.22]]
-    assert measure.least_difference(times, highs, lows, 0.0, 2.0) == pytest.approx(0.77)
-    assert measure.least_difference(times, highs[::-1], lows[::-1], 0.0, 2.0) == pytest.approx(0.77)
-    assert measure.least_difference(times, highs, lows, 0.0, 0.5) == pytest.approx(0.85)
-    with pytest.raises(measure.MeasureError):
-        measure.least_difference(times, highs, lows, 5.0, 6.0)
-
-
 def test_peak_at_reads_only_the_instants():
     times = [0.0, 1.0, 2.0, 3.0]
     plus = [1.05, 1.30, 1.10, 1.05]
@@ -159,12 +148,41 @@ def test_peak_at_reads_only_the_instants():
         measure.peak_at(times, plus, minus, [])
 
 
-def test_least_at_known_answer():
-    times = [0.0, 1.0, 2.0]
-    highs = [[1.05, 0.90, 1.10], [1.05, 1.12, 0.99]]
-    lows = [[0.20, 0.30, 0.20], [0.20, 0.19, 0.22]]
-    assert measure.least_at(times, highs, lows, [0.0, 2.0]) == pytest.approx(0.77)
-    assert measure.least_at(times, highs, lows, [2.0, 0.0]) == pytest.approx(0.77)
-    assert measure.least_at(times, highs, lows, [1.0]) == pytest.approx(0.60)
+def test_slot_ends_fall_before_each_edge():
+    ends = measure.slot_ends(1e-6, 4e-6, 2)
+    assert len(ends) == 16
+    assert ends[0] == pytest.approx(1.49e-6)
+    assert ends[-1] == pytest.approx(8.99e-6)
+
+
+def test_least_of_reads_only_the_instants_in_either_order():
+    times = [0.0, 1.0, 2.0, 3.0]
+    values = [0.90, 0.60, 0.80, 0.85]
+    assert measure.least_of(times, values, [0.0, 2.0]) == pytest.approx(0.80)
+    assert measure.least_of(times, values, [2.0, 0.0]) == pytest.approx(0.80)
+    assert measure.least_of(times, values, [0.5]) == pytest.approx(0.75)
     with pytest.raises(measure.MeasureError):
-        measure.least_at(times, highs, lows, [])
+        measure.least_of(times, values, [])
+    with pytest.raises(measure.MeasureError):
+        measure.least_of(times, values, [4.0])
+
+
+def test_least_in_window():
+    times = [0.0, 1.0, 2.0, 3.0]
+    values = [0.90, 0.60, 0.80, 0.85]
+    assert measure.least_in(times, values, 0.0, 3.0) == pytest.approx(0.60)
+    assert measure.least_in(times, values[::-1], 0.0, 3.0) == pytest.approx(0.60)
+    assert measure.least_in(times, values, 1.5, 3.0) == pytest.approx(0.80)
+    with pytest.raises(measure.MeasureError):
+        measure.least_in(times, values, 5.0, 6.0)
+
+
+def test_spice_params(tmp_path):
+    path = tmp_path / "levels.spice"
+    path.write_text("* levels\n.param vforce=1.5\n.param vcmi=0.16 vcmo=1.03\n.param ratio={a*b}\n")
+    assert measure.spice_params(path) == {"vforce": 1.5, "vcmi": 0.16, "vcmo": 1.03}
+    with pytest.raises(measure.MeasureError, match="cannot read"):
+        measure.spice_params(tmp_path / "absent.spice")
+    path.write_text(".param vforce=one\n")
+    with pytest.raises(measure.MeasureError, match="vforce=one"):
+        measure.spice_params(path)

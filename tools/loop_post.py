@@ -1,13 +1,13 @@
-"""Loop bench figures: bitstream mean and its error, supply power and the integrators' peak swings."""
+"""Loop bench figures: bitstream mean and its error, supply power, the integrators' swings and the arrays' gate bias."""
 
 import argparse
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, frame_bits, least_at, least_difference, peak_at, peak_difference, read_wrdata, supply_power, window_mean  # noqa: E402
+from measure import MeasureError, frame_bits, least_in, least_of, peak_at, peak_difference, read_wrdata, slot_ends, spice_params, supply_power, window_mean  # noqa: E402
 
-NAMES = ["bit", "i_vdda", "i_vddd", "i_vforce", "out1p", "out1n", "out2p", "out2n", "position", "sum1p", "sum1n", "sum2p", "sum2n"]
+NAMES = ["bit", "i_vdda", "i_vddd", "i_vforce", "out1p", "out1n", "out2p", "out2n", "position", "least_vgc"]
 
 
 def main():
@@ -17,11 +17,13 @@ def main():
     parser.add_argument("--discard", type=int, default=25)
     parser.add_argument("--count", type=int, default=100)
     parser.add_argument("--target", type=float, default=0.25)
+    parser.add_argument("--params", default="benches/sensor_params.spice", help="levels of the references")
     parser.add_argument("--data", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "loop.dat"))
     args = parser.parse_args()
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     vddd = float(os.environ.get("SIGNOFF_VDDD", str(vdd)))
     try:
+        vforce = spice_params(args.params)["vforce"]
         waves = read_wrdata(args.data, NAMES)
         times = waves["bit"][0]
         frames = args.discard + args.count
@@ -30,35 +32,30 @@ def main():
         start = args.first_frame + args.discard * args.frame
         stop = start + args.count * args.frame
         frame_starts = [start + index * args.frame for index in range(args.count)]
-        power = supply_power(times, [waves["i_vdda"][1], waves["i_vddd"][1]], [vdd, vddd], start, stop)
-        force = supply_power(times, [waves["i_vforce"][1]], [1.5], start, stop)
-        outs1, sums1 = [waves["out1p"][1], waves["out1n"][1]], [waves["sum1p"][1], waves["sum1n"][1]]
-        outs2, sums2 = [waves["out2p"][1], waves["out2n"][1]], [waves["sum2p"][1], waves["sum2n"][1]]
+        supplies = {"vdda": vdd, "vddd": vddd, "vforce": vforce}
+        parts = {name: supply_power(times, [waves["i_" + name][1]], [level], start, stop) for name, level in supplies.items()}
+        outs1 = [waves["out1p"][1], waves["out1n"][1]]
+        outs2 = [waves["out2p"][1], waves["out2n"][1]]
         swing1 = peak_difference(times, *outs1, start, stop)
         swing2 = peak_difference(times, *outs2, start, stop)
-        settled1 = [when + 6.9 * args.frame / 8 for when in frame_starts]
-        settled2 = [when + 2.9 * args.frame / 8 for when in frame_starts]
-        held1 = peak_at(times, *outs1, settled1)
-        held2 = peak_at(times, *outs2, settled2)
-        held_gate1 = least_at(times, outs1, sums1, settled1)
-        held_gate2 = least_at(times, outs2, sums2, settled2)
-        gate1 = least_difference(times, outs1, sums1, start, stop)
-        gate2 = least_difference(times, outs2, sums2, start, stop)
+        held1 = peak_at(times, *outs1, [when + 6.9 * args.frame / 8 for when in frame_starts])
+        held2 = peak_at(times, *outs2, [when + 2.9 * args.frame / 8 for when in frame_starts])
+        settled_gate = least_of(times, waves["least_vgc"][1], slot_ends(start, args.frame, args.count))
+        gate_dip = least_in(times, waves["least_vgc"][1], start, stop)
     except MeasureError as error:
         print(f"error: {error}")
         return 1
     print(f"mean = {mean:.4f}")
     print(f"mean_error = {abs(mean - args.target):.4f}")
-    print(f"power_mw = {power * 1e3:.4f}")
-    print(f"force_reference_mw = {force * 1e3:.4f}")
+    print(f"power_mw = {sum(parts.values()) * 1e3:.4f}")
+    for name, power in parts.items():
+        print(f"power_{name}_mw = {power * 1e3:.4f}")
     print(f"out1_peak_v = {swing1:.4f}")
     print(f"out2_peak_v = {swing2:.4f}")
     print(f"out1_settled_peak_v = {held1:.4f}")
     print(f"out2_settled_peak_v = {held2:.4f}")
-    print(f"am1_settled_least_vgc = {held_gate1:.4f}")
-    print(f"am2_settled_least_vgc = {held_gate2:.4f}")
-    print(f"am1_least_vgc = {gate1:.4f}")
-    print(f"am2_least_vgc = {gate2:.4f}")
+    print(f"least_vgc_v = {settled_gate:.4f}")
+    print(f"least_vgc_dip_v = {gate_dip:.4f}")
     return 0
 
 

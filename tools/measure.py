@@ -124,15 +124,6 @@ def worst_error_pct(values, target):
     return max(abs(value / target - 1) * 100 for value in values)
 
 
-def least_difference(times, highs, lows, start, stop):
-    """Least value of the lowest of highs less the highest of lows, inside the window."""
-    inside = [min(high[index] for high in highs) - max(low[index] for low in lows)
-              for index, time in enumerate(times) if start <= time <= stop]
-    if not inside:
-        raise MeasureError("no sample inside the window")
-    return min(inside)
-
-
 def peak_at(times, plus, minus, instants):
     """Largest absolute differential value at the given instants."""
     if not instants:
@@ -140,9 +131,43 @@ def peak_at(times, plus, minus, instants):
     return max(abs(value_at(times, plus, when) - value_at(times, minus, when)) for when in instants)
 
 
-def least_at(times, highs, lows, instants):
-    """Least value of the lowest of highs less the highest of lows, read at the given instants."""
+def slot_ends(start, frame, count, guard=10e-9):
+    """The settled instants of a run of frames: the end of every half-slot, a guard time before its edge."""
+    half = frame / 8
+    return [start + (index + 1) * half - guard for index in range(8 * count)]
+
+
+def least_of(times, values, instants):
+    """Least value of a waveform at the given instants."""
     if not instants:
         raise MeasureError("no instant to read")
-    return min(min(value_at(times, high, when) for high in highs) - max(value_at(times, low, when) for low in lows)
-               for when in instants)
+    return min(value_at(times, values, when) for when in instants)
+
+
+def least_in(times, values, start, stop):
+    """Least value of a waveform inside the window."""
+    inside = [value for time, value in zip(times, values) if start <= time <= stop]
+    if not inside:
+        raise MeasureError("no sample inside the window")
+    return min(inside)
+
+
+def spice_params(path):
+    """Numeric .param lines of a SPICE file, as {name: value}; expressions in braces are left out."""
+    try:
+        lines = open(path).read().split("\n")
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    params = {}
+    for line in lines:
+        words = line.split()
+        if not words or words[0].lower() != ".param":
+            continue
+        for word in words[1:]:
+            name, _, value = word.partition("=")
+            try:
+                params[name.lower()] = float(value)
+            except ValueError:
+                if not value.startswith("{"):
+                    raise MeasureError(f"{path}: cannot read .param {word}") from None
+    return params
