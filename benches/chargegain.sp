@@ -26,8 +26,8 @@ xgate least out1n xint1.sump out1p xint1.sumn xint1.refgp xint1.refcp xint1.refg
 .tran 10n 48u
 
 .control
-save i(vqin) i(vqoutp) i(vqoutn) v(out1p) v(out1n) v(least)
+save v(qin) v(qoutp) v(qoutn) v(out1p) v(out1n) v(least)
 run
-wrdata chargegain.dat i(vqin) i(vqoutp) i(vqoutn) v(out1p) v(out1n) v(least)
+wrdata chargegain.dat v(qin) v(qoutp) v(qoutn) v(out1p) v(out1n) v(least)
 .endc
 .end

@@ -82,3 +82,15 @@ cgap12 gap1 mass {calpha/2}
 velec3 e3 0 0
 cgap23 e3 mass {calpha/2}
 cpadm mass 0 0.5p
+
+* each ammeter's charge on 1 pF (1 V a pC); a capacitor integrates with the simulator's own
+* method, where summing the sampled current read the charge gain 2.6% low at a 10 ns step
+fqin 0 qin vqin 1
+cqin qin 0 1p
+rqin qin 0 1t
+fqoutp 0 qoutp vqoutp 1
+cqoutp qoutp 0 1p
+rqoutp qoutp 0 1t
+fqoutn 0 qoutn vqoutn 1
+cqoutn qoutn 0 1p
+rqoutn qoutn 0 1t

@@ -1,8 +1,7 @@
 orpine loop at 0.25 FS, transistors
 .param vdd=1.8 vddd=1.8
-* gear, because the trapezoidal method chatters on the first switch edges;
-* reltol 3e-4 here (the project's is 1e-4) and the 40 ns step ceiling below gave the same
-* bits and out2 within 0.1 mV over the first six frames, at two thirds of the run time
+* gear, because the trapezoidal method chatters on the first switch edges; reltol 3e-4 (the
+* project's is 1e-4) is checked with trtol below; klu gave the same states as the sparse solver
 .options method=gear reltol=3e-4 klu
 .include sensor_params.spice
 .include sensor.inc
@@ -59,9 +58,10 @@ cbit bit 0 100f
 .tran 40n 502u
 
 .control
-* ngspice cuts trtol to 1 in any deck with XSPICE devices; 7 is its own default for analog
-* circuits, and the first two frames agreed within 0.2 mV with either value at half the run time
-set xtrtol=7
+* ngspice cuts trtol to 1 in any deck with XSPICE devices; at 20 the first six frames kept
+* the same bits, with u1 within 0.07 mV and u2 within 0.05 mV of a run at reltol 1e-4 and
+* trtol 7, in 55% of that run's time
+set xtrtol=20
 save v(bit) i(vdda) i(vddd) i(vforce) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n) v(xsensor.pos) v(least)
 run
 wrdata loop.dat v(bit) i(vdda) i(vddd) i(vforce) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n) v(xsensor.pos) v(least)

@@ -114,6 +114,16 @@ def test_charge_of_a_constant_current():
     assert measure.charge(times, [-2e-6, -2e-6, -2e-6], 0.0, 2e-6) == pytest.approx(-4e-12)
 
 
+def test_charge_read_from_an_integrator():
+    times = [0.0, 1e-6, 2e-6]
+    volts = [0.1, 0.7, 0.4]
+    assert measure.charge_read(times, volts, 0.0, 1e-6) == pytest.approx(0.6e-12)
+    assert measure.charge_read(times, volts, 1e-6, 2e-6) == pytest.approx(-0.3e-12)
+    assert measure.charge_read(times, volts, 0.0, 2e-6, farads=2e-12) == pytest.approx(0.6e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.charge_read(times, volts, 0.0, 3e-6)
+
+
 def test_charge_gains_known_answer():
     charge_in = [1.2e-12, 1.2e-12, -1.2e-12]
     charge_out = [0.0, 0.15e-12, 0.30e-12, 0.15e-12]

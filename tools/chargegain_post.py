@@ -4,7 +4,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, charge, charge_gains, least_in, least_of, read_wrdata, slot_ends, value_at, worst_error_pct  # noqa: E402
+from measure import MeasureError, charge_gains, charge_read, least_in, least_of, read_wrdata, slot_ends, value_at, worst_error_pct  # noqa: E402
 
 FRAME = 4e-6
 HALF = FRAME / 8
@@ -19,7 +19,7 @@ def main():
         times = waves["q_in"][0]
 
         def taken(name, frame, first, last):
-            return charge(times, waves[name][1], frame * FRAME + first * HALF, frame * FRAME + last * HALF)
+            return charge_read(times, waves[name][1], frame * FRAME + first * HALF, frame * FRAME + last * HALF)
 
         charge_in = [taken("q_in", k, 3, 5) - taken("q_in", k, 5, 7) for k in INPUT_FRAMES]
         charge_out = [taken("q_outp", k, 1, 3) - taken("q_outn", k, 1, 3) for k in [*INPUT_FRAMES, INPUT_FRAMES[-1] + 1]]

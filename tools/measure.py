@@ -104,6 +104,11 @@ def charge(times, current, start, stop):
     return average(times, current, start, stop) * (stop - start)
 
 
+def charge_read(times, integrated, start, stop, farads=1e-12):
+    """Charge between start and stop from an integrator's voltage, a capacitor of the given size fed by the current."""
+    return (value_at(times, integrated, stop) - value_at(times, integrated, start)) * farads
+
+
 def charge_gains(charge_in, charge_out):
     """Incremental charge gain of each input frame: the change of the transferred charge that follows the
     frame, over the frame's own input charge. charge_out holds one more frame than charge_in."""
