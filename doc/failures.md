@@ -86,3 +86,18 @@ Fix: the benches set those inductors to 1 kH before the transient, which still l
 Symptom: CI stopped the loop bench at its 90-minute limit at every corner. Rerun on a machine of the same kind, the first two frames (8.5 us) took 122 s.
 Cause: ngspice cuts trtol from 7 to 1 in any deck with XSPICE devices, so every switch edge was resolved in steps of tens of picoseconds, and 558 of the loop's 1,000 transistors were clock drivers, whose delays of four long-channel stages and two inverters switched one after another on each edge. The offset and charge-gain fixture also carried a whole second set of clock drivers for one reset line.
 Fix: each delay is two long-channel stages (L = 2 um, pmos at twice the nmos width), which keeps the late driver's opening at 4.7 ns at tt (4.7 ns before) and cuts the clock drivers to 366 transistors; a new bench, clockdrv, checks break-before-make and the bottom-plate order at every corner. The loop deck sets xtrtol = 7, reltol = 3e-4 and a 40 ns step ceiling, each checked against the tighter setting over the first frames (the deck's comments give the figures). The fixture resets the second integrator from one early driver. The loop now took 27 minutes in `signoff sim signoff/orpine.toml loop --corner tt`, with six other runs beside it, and about 26 minutes a corner in the sign-off run of the README. A looser reltol of 1e-3 was tried and dropped: it decided one comparator input of -12.8 mV wrongly. The new drivers close the channel-side switches 1.1 ns sooner, and the same sign-off run read the charge gain at 4.5% to 4.7% (5.1% to 5.6% before) and the offset bound at 1.55% (1.57% before); both rows stay pending.
+
+## Charge read from sampled currents
+Symptom: the Qref bench read 1.177 pC with a 2 ns step ceiling and 1.206 pC with 0.1 ns, and the same netlist's charge-gain bench read 4.91% at tt by its ammeter currents.
+Cause: the benches summed the sampled ammeter currents by the trapezoid rule. An electrode or DAC edge delivers its charge in spikes of a fraction of a nanosecond, which the accepted time points do not follow, so the sum missed about 2% of each edge's charge. The first cut's charge-gain figures (4.5% to 4.7%) carried about 2.6% of this error on top of the input common-mode loss of design review R15.
+Fix: each ammeter feeds a 1 pF capacitor through a current-controlled source, which integrates with the simulator's own method. The charge-gain bench then read 2.28% at tt on the netlist without the common-mode hold, and the Qref bench 1.205 pC at the 2 ns step.
+
+## OTA2 bench transient stalls again
+Symptom: "timestep too small" at the first step of the OTA2 slew transient once the well-junction estimates left the unit and sat on the summing nodes as 300 fF to vdda.
+Cause: the 100 kH plate inductors made the first step stiff with the new capacitances.
+Fix: 10 kH, whose resonance with Am2 lies near 0.8 kHz, far below the step's frequencies.
+
+## Loop run time
+Symptom: the first three frames of the loop took 169 s of CPU on a loaded machine (4,129 time points, a quarter of them rejected), against a 15-minute budget for 126 frames.
+Cause: the time step follows every switch edge at the truncation-error tolerance that ngspice imposes on decks with XSPICE devices, and the sparse solver was used.
+Fix: KLU (same states within 0.2 uV, 80% of the time) and xtrtol 20, checked over six frames against reltol 1e-4 and trtol 7: same bits, u1 within 0.07 mV and u2 within 0.05 mV, in 55% of that run's time. A step ceiling of 100 ns instead of 40 ns removed only 2% of the time points and was not kept; a larger Newton iteration limit (itl4 = 40) changed nothing, since the rejections come from the truncation error.
