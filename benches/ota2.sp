@@ -144,10 +144,10 @@ let loop_ph = 180/pi*cph(loop)
 let loop_cm_db = db(loop_cm)
 let loop_cm_ph = 180/pi*cph(loop_cm)
 meas ac gain_db find amp_db at=1
-meas ac ugf when loop_db=0
-meas ac phase_ugf find loop_ph when loop_db=0
-meas ac cm_ugf when loop_cm_db=0
-meas ac cm_phase_ugf find loop_cm_ph when loop_cm_db=0
+meas ac ugf when loop_db=0 fall=last
+meas ac phase_ugf find loop_ph when loop_db=0 fall=last
+meas ac cm_ugf when loop_cm_db=0 fall=last
+meas ac cm_phase_ugf find loop_cm_ph when loop_cm_db=0 fall=last
 let ugf_mhz = ugf/1e6
 let pm_deg = 180 + phase_ugf
 let cm_ugf_mhz = cm_ugf/1e6
@@ -167,10 +167,10 @@ if cm_pm_deg > 0
 end
 
 * differential slew and settling after a 150 mV step at the gates
-* 1 GH paths can stall the transient's first step, and 10 kH still leaves them open at the step's frequencies (resonance with am2 near 0.8 kHz)
-alter ldcp = 1e4
-alter ldcn = 1e4
-alter ldcs = 1e4
+* 1 GH paths can stall the transient's first step, and 30 kH still leaves them open at the step's frequencies (resonance with am2 near 0.5 kHz)
+alter ldcp = 3e4
+alter ldcn = 3e4
+alter ldcs = 3e4
 tran 0.5n 3u
 let vod = v(outp) - v(outn)
 let slope = abs(deriv(vod))
