@@ -10,7 +10,7 @@ RTL_TB = tests/rtl/phasegen_tb.sv
 # hold-off lengths the logic testbench runs with: the product value, a short one, none
 RTL_TEST_HOLDS = 256 4 0
 
-.PHONY: all cosim synth rtl-test test loop clean
+.PHONY: all cosim synth rtl-test test loop crossings clean
 
 all: cosim synth
 
@@ -49,7 +49,32 @@ test: cosim
 loop: cosim
 	signoff sim signoff/orpine.toml loop --corner tt
 
-build build/synth build/rtl:
+# crossing corners, outside CI: each block's shortest bench once at each crossing, two
+# simulations at a time; the comparator and electrode benches exist only here, so they
+# also run at the signed-off corners
+CROSSINGS_CONFIG = crossings/orpine.toml
+CROSSINGS = ff_hot_1v62,ff_cold_1v98,ss_hot_1v98,ss_cold_rc_low,ff_hot_rc_high
+SIGNED_CORNERS = tt,ss_cold,ff_hot
+CROSSING_RUNS = switch=$(CROSSINGS) clockdrv=$(CROSSINGS) ota1=$(CROSSINGS) ota2=$(CROSSINGS) \
+  startup=$(CROSSINGS) comparator=$(SIGNED_CORNERS),$(CROSSINGS) electrode=$(SIGNED_CORNERS),$(CROSSINGS) \
+  chargegain=$(CROSSINGS)
+
+# a missed row or a failed run shows in the summary, which sets the exit status
+crossings: | build/crossings
+	@start=$$(date +%s); \
+	echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ', with local changes')" \
+	  > build/crossings/run.txt; \
+	for run in $(CROSSING_RUNS); do \
+	  bench=$${run%%=*}; corners=$${run#*=}; \
+	  echo "signoff sim $(CROSSINGS_CONFIG) $$bench --corner $$corners -j 2" | tee -a build/crossings/run.txt; \
+	  signoff sim $(CROSSINGS_CONFIG) $$bench --corner $$corners -j 2 --out build/crossings/$$bench \
+	    > build/crossings/$$bench.log 2>&1; \
+	  grep -E "^(row |SIGNOFF)" build/crossings/$$bench.log || true; \
+	done; \
+	echo "$$(( ($$(date +%s) - start) / 60 )) minutes" | tee -a build/crossings/run.txt; \
+	python3 crossings/figures.py --config $(CROSSINGS_CONFIG) --folder build/crossings $(CROSSING_RUNS)
+
+build build/synth build/rtl build/crossings:
 	mkdir -p $@
 
 clean:
