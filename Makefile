@@ -55,24 +55,27 @@ loop: cosim
 CROSSINGS_CONFIG = crossings/orpine.toml
 CROSSINGS = ff_hot_1v62,ff_cold_1v98,ss_hot_1v98,ss_cold_rc_low,ff_hot_rc_high
 SIGNED_CORNERS = tt,ss_cold,ff_hot
-CROSSING_RUNS = switch=$(CROSSINGS) clockdrv=$(CROSSINGS) ota1=$(CROSSINGS) ota2=$(CROSSINGS) \
-  startup=$(CROSSINGS) comparator=$(SIGNED_CORNERS),$(CROSSINGS) electrode=$(SIGNED_CORNERS),$(CROSSINGS) \
-  chargegain=$(CROSSINGS)
+
+# the longest bench goes first, so the short ones fill the other core behind it
+CROSSING_BENCHES = chargegain switch clockdrv ota1 ota2 startup qref comparator electrode
+SIGNED_BENCHES = comparator electrode
 
 # a missed row or a failed run shows in the summary, which sets the exit status
 crossings: | build/crossings
 	@start=$$(date +%s); \
 	echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ', with local changes')" \
 	  > build/crossings/run.txt; \
-	for run in $(CROSSING_RUNS); do \
-	  bench=$${run%%=*}; corners=$${run#*=}; \
-	  echo "signoff sim $(CROSSINGS_CONFIG) $$bench --corner $$corners -j 2" | tee -a build/crossings/run.txt; \
-	  signoff sim $(CROSSINGS_CONFIG) $$bench --corner $$corners -j 2 --out build/crossings/$$bench \
-	    > build/crossings/$$bench.log 2>&1; \
-	  grep -E "^(row |SIGNOFF)" build/crossings/$$bench.log || true; \
+	for set in "crossings:$(CROSSING_BENCHES):$(CROSSINGS)" "signed:$(SIGNED_BENCHES):$(SIGNED_CORNERS)"; do \
+	  name=$${set%%:*}; rest=$${set#*:}; benches=$${rest%%:*}; corners=$${rest#*:}; \
+	  echo "signoff sim $(CROSSINGS_CONFIG) $$benches --corner $$corners -j 2" | tee -a build/crossings/run.txt; \
+	  signoff sim $(CROSSINGS_CONFIG) $$benches --corner $$corners -j 2 --out build/crossings/$$name \
+	    > build/crossings/$$name.log 2>&1; \
+	  grep -E "^(row |SIGNOFF)" build/crossings/$$name.log || true; \
 	done; \
 	echo "$$(( ($$(date +%s) - start) / 60 )) minutes" | tee -a build/crossings/run.txt; \
-	python3 crossings/figures.py --config $(CROSSINGS_CONFIG) --folder build/crossings $(CROSSING_RUNS)
+	python3 crossings/figures.py --config $(CROSSINGS_CONFIG) --folder build/crossings \
+	  crossings.log:$(shell echo $(CROSSING_BENCHES) | tr ' ' ','):$(CROSSINGS) \
+	  signed.log:$(shell echo $(SIGNED_BENCHES) | tr ' ' ','):$(SIGNED_CORNERS)
 
 build build/synth build/rtl build/crossings:
 	mkdir -p $@

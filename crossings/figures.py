@@ -21,19 +21,19 @@ def read_rows(path):
     return rows + config.get("spec", [])
 
 
-def read_figures(log, bench):
+def read_figures(log):
     figures, failures = {}, {}
     with open(log) as file:
         for line in file:
             match = LINE.match(line.rstrip("\n"))
-            if not match or match.group(1) != bench:
+            if not match:
                 continue
-            corner, text = match.group(2), match.group(3)
+            key, text = (match.group(1), match.group(2)), match.group(3)
             pairs = [PAIR.match(item.strip()) for item in text.split(",")]
             if all(pairs):
-                figures[corner] = {pair.group(1): float(pair.group(2)) for pair in pairs}
+                figures[key] = {pair.group(1): float(pair.group(2)) for pair in pairs}
             else:
-                failures[corner] = text
+                failures[key] = text
     return figures, failures
 
 
@@ -49,51 +49,52 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--config", required=True)
     parser.add_argument("--folder", required=True)
-    parser.add_argument("runs", nargs="+", help="BENCH=CORNER,CORNER,...")
+    parser.add_argument("sets", nargs="+", help="LOG:BENCH,BENCH,...:CORNER,CORNER,...")
     arguments = parser.parse_args()
 
     rows = read_rows(arguments.config)
     problems = []
     table = []
 
-    for run in arguments.runs:
-        bench, corners = run.split("=")
-        corners = corners.split(",")
-        log = os.path.join(arguments.folder, f"{bench}.log")
+    for entry in arguments.sets:
+        name, benches, corners = entry.split(":")
+        log = os.path.join(arguments.folder, name)
         if not os.path.exists(log):
-            problems.append(f"{bench}: no log, the run did not start")
+            problems.append(f"{name}: no log, the runs did not start")
             continue
-        figures, failures = read_figures(log, bench)
+        figures, failures = read_figures(log)
         with open(log) as file:
             errors = [line.strip() for line in file if line.startswith("SIGNOFF ERROR")]
         if errors:
-            problems.append(f"{bench}: {errors[0]}")
+            problems.append(f"{name}: {errors[0]}")
 
-        for corner in corners:
-            if corner in failures:
-                problems.append(f"{bench} {corner}: run failed, {failures[corner]}")
-                continue
-            if corner not in figures:
-                problems.append(f"{bench} {corner}: no figures printed")
-                continue
-            for name, value in figures[corner].items():
-                table.append((bench, corner, name, value, "", ""))
+        for bench in benches.split(","):
+            for corner in corners.split(","):
+                if (bench, corner) in failures:
+                    problems.append(f"{bench} {corner}: run failed, {failures[bench, corner]}")
+                    continue
+                if (bench, corner) not in figures:
+                    problems.append(f"{bench} {corner}: no figures printed")
+                    continue
+                printed = figures[bench, corner]
+                for figure, value in printed.items():
+                    table.append((bench, corner, figure, value, "", ""))
 
-            for row in rows:
-                if not row["figure"].startswith(bench + "."):
-                    continue
-                if "corners" in row and corner not in row["corners"]:
-                    continue
-                name = row["figure"].split(".", 1)[1]
-                if name not in figures[corner]:
-                    problems.append(f"{bench} {corner}: row {row['name']} has no figure {name}")
-                    continue
-                status = judge(row, figures[corner][name])
-                table.append((bench, corner, name, figures[corner][name], row["name"], status))
-                if status == "missed":
-                    bound = ", ".join(f"{key} {row[key]}" for key in ("min", "max") if key in row)
-                    problems.append(f"{bench} {corner}: row {row['name']} missed, "
-                                    f"{name} = {figures[corner][name]:.4g} ({bound})")
+                for row in rows:
+                    if not row["figure"].startswith(bench + "."):
+                        continue
+                    if "corners" in row and corner not in row["corners"]:
+                        continue
+                    figure = row["figure"].split(".", 1)[1]
+                    if figure not in printed:
+                        problems.append(f"{bench} {corner}: row {row['name']} has no figure {figure}")
+                        continue
+                    status = judge(row, printed[figure])
+                    table.append((bench, corner, figure, printed[figure], row["name"], status))
+                    if status == "missed":
+                        bound = ", ".join(f"{key} {row[key]}" for key in ("min", "max") if key in row)
+                        problems.append(f"{bench} {corner}: row {row['name']} missed, "
+                                        f"{figure} = {printed[figure]:.4g} ({bound})")
 
     with open(os.path.join(arguments.folder, "figures.csv"), "w", newline="") as file:
         writer = csv.writer(file)
@@ -106,7 +107,7 @@ def main():
 
     for problem in problems:
         print(problem)
-    print(f"crossing runs: {len(arguments.runs)} benches, {len(problems)} problems; "
+    print(f"crossing runs: {len(table)} figures, {len(problems)} problems; "
           f"figures in {os.path.join(arguments.folder, 'figures.csv')}")
     return 1 if problems else 0
 
