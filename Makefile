@@ -57,15 +57,19 @@ CROSSINGS = ff_hot_1v62,ff_cold_1v98,ss_hot_1v98,ss_cold_rc_low,ff_hot_rc_high
 SIGNED_CORNERS = tt,ss_cold,ff_hot
 
 # the longest bench goes first, so the short ones fill the other core behind it
-CROSSING_BENCHES = chargegain switch clockdrv ota1 ota2 startup qref comparator electrode
+CROSSING_BENCHES = chargegain switch clockdrv ota1 ota2 startup qref_crossings comparator electrode
 SIGNED_BENCHES = comparator electrode
+
+# signoff refuses the qref row as it stands, which would stop every bench of its call
+SEPARATE_BENCHES = qref
 
 # a missed row or a failed run shows in the summary, which sets the exit status
 crossings: | build/crossings
 	@start=$$(date +%s); \
 	echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ', with local changes')" \
 	  > build/crossings/run.txt; \
-	for set in "crossings:$(CROSSING_BENCHES):$(CROSSINGS)" "signed:$(SIGNED_BENCHES):$(SIGNED_CORNERS)"; do \
+	for set in "crossings:$(CROSSING_BENCHES):$(CROSSINGS)" "signed:$(SIGNED_BENCHES):$(SIGNED_CORNERS)" \
+	  "separate:$(SEPARATE_BENCHES):$(CROSSINGS)"; do \
 	  name=$${set%%:*}; rest=$${set#*:}; benches=$${rest%%:*}; corners=$${rest#*:}; \
 	  echo "signoff sim $(CROSSINGS_CONFIG) $$benches --corner $$corners -j 2" | tee -a build/crossings/run.txt; \
 	  signoff sim $(CROSSINGS_CONFIG) $$benches --corner $$corners -j 2 --out build/crossings/$$name \
@@ -75,7 +79,8 @@ crossings: | build/crossings
 	echo "$$(( ($$(date +%s) - start) / 60 )) minutes" | tee -a build/crossings/run.txt; \
 	python3 crossings/figures.py --config $(CROSSINGS_CONFIG) --folder build/crossings \
 	  crossings.log:$(shell echo $(CROSSING_BENCHES) | tr ' ' ','):$(CROSSINGS) \
-	  signed.log:$(shell echo $(SIGNED_BENCHES) | tr ' ' ','):$(SIGNED_CORNERS)
+	  signed.log:$(shell echo $(SIGNED_BENCHES) | tr ' ' ','):$(SIGNED_CORNERS) \
+	  separate.log:$(shell echo $(SEPARATE_BENCHES) | tr ' ' ','):$(CROSSINGS)
 
 build build/synth build/rtl build/crossings:
 	mkdir -p $@
