@@ -16,19 +16,17 @@ The first three cross only temperature and supply, so each keeps the passives of
 
 ## Running
 
-`make crossings` runs every bench below with `signoff sim crossings/orpine.toml BENCH --corner CORNERS -j 2`, so that no more than two simulations run at a time. The target is not part of `all` or `test`, and CI never runs it. crossings/orpine.toml includes signoff/orpine.toml, adds the five corners, the comparator and electrode benches and their rows, and changes nothing else. Each bench leaves its printed figures in build/crossings/BENCH.log and its runs in build/crossings/BENCH/. crossings/figures.py then reads the logs, judges every figure that has a row, and writes build/crossings/figures.csv. The target exits non-zero if a run failed, printed no figures, lacked a row's figure or missed a row, and lists each case.
+`make crossings` runs the benches below through crossings/orpine.toml with `signoff sim crossings/orpine.toml BENCHES --corner CORNERS -j 2`, so that no more than two simulations run at a time. The target is not part of `all` or `test`, and CI never runs it. crossings/orpine.toml includes signoff/orpine.toml and adds the five corners, the comparator and electrode benches with their rows, and a second entry for the Qref deck (see below). It changes nothing that it includes.
 
-| Bench | Corners | Block |
+| Call | Benches | Corners |
 |---|---|---|
-| switch | crossings | tgate |
-| clockdrv | crossings | clockdrv |
-| ota1, ota2 | crossings | ota, cmfb and bias in each integrator |
-| startup | crossings | bias start-up |
-| comparator | signed-off corners and crossings | comparator |
-| electrode | signed-off corners and crossings | electrode |
-| chargegain | crossings | integrator1 |
+| crossings | chargegain, switch, clockdrv, ota1, ota2, startup, qref_crossings, comparator, electrode | the five crossings |
+| signed | comparator, electrode | tt, ss_cold, ff_hot |
+| separate | qref | the five crossings |
 
-The comparator and electrode benches have no runs in signoff/, so they also run at tt, ss_cold and ff_hot. A subset runs with, for example, `make crossings CROSSING_RUNS="ota2=ff_hot_1v62"`.
+chargegain comes first in its call, so that the short benches fill the second core behind it. The comparator and electrode benches have no runs in signoff/, so they also run at the signed-off corners. The qref row of signoff/orpine.toml gives no reason for a deck that never uses {vdd}, and signoff refuses any call that contains it, so qref runs in a call of its own (where it fails) and the same deck runs as qref_crossings under a row with that reason.
+
+Each call leaves its printed figures in build/crossings/CALL.log, its runs in build/crossings/CALL/ and the commit in build/crossings/run.txt. crossings/figures.py then reads the logs, judges every figure that has a row and writes build/crossings/figures.csv. The target exits non-zero if a run failed, printed no figures, lacked a row's figure or missed a row, and lists each case. A shorter set runs with, for example, `make crossings CROSSING_BENCHES=ota2 CROSSINGS=ff_hot_1v62`.
 
 ## Comparator and electrode benches
 
@@ -45,3 +43,32 @@ benches/electrode.sp drives both electrode drivers through the electrode branch 
 | electrode_low_level | electrode.low_error_mv, low level against ground at the end of the half-slot | 0.15 mV |
 
 Both benches are nominal: they draw no mismatch, so the comparator's offset and the drivers' mismatch are not covered.
+
+## Results
+
+RESULTS_PLACEHOLDER
+
+## Misses and failures
+
+No row is missed at any crossing where its bench ran. Three runs do not give a valid figure, and each counts as a failure until it is mended.
+
+**OTA2 at ff_hot_1v62 does not run.** The slew transient of benches/ota2.sp stops at its first step ("timestep too small" at 11 ps, node vinjc#branch), and signoff voids the run, so the three OTA2 rows have no figure at this corner. The AC analyses before it printed a gain of 71.3 dB and phase margins of 81.6 and 67.1 degrees, all above their rows. The stall comes from the bench, not the amplifier: the same deck with the floating-plate inductors at 30 kH or 100 kH in place of 10 kH runs through and reads 34.8 V/us and 199 to 200 ns, in line with the other corners (ngspice on a copy of this run's deck with only the three `alter ldc*` values changed). The 10 kH value was itself chosen because 100 kH stalled at a signed-off corner, so no single value is known to start at every corner. The bench needs a start that does not rest on the inductor value, for example a transient that begins from the AC operating point with a short first step.
+
+**The common-mode phase margin is read at a false crossover** at ff_cold_1v98 (OTA1 and OTA2) and at ss_cold_rc_low (OTA1). There cm_ugf_mhz reads 4.3e-6 to 4.4e-6, so the bench's `when loop_cm_db=0` found a 0 dB point near 4 Hz, where the 1 GH plate path that holds the CMFB sense node at DC takes over, and cm_pm_deg is the phase there rather than at the crossover near 1.5 MHz. CM_DIAG_PLACEHOLDER Because ss_cold_rc_low repeats ss_cold exactly, the signed-off OTA1 common-mode margin at ss_cold is taken at the same false point. The measure should take the last 0 dB crossing.
+
+**The qref row is refused.** signoff stops any call that contains the qref bench with "the deck of bench qref never uses {vdd}, which this row or its corners set": the row in signoff/orpine.toml carries no reason, as the clock-driver rows do. The same deck runs here as qref_crossings under a row with that reason. A `signoff run` of signoff/orpine.toml is expected to stop in the same way until the reason is added.
+
+Rows met with the least margin:
+
+| Row | Limit | Crossing | Figure | Signed-off corner |
+|---|---|---|---|---|
+| ota1_gain | at least 60 dB (budget 70 dB) | ff_hot_1v62 | 71.3 dB | 80.4 dB at ff_hot |
+| charge_gain | at most 3% | CG_WORST_PLACEHOLDER | | |
+| clock_break_before_make | at least 1 ns | ff_cold_1v98 | 1.32 ns | 1.94 ns at ff_hot |
+| gate_bias_span | at least 0.75 V | GB_WORST_PLACEHOLDER | | |
+
+OTA1 loses 9 dB of gain at ff_hot_1v62 against ff_hot, and OTA2 as much (71.3 dB in the voided run), because the cascodes have the least headroom at the low supply. The non-overlap gap is shortest at ff_cold_1v98, where the fast, cold inverters shorten the delay cells most.
+
+## Open items
+
+OPEN_PLACEHOLDER
