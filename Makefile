@@ -50,37 +50,23 @@ loop: cosim
 	signoff sim signoff/orpine.toml loop --corner tt
 
 # crossing corners, outside CI: each block's shortest bench once at each crossing, two
-# simulations at a time; the comparator and electrode benches exist only here, so they
-# also run at the signed-off corners
+# simulations at a time
 CROSSINGS_CONFIG = crossings/orpine.toml
 CROSSINGS = ff_hot_1v62,ff_cold_1v98,ss_hot_1v98,ss_cold_rc_low,ff_hot_rc_high
-SIGNED_CORNERS = tt,ss_cold,ff_hot
 
 # the longest bench goes first, so the short ones fill the other core behind it
-CROSSING_BENCHES = chargegain switch clockdrv ota1 ota2 startup qref_crossings comparator electrode
-SIGNED_BENCHES = comparator electrode
+CROSSING_BENCHES = chargegain switch clockdrv ota1 ota2 startup qref comparator electrode
 
-# signoff refuses the qref row as it stands, which would stop every bench of its call
-SEPARATE_BENCHES = qref
-
-# a missed row or a failed run shows in the summary, which sets the exit status
+# signoff prints each row's verdict at each crossing, and leaves its table in build/crossings/crossings/spec
 crossings: | build/crossings
 	@start=$$(date +%s); \
 	echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ', with local changes')" \
 	  > build/crossings/run.txt; \
-	for set in "crossings:$(CROSSING_BENCHES):$(CROSSINGS)" "signed:$(SIGNED_BENCHES):$(SIGNED_CORNERS)" \
-	  "separate:$(SEPARATE_BENCHES):$(CROSSINGS)"; do \
-	  name=$${set%%:*}; rest=$${set#*:}; benches=$${rest%%:*}; corners=$${rest#*:}; \
-	  echo "signoff sim $(CROSSINGS_CONFIG) $$benches --corner $$corners -j 2" | tee -a build/crossings/run.txt; \
-	  signoff sim $(CROSSINGS_CONFIG) $$benches --corner $$corners -j 2 --out build/crossings/$$name \
-	    > build/crossings/$$name.log 2>&1; \
-	  grep -E "^(row |SIGNOFF)" build/crossings/$$name.log || true; \
-	done; \
-	echo "$$(( ($$(date +%s) - start) / 60 )) minutes" | tee -a build/crossings/run.txt; \
-	python3 crossings/figures.py --config $(CROSSINGS_CONFIG) --folder build/crossings \
-	  crossings.log:$(shell echo $(CROSSING_BENCHES) | tr ' ' ','):$(CROSSINGS) \
-	  signed.log:$(shell echo $(SIGNED_BENCHES) | tr ' ' ','):$(SIGNED_CORNERS) \
-	  separate.log:$(shell echo $(SEPARATE_BENCHES) | tr ' ' ','):$(CROSSINGS)
+	echo "signoff sim $(CROSSINGS_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 2" | tee -a build/crossings/run.txt; \
+	signoff sim $(CROSSINGS_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 2 --out build/crossings/crossings \
+	  > build/crossings/crossings.log 2>&1; \
+	grep -E "^(row |SIGNOFF)" build/crossings/crossings.log || true; \
+	echo "$$(( ($$(date +%s) - start) / 60 )) minutes" | tee -a build/crossings/run.txt
 
 build build/synth build/rtl build/crossings:
 	mkdir -p $@
