@@ -14,6 +14,7 @@ ota1 loaded by the first integrator in its integration slot
 .include ../cells/cmfb_core.spice
 .include ../cells/cmfb.spice
 .include ../cells/bias.spice
+.include ../cells/cmhold.spice
 .include int1_wells.inc
 
 * supplies and references
@@ -87,6 +88,15 @@ xaon outp aocn ao_array
 raocp aocp vcmi 1k
 raocn aocn vcmi 1k
 
+* input common-mode hold in its driving state, its own dc source lifts the hold units
+* from the amplifier's zeroed level to the rest level; the sense pair sits on the ota's
+* gates, because in the integrator gates and summing nodes are one net and only this
+* bench opens them by the injected step
+xhamp gp gn hamp off on on off vcmi vcmo vforce vbp vbnc vdda vddd 0 cmhold_amp
+vshift hold hamp 0
+xchp hold sp hold_array
+xchn hold sn hold_array
+
 * estimated well junctions and wire load
 xwells sp sn refcp refcn aocp aocn vdda int1_wells
 cwsp sp 0 40f
@@ -101,6 +111,7 @@ edcn dcn 0 vol='v(outp) - {vcmo} + {vcmi}'
 ldcn dcn sn 1g
 edcs dcs 0 vol='(v(outp) + v(outn))/2 - {vcmo} + {vcmi}'
 ldcs dcs xcmfb.sense 1g
+lzero xhamp.zero hamp 1g
 
 .control
 set num_threads=1
@@ -108,6 +119,10 @@ op
 let offset_mv = (v(gn) - v(gp))*1e3
 let out_cm = (v(outp) + v(outn))/2
 print offset_mv out_cm
+
+* the hold units take the rest level from here on
+let shift = v(xhamp.rest) - v(hamp)
+alter vshift dc = shift
 
 * differential loop, voltage then current injection
 alter @vinjp[acmag]=0.5
@@ -144,14 +159,16 @@ let loop_ph = 180/pi*cph(loop)
 let loop_cm_db = db(loop_cm)
 let loop_cm_ph = 180/pi*cph(loop_cm)
 meas ac gain_db find amp_db at=1
-meas ac ugf when loop_db=0
-meas ac phase_ugf find loop_ph when loop_db=0
-meas ac cm_ugf when loop_cm_db=0
-meas ac cm_phase_ugf find loop_cm_ph when loop_cm_db=0
+meas ac ugf when loop_db=0 cross=last
+meas ac phase_ugf find loop_ph when loop_db=0 cross=last
+meas ac cm_ugf when loop_cm_db=0 cross=last
+meas ac cm_phase_ugf find loop_cm_ph when loop_cm_db=0 cross=last
 let ugf_mhz = ugf/1e6
-let pm_deg = 180 + phase_ugf
+* the last crossover and its phase modulo 360 are taken, because the hold loop and the
+* 1 GH plate paths shape the common-mode loop below 1 kHz, where no switched loop acts
+let pm_deg = 180 + phase_ugf - 360*floor((phase_ugf + 180)/360)
 let cm_ugf_mhz = cm_ugf/1e6
-let cm_pm_deg = 180 + cm_phase_ugf
+let cm_pm_deg = 180 + cm_phase_ugf - 360*floor((cm_phase_ugf + 180)/360)
 print gain_db ugf_mhz cm_ugf_mhz
 
 * a margin outside 0 to 180 degrees means the loop measurement itself failed, so no figure is printed
@@ -171,6 +188,7 @@ end
 alter ldcp = 1e3
 alter ldcn = 1e3
 alter ldcs = 1e3
+alter lzero = 1e3
 tran 0.5n 3u
 let vod = v(outp) - v(outn)
 let slope = abs(deriv(vod))
@@ -190,6 +208,7 @@ print slew_v_per_us settle_ns
 alter ldcp = 1e-6
 alter ldcn = 1e-6
 alter ldcs = 1e-6
+alter lzero = 1e-6
 noise v(outp,outn) vinjp dec 20 1 1k
 let noise_uv_est = inoise_total*1e6
 

@@ -5,6 +5,9 @@
 xota sump sumn outp outn cmctl tail foldp foldn topp topn vbp vbpc vbnc vbn vdda vss ota_core
 xcmfb outp outn cmctl sense crgp crgn crcp crcn cmt dsense cm1 cm1_b cm2 cm2_b vcmo vcmi vbp vdda vss cmfb_core
 
+* input common-mode hold, hold units inside the array
+xhold sump sumn hold mcm mcm_b r1i r1i_b vcmi vcmo vforce vbp vbnc vdda vddd vss cmhold
+
 * am1, 56 units a side, 0.066 V of u1 for each qref
 xamp outn sump am1_array
 xamn outp sumn am1_array
