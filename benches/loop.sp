@@ -45,7 +45,7 @@ xgate least xdut.out1n xdut.xint1.sump xdut.out1p xdut.xint1.sumn xdut.xint1.ref
 + xdut.xint1.refgn xdut.xint1.refcn xdut.xint1.aogp xdut.xint1.aocp xdut.xint1.aogn xdut.xint1.aocn
 + xdut.xint1.sense xdut.xint1.crgp xdut.xint1.crcp xdut.xint1.crgn xdut.xint1.crcn
 + xdut.out2n xdut.sum2p xdut.out2p xdut.sum2n xdut.xint2.refgp xdut.xint2.refcp xdut.xint2.refgn xdut.xint2.refcn
-+ xdut.xint2.xcmfb.sense xdut.xint2.xcmfb.crgp xdut.xint2.xcmfb.crcp xdut.xint2.xcmfb.crgn xdut.xint2.xcmfb.crcn gatebias
++ xdut.xint2.xcmfb.sense xdut.xint2.xcmfb.crgp xdut.xint2.xcmfb.crcp xdut.xint2.xcmfb.crgn xdut.xint2.xcmfb.crcn xdut.xint1.hold gatebias
 xsensor e1 mass e3 sensor accel={accel} position0={position0}
 cbit bit 0 100f
 
@@ -62,8 +62,8 @@ cbit bit 0 100f
 * the same bits, with u1 within 0.07 mV and u2 within 0.05 mV of a run at reltol 1e-4 and
 * trtol 7, in 55% of that run's time
 set xtrtol=20
-save v(bit) i(vdda) i(vddd) i(vforce) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n) v(xsensor.pos) v(least)
+save v(bit) i(vdda) i(vddd) i(vforce) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n) v(xsensor.pos) v(least) v(xdut.xint1.hold)
 run
-wrdata loop.dat v(bit) i(vdda) i(vddd) i(vforce) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n) v(xsensor.pos) v(least)
+wrdata loop.dat v(bit) i(vdda) i(vddd) i(vforce) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n) v(xsensor.pos) v(least) v(xdut.xint1.hold)
 .endc
 .end

@@ -177,14 +177,14 @@ def test_least_of_reads_only_the_instants_in_either_order():
         measure.least_of(times, values, [4.0])
 
 
-def test_least_in_window():
+def test_extremes_in_window_either_order():
     times = [0.0, 1.0, 2.0, 3.0]
     values = [0.90, 0.60, 0.80, 0.85]
-    assert measure.least_in(times, values, 0.0, 3.0) == pytest.approx(0.60)
-    assert measure.least_in(times, values[::-1], 0.0, 3.0) == pytest.approx(0.60)
-    assert measure.least_in(times, values, 1.5, 3.0) == pytest.approx(0.80)
+    assert measure.extremes_in(times, values, 0.0, 3.0) == pytest.approx((0.60, 0.90))
+    assert measure.extremes_in(times, values[::-1], 0.0, 3.0) == pytest.approx((0.60, 0.90))
+    assert measure.extremes_in(times, values, 1.5, 3.0) == pytest.approx((0.80, 0.85))
     with pytest.raises(measure.MeasureError):
-        measure.least_in(times, values, 5.0, 6.0)
+        measure.extremes_in(times, values, 5.0, 6.0)
 
 
 def test_spice_params(tmp_path):

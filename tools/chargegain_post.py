@@ -4,7 +4,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, charge_gains, charge_read, least_in, least_of, read_wrdata, slot_ends, value_at, worst_error_pct  # noqa: E402
+from measure import MeasureError, charge_gains, charge_read, extremes_in, least_of, read_wrdata, slot_ends, value_at, worst_error_pct  # noqa: E402
 
 FRAME = 4e-6
 HALF = FRAME / 8
@@ -29,7 +29,7 @@ def main():
                  for k in INPUT_FRAMES]
         start, stop = INPUT_FRAMES[0] * FRAME, (INPUT_FRAMES[-1] + 1) * FRAME
         settled_gate = least_of(times, waves["least_vgc"][1], slot_ends(start, FRAME, len(INPUT_FRAMES)))
-        gate_dip = least_in(times, waves["least_vgc"][1], start, stop)
+        gate_dip = extremes_in(times, waves["least_vgc"][1], start, stop)[0]
     except MeasureError as error:
         print(f"error: {error}")
         return 1

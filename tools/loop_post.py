@@ -5,9 +5,9 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, frame_bits, least_in, least_of, peak_at, peak_difference, read_wrdata, slot_ends, spice_params, supply_power, window_mean  # noqa: E402
+from measure import MeasureError, frame_bits, extremes_in, least_of, peak_at, peak_difference, read_wrdata, slot_ends, spice_params, supply_power, window_mean  # noqa: E402
 
-NAMES = ["bit", "i_vdda", "i_vddd", "i_vforce", "out1p", "out1n", "out2p", "out2n", "position", "least_vgc"]
+NAMES = ["bit", "i_vdda", "i_vddd", "i_vforce", "out1p", "out1n", "out2p", "out2n", "position", "least_vgc", "hold"]
 
 
 def main():
@@ -41,7 +41,8 @@ def main():
         held1 = peak_at(times, *outs1, [when + 6.9 * args.frame / 8 for when in frame_starts])
         held2 = peak_at(times, *outs2, [when + 2.9 * args.frame / 8 for when in frame_starts])
         settled_gate = least_of(times, waves["least_vgc"][1], slot_ends(start, args.frame, args.count))
-        gate_dip = least_in(times, waves["least_vgc"][1], start, stop)
+        gate_dip = extremes_in(times, waves["least_vgc"][1], start, stop)[0]
+        hold_low, hold_high = extremes_in(times, waves["hold"][1], args.first_frame, times[-1])
     except MeasureError as error:
         print(f"error: {error}")
         return 1
@@ -56,6 +57,8 @@ def main():
     print(f"out2_settled_peak_v = {held2:.4f}")
     print(f"least_vgc_v = {settled_gate:.4f}")
     print(f"least_vgc_dip_v = {gate_dip:.4f}")
+    print(f"hold_low_v = {hold_low:.4f}")
+    print(f"hold_high_v = {hold_high:.4f}")
     return 0
 
 

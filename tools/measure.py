@@ -149,12 +149,12 @@ def least_of(times, values, instants):
     return min(value_at(times, values, when) for when in instants)
 
 
-def least_in(times, values, start, stop):
-    """Least value of a waveform inside the window."""
+def extremes_in(times, values, start, stop):
+    """Lowest and highest value of a waveform inside the window."""
     inside = [value for time, value in zip(times, values) if start <= time <= stop]
     if not inside:
         raise MeasureError("no sample inside the window")
-    return min(inside)
+    return min(inside), max(inside)
 
 
 def spice_params(path):
