@@ -36,7 +36,7 @@ The plan was checked by hand calculation against the specification before any ci
      - A switched-capacitor CMFB that drives a current-source gate leaves its gate capacitors at 0.25 to 0.6 V, in depletion at ss_cold.
      - medium
      - The CMFB sense node sits near vcmi and feeds a small common-mode error amplifier.
-     - ota1 and ota2 benches print cm_pm_deg at every corner. A gate-bias run over the loop is not yet built.
+     - ota1 and ota2 benches print cm_pm_deg at every corner; the gate-bias rows (R16) read every CMFB capacitor in the charge-gain bench and the loop.
    * - R6
      - With the position charge written as +2 Calpha p VF the mechanical path is positive feedback and the loop overloads.
      - medium
@@ -83,7 +83,22 @@ The plan was checked by hand calculation against the specification before any ci
      - rst_n clears the registers. After its release the phase generator holds both integrators in reset for 256 frames while the electrodes alternate bit-1 and bit-0 frames, then starts the loop.
      - rtl bench checks the hold length and the alternation. The model's reset sequence is not yet built.
    * - R15
-     - Each electrode edge puts the position charge on one OTA1 input only. Half of it is common mode, which the floating summing nodes take as a 13 mV step (Q/2 over Am1 and the input parasitics), and the mass carries Cm times that step from the first input to the second. The position charge then reaches u1 short by about Cm/(Am1 + Cpar), 5.8% with Cm = 1.4 pF.
+     - Each electrode edge puts the position charge on one OTA1 input only. Half of it is common mode, which the floating summing nodes take as a step of about 13 mV, and the mass carries its capacitance times that step from the first input to the second, so the position charge reaches u1 short. The first cut's charge-gain bench read 4.5% to 4.7%, of which about 2.6% was its own error in summing sampled currents (doc/failures.md). The same netlist read 2.2% to 2.4% with integrators on the ammeters, and the offset bound stood at 1.55%.
+     - high
+     - An input common-mode hold of OTA1 (cells/cmhold.spice), entered as R17.
+     - chargegain bench at every corner (locked row, 3%), offset bench with 30 samples at tt (locked row, 1.5%).
+   * - R16
+     - At the charge-gain row's 0.4 V span, vcmo - vcmi = 0.85 V leaves the low side of Am1 at exactly 0.75 V gate to channel, and the high side meets the OTA's 1.15 V ceiling at ss_cold. Raising vcmo breaks the ceiling, and lowering vcmi changes the force constant and Qref.
      - medium
-     - Not fixed in the first cut. An input common-mode hold on the summing nodes during h3 to h6 is the candidate fix. The loop's mean moves by about 0.007 at 0.25 FS.
-     - chargegain bench, which injects through the mass port and reads 5.9% at tt.
+     - vcmi is 0.16 V and vcmo 1.03 V, read by every bench from benches/sensor_params.spice. The sensor's force constant is 2 Kdelta / (VF^2 - 2 VF vcmi), so a bit-1 frame still gives a mean force of Kdelta. The unit shrinks to 6.5 um square so that Cref1 keeps Qref near 1.20 pC. The input pair's drain room is shown by the OTA1 gain at ff, 85 C and 1.62 V in the crossing runs (doc/crossings.md).
+     - project rows gate_bias_span (charge-gain bench over its span) and gate_bias_loop (loop at 0.25 FS), 0.75 V at every corner, read at the end of every half-slot; the dips after the edges are printed unjudged.
+   * - R17
+     - A continuous hold with bounded DC gain cannot both return the common mode to a twentieth of the step and stay in range: an offset of 2.5 mV times the gain of 325 that the settling needs puts 0.8 V on the hold node, and at 30 dB 35% of the step remains.
+     - high
+     - A sampled hold with no DC path. Six units a side couple the hold node to the summing nodes. From h7 to h2 the hold node is reset to 1.19 V and the amplifier's output source is diode-connected, which stores the current that balances it at the common mode of the end of h2. From h3 to h6 the amplifier drives the hold node.
+     - project row hold_pm (cmhold bench) at every corner, project row ota1_settle with the hold in place, chargegain and offset rows, the hold node's range printed by the loop bench.
+   * - R18
+     - Qref follows the gate capacitor's threshold at each corner and moves with vcmo and vcmi, and a Qref error shows directly as mean error, since full scale is a design constant.
+     - medium
+     - A bench prints the measured Qref at every corner from integrators on its ammeters, and Cref1's unit was resized after R16.
+     - project row qref (1.20 pC +- 5%) at every corner: 1.201 to 1.210 pC; the mean rows.
