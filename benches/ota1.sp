@@ -188,7 +188,10 @@ end
 alter ldcp = 1e3
 alter ldcn = 1e3
 alter ldcs = 1e3
-alter lzero = 1e3
+* the hold's zeroing path is closed for the step, because the floating store stalled the first
+* step at some corners for every inductor tried (1 kH to 1 GH); the step is differential, so the
+* hold sees none of it and only its units' load counts
+alter lzero = 1e-6
 tran 0.5n 3u
 let vod = v(outp) - v(outn)
 let slope = abs(deriv(vod))
