@@ -4,12 +4,14 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, charge, read_wrdata, value_at  # noqa: E402
+from measure import MeasureError, charge_read, read_wrdata, value_at  # noqa: E402
 
 FRAME = 4e-6
 HALF = FRAME / 8
 QREF = 1.2e-12
-FIRST, LAST, CALIBRATION = 1, 6, 7
+# u1 is read in h7 of each frame: frame 1 ends the reset, frame 2 is the drift frame and frame 3
+# carries the calibration step (benches/offset.sp)
+FIRST, LAST, CALIBRATION = 1, 2, 3
 
 
 def main():
@@ -24,7 +26,8 @@ def main():
 
         drift = (u1(LAST) - u1(FIRST)) / (LAST - FIRST)
         start = CALIBRATION * FRAME
-        taken = charge(times, waves["q_in"][1], start + 3 * HALF, start + 5 * HALF) - charge(times, waves["q_in"][1], start + 5 * HALF, start + 7 * HALF)
+        taken = (charge_read(times, waves["q_in"][1], start + 3 * HALF, start + 5 * HALF)
+                 - charge_read(times, waves["q_in"][1], start + 5 * HALF, start + 7 * HALF))
         step = u1(CALIBRATION) - u1(LAST) - drift
         if abs(step) < 1e-3:
             raise MeasureError(f"the calibration frame moved u1 by only {step * 1e3:.3f} mV")
