@@ -184,10 +184,10 @@ if cm_pm_deg > 0
 end
 
 * differential slew and settling after a 150 mV step at the gates
-* 1 GH paths can stall the transient's first step, and 1 kH still leaves them open above 1 MHz (its resonance with am1 lies near 1.2 kHz, far under the loop's crossover)
-alter ldcp = 1e3
-alter ldcn = 1e3
-alter ldcs = 1e3
+* 1 GH paths can stall the transient's first step, and 100 kH still leaves them open above 1 kHz (resonance with am1 near 120 Hz); 1 kH, 10 kH and 30 kH each stalled at one corner or another
+alter ldcp = 1e5
+alter ldcn = 1e5
+alter ldcs = 1e5
 * the hold's zeroing path is closed for the step, because the floating store stalled the first
 * step at some corners for every inductor tried (1 kH to 1 GH); the step is differential, so the
 * hold sees none of it and only its units' load counts

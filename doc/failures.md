@@ -101,3 +101,28 @@ Fix: 10 kH, whose resonance with Am2 lies near 0.8 kHz, far below the step's fre
 Symptom: the first three frames of the loop took 169 s of CPU on a loaded machine (4,129 time points, a quarter of them rejected), against a 15-minute budget for 126 frames.
 Cause: the time step follows every switch edge at the truncation-error tolerance that ngspice imposes on decks with XSPICE devices, and the sparse solver was used.
 Fix: KLU (same states within 0.2 uV, 80% of the time) and xtrtol 20, checked over six frames against reltol 1e-4 and trtol 7: same bits, u1 within 0.07 mV and u2 within 0.05 mV, in 55% of that run's time. A step ceiling of 100 ns instead of 40 ns removed only 2% of the time points and was not kept; a larger Newton iteration limit (itl4 = 40) changed nothing, since the rejections come from the truncation error.
+
+## Input common-mode hold, first sizing
+Symptom: the first hold (16 to 20 uA tail, 3.7 uA output branch) left the charge-gain bench at 3.04% at tt, read by the old current sum.
+Cause: below the CMFB bandwidth the hold drives the whole 46 pF of the summing nodes, and its upward slew was limited to 3.7 uA, so the common mode came back only to about a twenty-sixth of the step by the end of h4.
+Fix: a 2:1 NMOS mirror, a 10 uA output branch and wider pairs. Most of the error left after that was the current sum (see above).
+
+## Low-threshold pairs in the hold
+Symptom: at ff_hot the hold's tail sat at 0.54 V and its reference pair was in triode.
+Cause: pfet_01v8_lvt at W/L of 320 needs too little gate drive at 0.16 V inputs.
+Fix: pfet_01v8 sense and reference pairs, which put the tail at 1.09 to 1.27 V.
+
+## Hold output source
+Symptom: the zeroed output sat at 0.5 V instead of near the rest level.
+Cause: the output source as pfet_01v8 needed 1.1 V of source-gate voltage.
+Fix: pfet_01v8_lvt.
+
+## Hold benches
+Symptom: the hold node ran to 1.62 V in the OTA1 step run, the OTA1 common-mode margin read a 0 dB crossing at 4.5 Hz with 292 degrees, and the hold's loop-gain bench found an operating point with the zeroing store at -1.1 V.
+Cause: the bench's 150 mV differential step opens the summing nodes apart, which the weak-inversion sense pair reads as a common-mode shift; the hold and the 1 GH plate paths shape the common-mode loop below 1 kHz; a behavioural servo on the zeroing store conducted through the off switch.
+Fix: in the step run the sense pair sits on the OTA gates and the zeroing path is closed; the margin is read at the last crossover, modulo 360 degrees; the zeroing path of the loop-gain bench is a 1 GH inductor and a DC shift on the injection source sets the hold units to the rest level. The OTA1 step run at ss_cold still stopped at its first step, and since any ngspice error voids a run, every OTA1 row lost its figure there. Gear, a 0.1 ns step and 200 pF on vcmi did not help; plate paths of 1 kH, 10 kH and 30 kH each stalled at one corner or another under signoff's start-up file, and 100 kH runs at tt, ss_cold, ff_hot and ff 85 C 1.62 V.
+
+## Offset of the first integrator, third attempt
+Symptom: with the hold in place, 30 samples at tt (seeds 1 to 30) read a mean of -0.27% and a sigma of 0.54%, a bound of 1.89% against 1.5%. With no mismatch the bench reads -0.21%.
+Cause: the hold returns the summing nodes' common mode to its level at the end of h2, about 2 mV above vcmi, not to vcmi, so the mass still meets the first input off its own level and turns each sample's spread into differential charge; the mass switch's injection at h5 adds to it. The offset bench now reads one drift frame right after reset, so that a sample takes about a minute; in two samples the drift fell by about 10% a frame over frames 2 to 6, so this window reads up to 11% away from the old five-frame mean, in either direction.
+Fix: none within this revision. The row stays pending after three recorded attempts; zeroing the hold against vcmi (sense gates switched to vcmi in h7 to h2) is the candidate.
