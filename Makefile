@@ -10,9 +10,11 @@ RTL_TB = tests/rtl/phasegen_tb.sv
 # hold-off lengths the logic testbench runs with: the product value, a short one, none
 RTL_TEST_HOLDS = 256 4 0
 
-.PHONY: all cosim synth rtl-test test loop clean
+PYTHON_EXE ?= python3
 
-all: cosim synth
+.PHONY: all cosim synth layout rtl-test test loop clean
+
+all: cosim synth layout
 
 cosim: build/phasegen.vvp build/phasegen_loop.vvp
 
@@ -25,6 +27,12 @@ build/phasegen_loop.vvp: $(RTL) | build
 synth: $(RTL) tools/synth.tcl | build/synth
 	$(YOSYS) -q -l build/synth/yosys.log -c tools/synth.tcl
 	@grep -E "cells|sky130_fd_sc_hd__" build/synth/stat.txt
+
+# drawn first integrator; klayout.db comes with $(PYTHON_EXE)
+layout: build/gds/integrator1.gds
+
+build/gds/integrator1.gds: layout/integrator1.py | build/gds
+	$(PYTHON_EXE) layout/integrator1.py $@
 
 # one line, failures = N, summed over the hold-off lengths; a run that breaks exits non-zero
 rtl-test: | build/rtl
@@ -49,7 +57,7 @@ test: cosim
 loop: cosim
 	signoff sim signoff/orpine.toml loop --corner tt
 
-build build/synth build/rtl:
+build build/synth build/rtl build/gds:
 	mkdir -p $@
 
 clean:
