@@ -164,7 +164,7 @@ PTAP = {"kind": "ptap", "net": "vss"}
 
 # the body taps between strips keep every diffusion within the 15 um latch-up distance
 OTA = [
-    device("ota_input_pair", interdigitated("p", 1.5, 18.75, "tail", ("foldn", "foldp"), ("inp", "inn"), " ".join(["ABBA"] * 8), "tail")),
+    device("ota_input_pair", interdigitated("p", 1.5, 18.75, "tail", ("foldn", "foldp"), ("sump", "sumn"), " ".join(["ABBA"] * 8), "tail")),
     device("ota_tail", [NTAP | {"w": 24}, fingers("p", 3, 24, ["vdda", "tail"] * 2 + ["vdda"], "vbp"), NTAP | {"w": 24},
                         fingers("p", 3, 24, ["vdda", "tail"] * 2 + ["vdda"], "vbp"), NTAP | {"w": 24}]),
     device("ota_top_sources", interdigitated("p", 6, 26, "vdda", ("topp", "topn"), ("vbp", "vbp"), "AB BA AB BA", "vdda")),
