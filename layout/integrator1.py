@@ -9,7 +9,7 @@ LAYERS = {"dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 4
           "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "met3.label": (70, 5)}
 
 # gate-capacitor unit, w = l
-UNIT = 6.6
+UNIT = 6.5
 
 # stubs and array tracks sit on one grid, so no two vertical wires meet
 PITCH = 0.7
