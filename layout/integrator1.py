@@ -1,3 +1,4 @@
+import os
 import sys
 
 import klayout.db as db
@@ -50,9 +51,9 @@ def merged(cell, name, boxes, close):
 
 WELL = {"n": "p", "ptap": "p", "p": "n", "ntap": "n"}
 
-def device(name, parts):
+def device(name, parts, order=()):
     """parts are taps and multi-finger strips on one baseline; every net gets a met1 strap across the cell,
-    source and drain nets above the diffusion, gate nets below"""
+    source and drain nets above the diffusion, gate nets below, nearest first in the given order"""
     cell = layout.create_cell(name)
     implants = {"nsdm": [], "psdm": [], "lvtn": [], "nwell": []}
     above, below, stems, heads = [], [], [], []
@@ -100,8 +101,9 @@ def device(name, parts):
         x += span
         previous = kind
     # straps, with room for twice as many stubs as nets, since a row above may take every other place
-    above = list(dict.fromkeys(above))
-    below = list(dict.fromkeys(below))
+    rank = {net: index for index, net in enumerate(order)}
+    above = sorted(dict.fromkeys(above), key=lambda net: rank.get(net, -1))
+    below = sorted(dict.fromkeys(below), key=lambda net: rank.get(net, -1))
     width = max(x + 0.3, 2 * PITCH * (len(above) + len(below)) + 0.6)
     straps = []
     for index, net in enumerate(above):
@@ -162,16 +164,19 @@ TGATE = device("tgate", [
 NTAP = {"kind": "ntap", "net": "vdda"}
 PTAP = {"kind": "ptap", "net": "vss"}
 
-# the body taps between strips keep every diffusion within the 15 um latch-up distance
+# the body taps between strips keep every diffusion within the 15 um latch-up distance, and the straps of a
+# matched pair lie on either side of a common one, so that both halves see the same neighbours
 OTA = [
-    device("ota_input_pair", interdigitated("p", 1.5, 18.75, "tail", ("foldn", "foldp"), ("sump", "sumn"), " ".join(["ABBA"] * 8), "tail")),
+    device("ota_input_pair", interdigitated("p", 1.5, 18.75, "tail", ("foldn", "foldp"), ("sump", "sumn"), " ".join(["ABBA"] * 8), "tail"),
+           ["vdda", "foldn", "tail", "foldp", "sump", "tail", "sumn"]),
     device("ota_tail", [NTAP | {"w": 24}, fingers("p", 3, 24, ["vdda", "tail"] * 2 + ["vdda"], "vbp"), NTAP | {"w": 24},
                         fingers("p", 3, 24, ["vdda", "tail"] * 2 + ["vdda"], "vbp"), NTAP | {"w": 24}]),
-    device("ota_top_sources", interdigitated("p", 6, 26, "vdda", ("topp", "topn"), ("vbp", "vbp"), "AB BA AB BA", "vdda")),
+    device("ota_top_sources", interdigitated("p", 6, 26, "vdda", ("topp", "topn"), ("vbp", "vbp"), "AB BA AB BA", "vdda"), ["topp", "vdda", "topn"]),
     device("ota_pcascode", [NTAP | {"w": 10}, fingers("p", 1, 10, ["s", "d", "s"], "g", lvt=True)]),
     device("ota_ncascode", [PTAP | {"w": 10}, fingers("n", 1, 10, ["s", "d", "s"], "g")]),
-    device("ota_fold_sinks", interdigitated("n", 12, 18, "vss", ("foldp", "foldn"), ("vbn", "vbn"), "A B B A", "vss")),
-    device("ota_cm_sinks", interdigitated("n", 3.5, 7, "vss", ("foldp", "foldn"), ("cmctl", "cmctl"), "AB BA", "vss", lvt=True)),
+    device("ota_fold_sinks", interdigitated("n", 12, 18, "vss", ("foldp", "foldn"), ("vbn", "vbn"), "A B B A", "vss"), ["foldp", "vss", "foldn"]),
+    device("ota_cm_sinks", interdigitated("n", 3.5, 7, "vss", ("foldp", "foldn"), ("cmctl", "cmctl"), "AB BA", "vss", lvt=True),
+           ["foldp", "vss", "foldn"]),
     device("cmfb_tail", [NTAP | {"w": 24}, fingers("p", 3, 24, ["vdda", "cmt", "vdda"], "vbp"), NTAP | {"w": 24}]),
     device("cmfb_pair", interdigitated("p", 1, 5, "cmt", ("dsense", "cmctl"), ("sense", "vcmi"), "ABBA", "cmt", lvt=True)),
     device("cmfb_loads", interdigitated("n", 3.5, 3.5, "vss", ("dsense", "cmctl"), ("dsense", "cmctl"), "AB BA", "vss", lvt=True)),
@@ -296,47 +301,79 @@ DDDDDDDDDDDDDDD
 """.split()
 MAIN_LEGEND = {"A": ("outn", "sump"), "B": ("outp", "sumn"), "O": ("aogp", "aocp"), "Q": ("aogn", "aocn"),
                "R": ("refgp", "refcp"), "S": ("refgn", "refcn"), "H": ("vss", "vss"), "K": ("vss", "vss"), "D": ("vss", "vss")}
-# gate and channel nets of one capacitor never on neighbouring tracks
-MAIN_TRACKS = ["aogp", "outn", "refgp", "outp", "aogn", "refgn", "vss", "sump", "aocp", "refcp", "sumn", "aocn", "refcn"]
+# mirrored about vss, so that both halves see the same neighbours; no capacitor has its two plates on
+# neighbouring tracks, and the summing nodes lie between vss and the cref1 channel, which sits on them or on vcmi
+MAIN_TRACKS = ["aogp", "outn", "refgp", "aocp", "refcp", "sump", "vss", "sumn", "refcn", "aocn", "refgn", "outp", "aogn"]
 
 SENSE = ["DPQRSD"]
 SENSE_LEGEND = {"P": ("outp", "sense"), "Q": ("outn", "sense"), "R": ("crgp", "crcp"), "S": ("crgn", "crcn"), "D": ("vss", "vss")}
-SENSE_TRACKS = ["outp", "crgp", "outn", "crgn", "vss", "sense", "crcp", "crcn"]
+SENSE_TRACKS = ["crgp", "outp", "crcp", "sense", "vss", "crcn", "outn", "crgn"]
 
 
-# floorplan: row A hangs below the bus channel, the arrays and row B stand on it
+# floorplan: two rows of amplifier devices hang below the bus channel; the arrays, the switches and the cmfb stand on it
 
 upper = layout.create_cell("integrator1_upper")
-lower, above = [], []
+terminals = []
 
-x = 0.0
-for part in OTA:
-    for nets in CASCODES.get(part["cell"].name, [{}]):
-        top.insert(db.DCellInstArray(part["cell"].cell_index(), db.DTrans(x, -part["top"])))
-        lower += [{"net": nets.get(net, net), "x": (x + 0.3, x + part["width"] - 0.3), "y": level - part["top"], "up": True}
-                  for net, level in part["straps"]]
+
+def place(target, part, x, y, nets, up):
+    target.insert(db.DCellInstArray(part["cell"].cell_index(), db.DTrans(x, y)))
+    return [{"net": nets.get(net, net), "x": (x + 0.3, x + part["width"] - 0.3), "y": y + level, "up": up}
+            for net, level in part["straps"]]
+
+
+def row(target, parts, x, edge, up):
+    """parts side by side from x, hanging from edge (up) or standing on it"""
+    for part, nets in parts:
+        terminals.extend(place(target, part, x, edge - part["top"] if up else edge - part["bottom"], nets, up))
         x += part["width"] + 1.5
+
+
+def switch_row(target, switches, x, edge):
+    """tgates side by side; a strap on the same net as in the cell before is joined to it and gets no stub"""
+    before = None
+    for a, b, en, enb, supply in switches:
+        nets = {"a": a, "b": b, "en": en, "enb": enb, "vdd": supply, "vss": "vss"}
+        y = edge - TGATE["bottom"]
+        for role, level in TGATE["straps"]:
+            if before and before[1][role] == nets[role]:
+                rect(target, "met1", before[0] + TGATE["width"], y + level - 0.15, x, y + level + 0.15)
+            else:
+                terminals.append({"net": nets[role], "x": (x + 0.3, x + TGATE["width"] - 0.3), "y": y + level, "up": False})
+        target.insert(db.DCellInstArray(TGATE["cell"].cell_index(), db.DTrans(x, y)))
+        before = (x, nets)
+        x += TGATE["width"] + 1.5
+
+
+PARTS = {part["cell"].name: part for part in OTA}
+first = [(PARTS["ota_input_pair"], {}), (PARTS["ota_tail"], {})] + [(PARTS[name], nets) for name, group in CASCODES.items() for nets in group] \
+    + [(PARTS["ota_cm_sinks"], {})]
+second = [(PARTS["ota_top_sources"], {}), (PARTS["ota_fold_sinks"], {})]
+row(top, first, 0.0, 0.0, True)
+row(top, second, 0.0, -max(part["top"] - part["bottom"] for part, _ in first) - 2.0, True)
 
 ARRAY_X = 2.8
 ARRAY_Y = 4.0
 ends, well = array(upper, ARRAY_X, ARRAY_Y, MAIN, MAIN_LEGEND, MAIN_TRACKS)
-above += ends
+terminals.extend(ends)
 
-x = well[2] + 7.0
-for switches, supply in ((SWITCHES, "vddd"), (CMFB_SWITCHES, "vdda")):
-    for a, b, en, enb in switches:
-        nets = {"a": a, "b": b, "en": en, "enb": enb, "vdd": supply, "vss": "vss"}
-        upper.insert(db.DCellInstArray(TGATE["cell"].cell_index(), db.DTrans(x, 1.0 - TGATE["bottom"])))
-        above += [{"net": nets[role], "x": (x + 0.3, x + TGATE["width"] - 0.3), "y": level + 1.0 - TGATE["bottom"], "up": False}
-                  for role, level in TGATE["straps"]]
-        x += TGATE["width"] + 1.5
-    x += 5.0
+# switches of one phase side by side, so that they share straps
+switches = sorted([one + ("vddd",) for one in SWITCHES] + [one + ("vdda",) for one in CMFB_SWITCHES], key=lambda one: (one[4], one[2], one[0]))
+half = (len(switches) + 1) // 2
+start = well[2] + 7.0
+height = TGATE["top"] - TGATE["bottom"]
+switch_row(upper, switches[:half], start, 1.0)
+switch_row(upper, switches[half:], start + (TGATE["width"] + 1.5) / 2, 1.0 + height + 2.0)
 
-ends, _ = array(upper, round((x + 5.0) / PITCH) * PITCH, ARRAY_Y, SENSE, SENSE_LEGEND, SENSE_TRACKS)
-above += ends
+# the sense array keeps 4.5 um between its deep n-well and the switches' n-wells
+sense_x = round((start + 2.6) / PITCH) * PITCH
+sense_y = 1.0 + 2 * height + 2.0 + 8.0
+ends, sense_well = array(upper, sense_x, sense_y, SENSE, SENSE_LEGEND, SENSE_TRACKS)
+terminals.extend(ends)
+row(upper, [(PARTS[name], {}) for name in ("cmfb_tail", "cmfb_pair", "cmfb_loads")], sense_well[2] + 7.0, sense_well[1], False)
 
 
-# stubs on the shared grid, fixed ones first
+# stubs on the shared grid: array tracks first, then narrow cells, which have the fewest places
 
 taken = set()
 
@@ -351,7 +388,7 @@ def slot(terminal, parity):
     raise SystemExit(f"no free stub position for {terminal['net']} in {terminal['x']}")
 
 
-for terminal in sorted(above + lower, key=lambda one: not isinstance(one["x"], float)):
+for terminal in sorted(terminals, key=lambda one: 0 if isinstance(one["x"], float) else one["x"][1] - one["x"][0]):
     k = slot(terminal, terminal["up"])
     if k in taken:
         raise SystemExit(f"two stubs at x = {k * PITCH + PITCH / 2:.2f}")
@@ -359,14 +396,19 @@ for terminal in sorted(above + lower, key=lambda one: not isinstance(one["x"], f
     terminal["column"] = k * PITCH + PITCH / 2
 
 
-# bus channel: left-edge packing, one met3 track per net span
+# bus channel: left-edge packing, one met3 track per net span; the summing nodes and the mass get tracks of
+# their own with an empty one on either side, to keep switched nets off them
+
+QUIET = ["mass", "sump", "sumn"]
 
 spans = {}
-for terminal in lower + above:
+for terminal in terminals:
     low, high = spans.get(terminal["net"], (1e9, -1e9))
     spans[terminal["net"]] = (min(low, terminal["column"] - 0.4), max(high, terminal["column"] + 0.4))
 tracks, level = [], {}
 for net, (low, high) in sorted(spans.items(), key=lambda item: item[1]):
+    if net in QUIET:
+        continue
     for index, end in enumerate(tracks):
         if end + 0.6 < low:
             tracks[index] = high
@@ -375,15 +417,18 @@ for net, (low, high) in sorted(spans.items(), key=lambda item: item[1]):
     else:
         tracks.append(high)
         level[net] = len(tracks) - 1
+for net in QUIET:
+    level[net] = len(tracks) + 1
+    tracks += [None, spans[net][1]]
 base = 1.2
-lift = base + len(tracks) * TRACK + 1.0
+lift = base + (len(tracks) + 1) * TRACK + 1.0
 top.insert(db.DCellInstArray(upper.cell_index(), db.DTrans(0, lift)))
 
 for net, (low, high) in spans.items():
     y = base + level[net] * TRACK
     rect(top, "met3", low, y - 0.2, high, y + 0.2)
 
-for terminal in lower + above:
+for terminal in terminals:
     x, y = terminal["column"], base + level[terminal["net"]] * TRACK
     start = terminal["y"] + (0 if terminal["up"] else lift)
     rect(top, "via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
@@ -394,12 +439,12 @@ for terminal in lower + above:
     if not isinstance(terminal["x"], float):
         rect(top, "via", x - 0.075, start - 0.075, x + 0.075, start + 0.075)
 
-PORTS = ("mass outp outn aop aon vcmi vcmo vforce mcm mcm_b mp mp_b mn mn_b r1i r1i_b r1c r1c_b d1h d1h_b d1l d1l_b "
-         "aosc aosc_b aosg aosg_b aotc aotc_b aotg aotg_b rst rst_b cm1 cm1_b cm2 cm2_b vbp vbpc vbnc vbn vdda vddd vss").split()
+with open(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "cells", "integrator1.spice")) as schematic:
+    PORTS = schematic.read().replace("\n+", " ").split("\n")[0].split()[2:]
 for port in PORTS:
     low, _ = spans[port]
     top.shapes(layer["met3.label"]).insert(db.DText(port, db.DTrans(low + 0.2, base + level[port] * TRACK)))
 
 layout.write(OUTPUT)
 box = top.dbbox()
-print(f"{OUTPUT}: {box.width():.1f} x {box.height():.1f} um, {len(tracks)} channel tracks, {len(lower) + len(above)} stubs")
+print(f"{OUTPUT}: {box.width():.1f} x {box.height():.1f} um, {len(tracks)} channel tracks, {len(terminals)} stubs")
