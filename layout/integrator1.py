@@ -125,11 +125,10 @@ def device(name, parts, order=()):
         rect(cell, "li", middle - 0.165, y - 0.15, middle + 0.165, -0.2)
         rect(cell, "mcon", middle - 0.085, y - 0.085, middle + 0.085, y + 0.085)
     merged(cell, "npc", [(middle - 0.185, -0.55, middle + 0.185, -0.18) for _, middle in heads], 0.3)
-    for name_, boxes in implants.items():
+    for implant, boxes in implants.items():
         if boxes:
-            merged(cell, name_, boxes, {"nwell": 1.4, "lvtn": 0.4}.get(name_, 0.4))
-    return {"cell": cell, "straps": straps, "width": width, "bottom": straps[-1][1] - 0.15 if below else -0.44,
-            "top": height + 0.5 + len(above) * STRAP}
+            merged(cell, implant, boxes, 1.4 if implant == "nwell" else 0.4)
+    return {"cell": cell, "straps": straps, "width": width, "bottom": straps[-1][1] - 0.15, "top": height + 0.5 + len(above) * STRAP}
 
 
 def interdigitated(kind, length, width, source, drains, gates, pattern, dummy, lvt=False):
