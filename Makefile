@@ -12,7 +12,7 @@ RTL_TEST_HOLDS = 256 4 0
 
 PYTHON_EXE ?= python3
 
-.PHONY: all cosim synth layout rtl-test test loop clean
+.PHONY: all cosim synth layout rtl-test test loop crossings clean
 
 all: cosim synth layout
 
@@ -57,7 +57,26 @@ test: cosim
 loop: cosim
 	signoff sim signoff/orpine.toml loop --corner tt
 
-build build/synth build/rtl build/gds:
+# crossing corners, outside CI: each block's shortest bench once at each crossing, two
+# simulations at a time
+CROSSINGS_CONFIG = crossings/orpine.toml
+CROSSINGS = ff_hot_1v62,ff_cold_1v98,ss_hot_1v98,ss_cold_rc_low,ff_hot_rc_high
+
+# the longest bench goes first, so the short ones fill the other core behind it
+CROSSING_BENCHES = chargegain switch clockdrv ota1 ota2 startup qref comparator electrode
+
+# signoff prints each row's verdict at each crossing, and leaves its table in build/crossings/crossings/spec
+crossings: | build/crossings
+	@start=$$(date +%s); \
+	echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ', with local changes')" \
+	  > build/crossings/run.txt; \
+	echo "signoff sim $(CROSSINGS_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 2" | tee -a build/crossings/run.txt; \
+	signoff sim $(CROSSINGS_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 2 --out build/crossings/crossings \
+	  > build/crossings/crossings.log 2>&1; \
+	grep -E "^(row |SIGNOFF)" build/crossings/crossings.log || true; \
+	echo "$$(( ($$(date +%s) - start) / 60 )) minutes" | tee -a build/crossings/run.txt
+
+build build/synth build/rtl build/gds build/crossings:
 	mkdir -p $@
 
 clean:
