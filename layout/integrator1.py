@@ -250,7 +250,6 @@ def array(target, x0, y0, rows, legend, tracks):
     rect(target, "dnwell", *well)
     ring = db.Region(db.Box(db.DBox(well[0] - 0.4, well[1] - 0.4, well[2] + 0.4, well[3] + 0.4).to_itype(layout.dbu)))
     holes = db.Region([db.Box(db.DBox(*one).to_itype(layout.dbu)) for one in islands])
-    # rectangles, because Magic splits a well polygon with many holes
     target.shapes(layer["nwell"]).insert((ring - holes).decompose_trapezoids_to_region())
 
     # n-well ties on all four sides, since Magic looks for a tap near every part of the well
