@@ -157,16 +157,18 @@ TGATE = device("tgate", [
     {"kind": "ptap", "net": "vss", "w": 1.0},
     fingers("n", 0.15, 1.0, ["a", "b"], "en", lvt=True),
     fingers("n", 0.15, 0.5, ["b", "b"], "enb", lvt=True),
-    {"kind": "p", "l": 0.35, "w": 4.0, "regions": ["b", "b", "a", "b"], "gates": ["en", "enb", "enb"], "lvt": True},
-    {"kind": "ntap", "net": "vdd", "w": 4.0}])
+    fingers("p", 0.35, 4.0, ["b", "b"], "en", lvt=True),
+    fingers("p", 0.35, 8.0, ["b", "a"], "enb", lvt=True),
+    {"kind": "ntap", "net": "vdd", "w": 8.0}])
 
 NTAP = {"kind": "ntap", "net": "vdda"}
 PTAP = {"kind": "ptap", "net": "vss"}
 
-# the body taps between strips keep every diffusion within the 15 um latch-up distance, and the straps of a
-# matched pair lie on either side of a common one, so that both halves see the same neighbours
+# fingers as wide as the schematic's, since the models are binned by width; the body taps between strips keep
+# every diffusion within the 15 um latch-up distance, and the straps of a matched pair lie on either side of a
+# common one, so that both halves see the same neighbours
 OTA = [
-    device("ota_input_pair", interdigitated("p", 1.5, 18.75, "tail", ("foldn", "foldp"), ("sump", "sumn"), " ".join(["ABBA"] * 8), "tail"),
+    device("ota_input_pair", interdigitated("p", 1.5, 20, "tail", ("foldn", "foldp"), ("sump", "sumn"), " ".join(["ABBA"] * 7 + ["AB"]), "tail"),
            ["vdda", "foldn", "tail", "foldp", "sump", "tail", "sumn"]),
     device("ota_tail", [NTAP | {"w": 24}, fingers("p", 3, 24, ["vdda", "tail"] * 2 + ["vdda"], "vbp"), NTAP | {"w": 24},
                         fingers("p", 3, 24, ["vdda", "tail"] * 2 + ["vdda"], "vbp"), NTAP | {"w": 24}]),
@@ -174,11 +176,12 @@ OTA = [
     device("ota_pcascode", [NTAP | {"w": 10}, fingers("p", 1, 10, ["s", "d", "s"], "g", lvt=True)]),
     device("ota_ncascode", [PTAP | {"w": 10}, fingers("n", 1, 10, ["s", "d", "s"], "g")]),
     device("ota_fold_sinks", interdigitated("n", 12, 18, "vss", ("foldp", "foldn"), ("vbn", "vbn"), "A B B A", "vss"), ["foldp", "vss", "foldn"]),
-    device("ota_cm_sinks", interdigitated("n", 3.5, 7, "vss", ("foldp", "foldn"), ("cmctl", "cmctl"), "AB BA", "vss", lvt=True),
-           ["foldp", "vss", "foldn"]),
+    device("ota_cm_sinks", [PTAP | {"w": 28}, {"kind": "n", "l": 3.5, "w": 28, "regions": ["foldp", "vss", "foldn"], "gates": ["cmctl"] * 2,
+                                                "lvt": True}, PTAP | {"w": 28}], ["foldp", "vss", "foldn"]),
     device("cmfb_tail", [NTAP | {"w": 24}, fingers("p", 3, 24, ["vdda", "cmt", "vdda"], "vbp"), NTAP | {"w": 24}]),
-    device("cmfb_pair", interdigitated("p", 1, 5, "cmt", ("dsense", "cmctl"), ("sense", "vcmi"), "ABBA", "cmt", lvt=True)),
-    device("cmfb_loads", interdigitated("n", 3.5, 3.5, "vss", ("dsense", "cmctl"), ("dsense", "cmctl"), "AB BA", "vss", lvt=True)),
+    device("cmfb_pair", interdigitated("p", 1, 10, "cmt", ("dsense", "cmctl"), ("sense", "vcmi"), "AB", "cmt", lvt=True)),
+    device("cmfb_loads", [PTAP | {"w": 14}, {"kind": "n", "l": 3.5, "w": 14, "regions": ["dsense", "vss", "cmctl"], "gates": ["dsense", "cmctl"],
+                                             "lvt": True}, PTAP | {"w": 14}]),
 ]
 CASCODES = {"ota_pcascode": [{"s": "topp", "d": "outp", "g": "vbpc"}, {"s": "topn", "d": "outn", "g": "vbpc"}],
             "ota_ncascode": [{"s": "foldp", "d": "outp", "g": "vbnc"}, {"s": "foldn", "d": "outn", "g": "vbnc"}]}
