@@ -6,7 +6,7 @@ import klayout.db as db
 OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/integrator1.gds"
 
 LAYERS = {"dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
-          "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "li": (67, 20), "mcon": (67, 44),
+          "npc": (95, 20), "rpm": (86, 20), "polyres": (66, 13), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "li": (67, 20), "mcon": (67, 44),
           "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "met3.label": (70, 5)}
 
 # gate-capacitor unit, w = l
@@ -183,6 +183,68 @@ OTA = [
     device("cmfb_loads", [PTAP | {"w": 14}, {"kind": "n", "l": 3.5, "w": 14, "regions": ["dsense", "vss", "cmctl"], "gates": ["dsense", "cmctl"],
                                              "lvt": True}, PTAP | {"w": 14}]),
 ]
+
+def resistor_chain(name, length, nets):
+    """res_high_po, w = 0.35, in a serpentine of horizontal segments; the marker (66/13) is as long as the schematic's l,
+    since Magic reports the body between the terminals plus their 0.08 um reach into it"""
+    cell = layout.create_cell(name)
+    head, end = 2.3, 0.3
+    first, rest, mid, last = nets
+    rows = [(2.0, end), (1.0, end), (0.0, end + 4.0)]
+    terminals = []
+    for y, x in rows:
+        rect(cell, "poly", x, y - 0.175, x + 2 * head + length, y + 0.175)
+        rect(cell, "polyres", x + head, y - 0.175, x + head + length, y + 0.175)
+        for left in (x, x + head + length):
+            rect(cell, "licon", left + 0.2, y - 0.095, left + 2.2, y + 0.095)
+            rect(cell, "li", left, y - 0.175, left + head, y + 0.175)
+            terminals.append((left, y))
+    right = rows[2][1] + 2 * head + length
+    box = (-0.05, -0.375, right + 0.35, 2.375)
+    for implant in ("rpm", "psdm"):
+        rect(cell, implant, *box)
+    rect(cell, "npc", 0.15, -0.275, right + 0.15, 2.275)
+
+    # joins: segments 1 and 2 at the right, 2 and 3 at the left
+    width = right + 0.3
+    straps = [(first, 3.0), (rest, 3.7), (last, 4.4)]
+    for net, y in straps:
+        rect(cell, "met1", 0, y - 0.15, width, y + 0.15)
+    stems = [(terminals[0][0] + 1.0, 2.0, 3.0), (terminals[1][0] + 1.2, 1.0, 3.7), (terminals[5][0] + 1.2, 0.0, 4.4)]
+    for x, low, high in stems:
+        rect(cell, "li", x - 0.175, low - 0.175, x + 0.175, high + 0.15)
+        rect(cell, "mcon", x - 0.085, high - 0.085, x + 0.085, high + 0.085)
+    x = terminals[2][0] + 0.45
+    rect(cell, "li", x - 0.175, -0.175, x + 0.175, 1.175)
+    rect(cell, "li", x - 0.175, -0.175, terminals[4][0] + head, 0.175)
+    return {"cell": cell, "straps": straps, "width": width, "bottom": -0.5, "top": 4.8}
+
+
+# input common-mode hold; the sense and reference pairs in strips of eight fingers, so every diffusion is near a tap
+SENSE_STRIPS = ["AABBBBAA", "BBAAAABB", "BBAAAABB", "AABBBBAA"]
+
+
+def pair_strips(gates, drain, strips):
+    parts = [NTAP | {"w": 10}]
+    for strip in strips:
+        regions = ["htail"] + [drain, "htail"] * (len(strip) // 2)
+        parts += [{"kind": "p", "l": 0.5, "w": 10, "regions": regions, "gates": [gates[letter] for letter in strip]}, NTAP | {"w": 10}]
+    return parts
+
+
+HOLD = [
+    resistor_chain("hold_rest", 100, ("vcmo", "rest", "mid", "vforce")),
+    device("hold_tail", [NTAP | {"w": 24}, fingers("p", 3, 24, ["vdda", "htail"] * 2 + ["vdda"], "vbp"), NTAP | {"w": 24}]),
+    device("hold_sense", pair_strips({"A": "sump", "B": "sumn"}, "hfold", SENSE_STRIPS), ["vdda", "hfold", "htail", "sump", "sumn"]),
+    device("hold_reference", pair_strips({"A": "vcmi", "B": "vcmi"}, "hmirror", SENSE_STRIPS), ["vdda", "hmirror", "htail"]),
+    device("hold_mirror", [PTAP | {"w": 8}, fingers("n", 2, 8, ["vss", "hmirror", "vss"], "hmirror", lvt=True), PTAP | {"w": 8},
+                           fingers("n", 2, 8, ["vss", "hfold"] * 2 + ["vss"], "hmirror", lvt=True), PTAP | {"w": 8}]),
+    device("hold_cascode", [PTAP | {"w": 10}, fingers("n", 1, 10, ["hfold", "drive"], "vbnc"), PTAP | {"w": 10}]),
+    device("hold_source", [NTAP | {"w": 20}, fingers("p", 6, 20, ["vdda", "drive", "vdda"], "zero", lvt=True), NTAP | {"w": 20},
+                           fingers("p", 6, 20, ["vdda", "drive", "vdda"], "zero", lvt=True), NTAP | {"w": 20}]),
+    device("hold_store", [PTAP | {"w": 10}, fingers("n", 10, 10, ["vss", "vss"], "zero", lvt=True), PTAP | {"w": 10}]),
+]
+
 CASCODES = {"ota_pcascode": [{"s": "topp", "d": "outp", "g": "vbpc"}, {"s": "topn", "d": "outn", "g": "vbpc"}],
             "ota_ncascode": [{"s": "foldp", "d": "outp", "g": "vbnc"}, {"s": "foldn", "d": "outn", "g": "vbnc"}]}
 
@@ -193,6 +255,7 @@ SWITCHES = [
     ("vcmo", "refgp", "d1h", "d1h_b"), ("vforce", "refgp", "d1l", "d1l_b"), ("vforce", "refgn", "d1h", "d1h_b"), ("vcmo", "refgn", "d1l", "d1l_b"),
     ("vcmi", "aocp", "aosc", "aosc_b"), ("vcmi", "aocn", "aosc", "aosc_b"), ("outn", "aogp", "aosg", "aosg_b"), ("outp", "aogn", "aosg", "aosg_b"),
     ("aop", "aocp", "aotc", "aotc_b"), ("aon", "aocn", "aotc", "aotc_b"), ("vcmo", "aogp", "aotg", "aotg_b"), ("vcmo", "aogn", "aotg", "aotg_b"),
+    ("drive", "zero", "mcm", "mcm_b"), ("rest", "hold", "mcm", "mcm_b"), ("drive", "hold", "r1i", "r1i_b"),
     ("vcmo", "outp", "rst", "rst_b"), ("vcmo", "outn", "rst", "rst_b"), ("vcmi", "sump", "rst", "rst_b"), ("vcmi", "sumn", "rst", "rst_b"),
 ]
 CMFB_SWITCHES = [
@@ -284,27 +347,29 @@ def array(target, x0, y0, rows, legend, tracks):
     return ends, well
 
 
-# am1 (A, B), ao (O, Q), cref1 (R, S), hold pair (H, K, dummies until the hold is drawn), dummies (D)
+# am1 (A, B), ao (O, Q), cref1 (R, S), hold pair (H, K), dummies (D); every group is point-symmetric about the
+# middle unit but ao, whose two halves each add a triangle of three units around it, so every centroid is exact
 MAIN = """
-DDDDDDDDDDDDDDD
-DOBABABKBABAABD
-DBAABBBQOAABAAD
-DRAQBASAABBKBHD
-DABBQAABBABHRAD
-DABBOBAAABABBSD
-DBHBAAADSABAQBD
-DAABBABARBAOBAD
-DQBAABOBABAQABD
-DAAABKBOBABABBD
-DSBBABARABABOAD
-DBHAAKBBBAAQABD
-DDDDDDDDDDDDDDD
+DDDDDDDDDDDDDDDDD
+DDBAOBBKAABABSAQD
+DHABDQKDABBSAADBD
+DDDABBABBARAAHBDD
+DBARBKDBBHAABOADD
+DABBABBAOQAAABABD
+DABBABAQDOABABBAD
+DBABAAAOQABBABBAD
+DDAOBAAHBBDKBRABD
+DDBHAARABBABBADDD
+DBDAASBBADKQDBAHD
+DQASBABAAKBBOABDD
+DDDDDDDDDDDDDDDDD
 """.split()
 MAIN_LEGEND = {"A": ("outn", "sump"), "B": ("outp", "sumn"), "O": ("aogp", "aocp"), "Q": ("aogn", "aocn"),
-               "R": ("refgp", "refcp"), "S": ("refgn", "refcn"), "H": ("vss", "vss"), "K": ("vss", "vss"), "D": ("vss", "vss")}
+               "R": ("refgp", "refcp"), "S": ("refgn", "refcn"), "H": ("hold", "sump"), "K": ("hold", "sumn"), "D": ("vss", "vss")}
 # mirrored about vss, so that both halves see the same neighbours; no capacitor has its two plates on
-# neighbouring tracks, and the summing nodes lie between vss and the cref1 channel, which sits on them or on vcmi
-MAIN_TRACKS = ["aogp", "outn", "refgp", "aocp", "refcp", "sump", "vss", "sumn", "refcn", "aocn", "refgn", "outp", "aogn"]
+# neighbouring tracks, and the summing nodes lie between vss and the cref1 channel, which sits on them or on vcmi.
+# The hold gate takes the last place, between the ao gates of two columns
+MAIN_TRACKS = ["aogp", "outn", "refgp", "aocp", "refcp", "sump", "vss", "sumn", "refcn", "aocn", "refgn", "outp", "aogn", "hold"]
 
 SENSE = ["DPQRSD"]
 SENSE_LEGEND = {"P": ("outp", "sense"), "Q": ("outn", "sense"), "R": ("crgp", "crcp"), "S": ("crgn", "crcn"), "D": ("vss", "vss")}
@@ -351,7 +416,9 @@ first = [(PARTS["ota_input_pair"], {}), (PARTS["ota_tail"], {})] + [(PARTS[name]
     + [(PARTS["ota_cm_sinks"], {})]
 second = [(PARTS["ota_top_sources"], {}), (PARTS["ota_fold_sinks"], {})]
 row(top, first, 0.0, 0.0, True)
-row(top, second, 0.0, -max(part["top"] - part["bottom"] for part, _ in first) - 2.0, True)
+second_edge = -max(part["top"] - part["bottom"] for part, _ in first) - 2.0
+row(top, second, 0.0, second_edge, True)
+row(top, [(part, {}) for part in HOLD], 0.0, second_edge - max(part["top"] - part["bottom"] for part, _ in second) - 2.0, True)
 
 ARRAY_X = 2.8
 ARRAY_Y = 4.0
@@ -361,7 +428,8 @@ terminals.extend(ends)
 # switches of one phase side by side, so that they share straps
 switches = sorted([one + ("vddd",) for one in SWITCHES] + [one + ("vdda",) for one in CMFB_SWITCHES], key=lambda one: (one[4], one[2], one[0]))
 half = (len(switches) + 1) // 2
-start = well[2] + 7.0
+# the switches start past the ota cascodes and the cmfb sinks, whose narrow cells take most stub places there
+start = well[2] + 33.6
 height = TGATE["top"] - TGATE["bottom"]
 switch_row(upper, switches[:half], start, 1.0)
 switch_row(upper, switches[half:], start + (TGATE["width"] + 1.5) / 2, 1.0 + height + 2.0)
