@@ -12,9 +12,9 @@ RTL_TEST_HOLDS = 256 4 0
 
 PYTHON_EXE ?= python3
 
-.PHONY: all cosim synth layout rtl-test test loop crossings clean
+.PHONY: all cosim synth layout extract rtl-test test loop crossings clean
 
-all: cosim synth layout
+all: cosim synth layout extract
 
 cosim: build/phasegen.vvp build/phasegen_loop.vvp
 
@@ -33,6 +33,13 @@ layout: build/gds/integrator1.gds
 
 build/gds/integrator1.gds: layout/integrator1.py cells/integrator1.spice | build/gds
 	$(PYTHON_EXE) layout/integrator1.py $@
+
+# Magic's netlist of the drawn block, then one instance for each set of parallel devices
+extract: build/extracted/integrator1_merged.spice
+
+build/extracted/integrator1_merged.spice: build/gds/integrator1.gds tools/merge_parallel.py
+	signoff extract signoff/integrator1.toml integrator1
+	python3 tools/merge_parallel.py build/extracted/integrator1.spice $@
 
 # one line, failures = N, summed over the hold-off lengths; a run that breaks exits non-zero
 rtl-test: | build/rtl

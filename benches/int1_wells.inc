@@ -8,3 +8,14 @@ cjrefcn refcn dnw 100f
 cjaocp aocp dnw 175f
 cjaocn aocn dnw 175f
 .ends int1_wells
+
+* the same junctions on the drawn block: its extraction carries Magic's area term, 8.4 fF a unit
+* (519 fF on each summing node), so only the rest of the 25 fF is added here
+.subckt int1_wells_drawn sump sumn refcp refcn aocp aocn dnw
+cjsump sump dnw 1031f
+cjsumn sumn dnw 1031f
+cjrefcp refcp dnw 66f
+cjrefcn refcn dnw 66f
+cjaocp aocp dnw 115f
+cjaocn aocn dnw 115f
+.ends int1_wells_drawn

@@ -1,8 +1,8 @@
 orpine loop at 0.25 FS, transistors
 .param vdd=1.8 vddd=1.8
-* gear, because the trapezoidal method chatters on the first switch edges; reltol 3e-4 (the
+* gear, because the trapezoidal method chatters on the first switch edges; reltol 1e-3 (the
 * project's is 1e-4) is checked with trtol below; klu gave the same states as the sparse solver
-.options method=gear reltol=3e-4 klu
+.options method=gear reltol=1e-3 klu
 .include sensor_params.spice
 .include sensor.inc
 .include phasegen.inc
@@ -40,7 +40,7 @@ vrst rst_src 0 pwl(0 0 0.3u 0 0.302u {vddd})
 rrst rst_src rst_n 1k
 
 xdut clk rst_n ibias vcmi vcmo vforce e1 e3 mass bit vdda vddd 0 orpine
-xwells1 xdut.xint1.sump xdut.xint1.sumn xdut.xint1.refcp xdut.xint1.refcn xdut.xint1.aocp xdut.xint1.aocn vdda int1_wells
+xwells1 xdut.xint1.sump xdut.xint1.sumn xdut.xint1.refcp xdut.xint1.refcn xdut.xint1.aocp xdut.xint1.aocn vdda int1_wells_drawn
 xgate least xdut.out1n xdut.xint1.sump xdut.out1p xdut.xint1.sumn xdut.xint1.refgp xdut.xint1.refcp
 + xdut.xint1.refgn xdut.xint1.refcn xdut.xint1.aogp xdut.xint1.aocp xdut.xint1.aogn xdut.xint1.aocn
 + xdut.xint1.sense xdut.xint1.crgp xdut.xint1.crcp xdut.xint1.crgn xdut.xint1.crcn
@@ -58,10 +58,10 @@ cbit bit 0 100f
 .tran 40n 502u
 
 .control
-* ngspice cuts trtol to 1 in any deck with XSPICE devices; at 20 the first six frames kept
-* the same bits, with u1 within 0.07 mV and u2 within 0.05 mV of a run at reltol 1e-4 and
-* trtol 7, in 55% of that run's time
-set xtrtol=20
+* ngspice cuts trtol to 1 in any deck with XSPICE devices; at 50 with reltol 1e-3 the first
+* five frames kept the same bits, with u1 within 0.09 mV and u2 within 0.06 mV of a run at
+* reltol 1e-4 and trtol 7, in a fifth of that run's iterations
+set xtrtol=50
 save v(bit) i(vdda) i(vddd) i(vforce) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n) v(xsensor.pos) v(least) v(xdut.xint1.hold)
 run
 wrdata loop.dat v(bit) i(vdda) i(vddd) i(vforce) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n) v(xsensor.pos) v(least) v(xdut.xint1.hold)

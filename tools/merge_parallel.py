@@ -1,0 +1,118 @@
+"""Merge parallel identical MOSFETs of an extracted netlist into one instance with m.
+
+Magic writes every unit of a gate-capacitor array and every finger of a split transistor as a device
+of its own, and ngspice then evaluates each one at every iteration. Devices with the same gate, bulk,
+model and sizes across the same pair of channel nets carry the same current and charge, so one
+instance with m = count and the mean junction areas simulates them exactly.
+"""
+
+import argparse
+import re
+import sys
+
+SCALE = {"": 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
+JUNCTION = ("ad", "as", "pd", "ps")
+
+
+class NetlistError(Exception):
+    pass
+
+
+def value(text):
+    match = NUMBER.match(text)
+    if not match:
+        raise NetlistError(f"not a number: {text}")
+    return float(match.group(1)) * SCALE[(match.group(2) or "").lower()]
+
+
+def logical_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+"):
+            if not lines:
+                raise NetlistError("continuation line before any statement")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def is_mosfet(tokens):
+    return len(tokens) >= 6 and tokens[0][0] in "Xx" and "fet" in tokens[5] and "=" not in tokens[5]
+
+
+def device(tokens):
+    drain, gate, source, bulk, model = tokens[1:6]
+    params = {}
+    for item in tokens[6:]:
+        if "=" not in item:
+            raise NetlistError(f"{tokens[0]}: parameter without a value: {item}")
+        name, text = item.split("=", 1)
+        params[name.lower()] = text
+    for name in ("w", "l"):
+        if name not in params:
+            raise NetlistError(f"{tokens[0]}: no {name}")
+    count = value(params.pop("m", "1"))
+    junctions = {name: value(params.pop(name)) for name in JUNCTION if name in params}
+    sizes = tuple(sorted((name, value(text)) for name, text in params.items()))
+    key = (tuple(sorted((drain, source))), gate, bulk, model, sizes, tuple(sorted(junctions)))
+    return key, count, junctions, params
+
+
+def merge(text):
+    lines = logical_lines(text)
+    groups = {}
+    order = []
+    for line in lines:
+        tokens = line.split()
+        if not is_mosfet(tokens):
+            order.append(line)
+            continue
+        key, count, junctions, params = device(tokens)
+        if key not in groups:
+            groups[key] = {"tokens": tokens, "params": params, "count": 0.0, "sums": dict.fromkeys(junctions, 0.0)}
+            order.append(key)
+        group = groups[key]
+        group["count"] += count
+        for name, area in junctions.items():
+            group["sums"][name] += area * count
+
+    out = []
+    for item in order:
+        if isinstance(item, str):
+            out.append(item)
+            continue
+        group = groups[item]
+        count = group["count"]
+        words = group["tokens"][:6] + [f"{name}={text}" for name, text in group["params"].items()]
+        words += [f"{name}={group['sums'][name] / count:.6g}" for name in JUNCTION if name in group["sums"]]
+        if count != 1:
+            words.append(f"m={count:g}")
+        out.append(" ".join(words))
+    devices_in = sum(group["count"] for group in groups.values())
+    return "\n".join(out) + "\n", int(devices_in), len(groups)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("netlist")
+    parser.add_argument("output")
+    args = parser.parse_args()
+    try:
+        with open(args.netlist) as handle:
+            text = handle.read()
+        merged, devices_in, devices_out = merge(text)
+        if devices_in == 0:
+            raise NetlistError(f"{args.netlist}: no MOSFET found")
+    except (OSError, NetlistError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    with open(args.output, "w") as handle:
+        handle.write(f"* written by tools/merge_parallel.py from {args.netlist}\n" + merged)
+    print(f"{args.output}: {devices_in} devices as {devices_out} instances")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
