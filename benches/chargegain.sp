@@ -1,7 +1,8 @@
 orpine first integrator charge gain against ao/am1
 .param vdd=1.8 vddd=1.8
-* gear, because the trapezoidal method chatters on the first switch edges
-.options method=gear
+* gear, because the trapezoidal method chatters on the first switch edges; reltol 1e-3 read
+* 0.613% at tt against 0.610% at the project's 1e-4, in a third of the time
+.options method=gear reltol=1e-3
 .include sensor_params.spice
 .include int1_wells.inc
 .include int1_fixture.inc

@@ -29,10 +29,11 @@ def test_known_answer():
     nodes, params = found["X0"]
     assert nodes == ["a", "g", "a", "a", "sky130_fd_pr__nfet_01v8_lvt"]
     assert float(params["m"]) == 3
+    assert float(params["mult"]) == 3
     assert float(params["as"]) == pytest.approx(3.0)
     assert float(params["ps"]) == pytest.approx(50 / 3, rel=1e-4)
     assert float(params["ad"]) == pytest.approx(2.0)
-    assert "m" not in found["X3"][1]
+    assert "m" not in found["X3"][1] and "mult" not in found["X3"][1]
     assert "m" not in found["X6"][1]
 
 
@@ -61,6 +62,7 @@ def test_no_merge_across_nets_or_sizes():
     "X0 a g a a sky130_fd_pr__nfet_01v8_lvt l=6.5",
     "X0 a g a a sky130_fd_pr__nfet_01v8_lvt w=6.5u5 l=6.5",
     "X0 a g a a sky130_fd_pr__nfet_01v8_lvt w=6.5 l=6.5 as",
+    "X0 a g a a sky130_fd_pr__nfet_01v8_lvt w=6.5 l=6.5 m=2 mult=3",
 ])
 def test_garbled_device_fails(line):
     with pytest.raises(merge_parallel.NetlistError):

@@ -3,7 +3,9 @@
 Magic writes every unit of a gate-capacitor array and every finger of a split transistor as a device
 of its own, and ngspice then evaluates each one at every iteration. Devices with the same gate, bulk,
 model and sizes across the same pair of channel nets carry the same current and charge, so one
-instance with m = count and the mean junction areas simulates them exactly.
+instance with m = count and the mean junction areas simulates them exactly. The kit's models scale
+their mismatch by 1/sqrt(w l mult), so the instance also gets mult = count: the group then varies as
+the mean of its units does, where m alone would give it the spread of a single unit.
 """
 
 import argparse
@@ -54,6 +56,8 @@ def device(tokens):
         if name not in params:
             raise NetlistError(f"{tokens[0]}: no {name}")
     count = value(params.pop("m", "1"))
+    if value(params.pop("mult", "1")) not in (1.0, count):
+        raise NetlistError(f"{tokens[0]}: mult differs from m")
     junctions = {name: value(params.pop(name)) for name in JUNCTION if name in params}
     sizes = tuple(sorted((name, value(text)) for name, text in params.items()))
     key = (tuple(sorted((drain, source))), gate, bulk, model, sizes, tuple(sorted(junctions)))
@@ -88,7 +92,7 @@ def merge(text):
         words = group["tokens"][:6] + [f"{name}={text}" for name, text in group["params"].items()]
         words += [f"{name}={group['sums'][name] / count:.6g}" for name in JUNCTION if name in group["sums"]]
         if count != 1:
-            words.append(f"m={count:g}")
+            words += [f"m={count:g}", f"mult={count:g}"]
         out.append(" ".join(words))
     devices_in = sum(group["count"] for group in groups.values())
     return "\n".join(out) + "\n", int(devices_in), len(groups)

@@ -126,3 +126,13 @@ Fix: in the step run the sense pair sits on the OTA gates and the zeroing path i
 Symptom: with the hold in place, 30 samples at tt (seeds 1 to 30) read a mean of -0.27% and a sigma of 0.54%, a bound of 1.89% against 1.5%. With no mismatch the bench reads -0.21%.
 Cause: the hold returns the summing nodes' common mode to its level at the end of h2, about 2 mV above vcmi, not to vcmi, so the mass still meets the first input off its own level and turns each sample's spread into differential charge; the mass switch's injection at h5 adds to it. The offset bench now reads one drift frame right after reset, so that a sample takes about a minute; in two samples the drift fell by about 10% a frame over frames 2 to 6, so this window reads up to 11% away from the old five-frame mean, in either direction.
 Fix: none within this revision. The row stays pending after three recorded attempts; zeroing the hold against vcmi (sense gates switched to vcmi in h7 to h2) is the candidate.
+
+## Loop run time with the drawn first integrator
+Symptom: five frames of the loop took 94 s on the schematic and 123 s with Magic's extraction of the first integrator, about 52 minutes a corner, against a 15-minute aim.
+Cause: 71 of the 92 s of analysis went to loading the devices. Magic writes each of the 561 units and fingers of the drawn block as a device of its own, and the loop took 5.6 Newton iterations a time point at reltol 3e-4 and trtol 20.
+Fix: tools/merge_parallel.py folds parallel devices of equal size into one instance with m (561 to 180), whose first five frames matched the unmerged netlist within 6 uV on u1 and 12 uV on u2; and reltol 1e-3 with trtol 50, checked over five frames against reltol 1e-4 and trtol 7: same bits, u1 within 0.09 mV and u2 within 0.06 mV, in a fifth of the iterations. A step ceiling of 250 ns and looser abstol and vntol saved nothing.
+
+## Mismatch of merged devices
+Symptom: with the merged extraction of the first integrator, the offset bench read a sigma of 1.07% over 30 samples at tt, twice the schematic's 0.54%.
+Cause: an instance with m = 56 takes one mismatch draw, and the kit's models scale that draw by 1/sqrt(w l mult), where mult stayed 1, so each merged group varied as much as one of its units.
+Fix: tools/merge_parallel.py gives each merged instance mult equal to m, so the group varies as the mean of its units. The same 30 samples then read a sigma of 0.67%.
