@@ -1,8 +1,8 @@
 orpine loop at 0.25 FS, transistors
 .param vdd=1.8 vddd=1.8
-* gear, because the trapezoidal method chatters on the first switch edges; reltol 1e-3 (the
+* gear, because the trapezoidal method chatters on the first switch edges; reltol 3e-4 (the
 * project's is 1e-4) is checked with trtol below; klu gave the same states as the sparse solver
-.options method=gear reltol=1e-3 klu
+.options method=gear reltol=3e-4 klu
 .include sensor_params.spice
 .include sensor.inc
 .include phasegen.inc
@@ -58,10 +58,10 @@ cbit bit 0 100f
 .tran 40n 502u
 
 .control
-* ngspice cuts trtol to 1 in any deck with XSPICE devices; at 50 with reltol 1e-3 the first
-* five frames kept the same bits, with u1 within 0.09 mV and u2 within 0.06 mV of a run at
-* reltol 1e-4 and trtol 7, in a fifth of that run's iterations
-set xtrtol=50
+* ngspice cuts trtol to 1 in any deck with XSPICE devices; at 20 the first 30 frames at ff_hot
+* kept the same bits as a run at reltol 1e-4 and trtol 7, with u1 within 0.12 mV and u2 within
+* 0.36 mV; trtol 50 or reltol 1e-3 let the comparator decide wrongly within five frames
+set xtrtol=20
 save v(bit) i(vdda) i(vddd) i(vforce) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n) v(xsensor.pos) v(least) v(xdut.xint1.hold)
 run
 wrdata loop.dat v(bit) i(vdda) i(vddd) i(vforce) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n) v(xsensor.pos) v(least) v(xdut.xint1.hold)

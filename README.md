@@ -27,17 +27,19 @@ Two commands do the set-up on a fresh machine:
 | `make loop` | builds the phase generator for d_cosim and runs the whole loop at the typical corner (`signoff sim signoff/orpine.toml loop --corner tt`) |
 | `make test` | runs the measurement scripts' tests (pytest) and the phase generator's self-checking testbench in Icarus |
 
-`.ci/run` installs what it needs, builds everything (`make all`), runs `make test`, then runs `signoff run` on every configuration in signoff/ and prints signoff/pending.
+`.ci/run` installs what it needs, builds everything (`make all`: the phase generator, its synthesis, the layout of the first integrator and its extraction), runs `make test`, then runs `signoff run` on every configuration in signoff/ and prints signoff/pending.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| cells/ | one block a file: ota, cmfb, bias, tgate, gatecap, integrator1, integrator2, comparator, clockdrv, electrode, and the top level orpine |
+| cells/ | one block a file: ota and cmfb (each a core cell of devices and a wrapper with wire loads), bias, tgate, gatecap, one array cell for each of Am1, Ao, Cref1, Am2 and Cref2, cmhold, integrator1, integrator2, comparator, clockdrv, electrode, and the top level orpine |
+| layout/ | integrator1.py, the klayout.db script of the drawn first integrator, and plot.py, which draws doc/integrator1_layout.png |
 | rtl/ | phasegen.sv, the phase generator |
 | benches/ | ngspice decks, the sensor model (sensor.inc) and its constants (sensor_params.spice), the d_cosim wrapper of the phase generator |
-| tools/ | measurement scripts that the benches run after ngspice, the Yosys script, the logic bench wrapper |
-| tests/ | pytest cases of the measurement scripts, the phase generator testbench |
+| tools/ | measurement scripts that the benches run after ngspice, merge_parallel.py (one instance for each set of parallel devices of the extraction), the Yosys script, the logic bench wrapper |
+| tests/ | pytest cases of the measurement scripts and of merge_parallel.py (inputs in tests/cases/), the phase generator testbench, and the planted faults in tests/faults/ |
+| crossings/ | orpine.toml, the crossing corners that `make crossings` runs outside CI (doc/crossings.md) |
 | signoff/ | the configuration, the locked limits and the pending list |
 
 ## Results
