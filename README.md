@@ -40,46 +40,73 @@ Two commands do the set-up on a fresh machine:
 | tools/ | measurement scripts that the benches run after ngspice, merge_parallel.py (one instance for each set of parallel devices of the extraction), the Yosys script, the logic bench wrapper |
 | tests/ | pytest cases of the measurement scripts and of merge_parallel.py (inputs in tests/cases/), the phase generator testbench, and the planted faults in tests/faults/ |
 | crossings/ | orpine.toml, the crossing corners that `make crossings` runs outside CI (doc/crossings.md) |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | orpine.toml (the whole IP, kind models) and integrator1.toml (the drawn first integrator, kind analog), the locked limits and the pending list |
+
+## Drawn first integrator
+
+The first integrator is drawn by layout/integrator1.py, one klayout.db script that `make layout` runs with $PYTHON_EXE. It writes build/gds/integrator1.gds, 387.3 x 245.1 um, with an area of 94,919 um² as signoff reports it. Am1, Ao, Cref1 and the hold units of both halves share one 11 x 15 core of gate-capacitor units, each pair of halves on one centroid, inside a ring of dummy units. Each plate net has its own p-well island in one deep n-well. The matched pairs of OTA1 and its CMFB are interdigitated with a dummy finger at each end, the hold's pairs lie in strips of eight fingers between body taps, and every net runs on straight buses. doc/integrator1_layout.png shows the drawn block (layout/plot.py, `klayout -zz -r layout/plot.py`).
+
+![integrator1 layout](doc/integrator1_layout.png)
+
+signoff/integrator1.toml checks the block: DRC in KLayout and in Magic, LVS against cells/integrator1.spice, and a capacitance-only extraction. The drawn block's schematic carries no wire loads and no well junctions, because LVS refuses ideal capacitors. Magic's extraction carries the p-well to deep n-well junction of each island by its area, 8.4 fF a unit (519 fF on each summing node). The kit's diode gives 25 fF a unit at the 1.6 V reverse bias, so the benches that use the drawn block add the rest outside the cell (int1_wells_drawn in benches/int1_wells.inc), and the benches that build OTA1's load from the array cells add the whole 25 fF a unit (int1_wells).
+
+signoff/orpine.toml simulates the loop and every row that uses integrator1 on the extraction. `make extract` writes Magic's netlist with `signoff extract` and folds each set of parallel units or fingers of equal size into one instance with m and mult (561 devices into 180, tools/merge_parallel.py). Five loop frames on the merged and the unmerged netlist kept the same bits, with u1 within 6 uV and u2 within 12 uV, and the merged netlist ran 30% faster. signoff/integrator1.toml simulates Magic's netlist as it is.
+
+The planted layout fault (tests/faults/int1_am1_unit_wrong_half.patch) draws one Am1 unit of the sump half with the nets of the sumn half, so that the halves hold 55 and 57 units. LVS refuses it.
 
 ## Results
 
-Every figure below comes from schematic netlists (no layout is drawn yet) and was printed by `signoff run signoff/orpine.toml -j 8` on this revision, unless the row names another run. That run ended SIGNOFF OPEN: every miss is listed in signoff/pending.
+Every figure below was printed by the clean-clone `.ci/run` of commit 828fbfa on a machine of 8 cores, unless the row names another run. Its `signoff run` of signoff/integrator1.toml and of signoff/orpine.toml ended SIGNOFF OPEN: every miss is listed in signoff/pending.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| Bitstream mean at 0.25 FS (100 frames after 25) | 0.25 +- 0.04 (tt), +- 0.05 | 0.26 | 0.24 | 0.24 | met |
-| Supply power, vdda and vddd | 0.6 mW at tt | 0.370 mW | 0.333 mW | 0.414 mW | met |
-| First integrator charge gain against Ao/Am1 | 3% | 4.73% | 4.68% | 4.47% | unmet, pending |
-| First integrator charge error, mean and 3 sigma of 30 samples | +-1.5% at tt | -1.52% / +1.55% | | | unmet, pending |
-| OTA1 DC gain, loaded | 60 dB | 80.3 dB | 77.9 dB | 80.4 dB | met |
-| OTA1 phase margin, differential and common mode | 60 deg | 84.4 / 78.1 | 84.2 / 79.4 | 84.3 / 78.1 | met |
-| OTA2 DC gain, loaded | 60 dB | 80.2 dB | 77.9 dB | 80.4 dB | met |
-| OTA2 phase margin, differential and common mode | 60 deg | 81.9 / 66.3 | 81.8 / 67.5 | 81.8 / 66.1 | met |
-| Bias start-up after the supply ramp | 20 us | 1 us | 1 us | 0 us | met |
-| Switch on-resistance at 1.05 V (project row) | 3 kohm | 1.13 | 1.46 | 0.76 | met |
-| Clock drivers, break-before-make gap (project row) | at least 1 ns | 2.31 ns | 3.03 ns | 1.94 ns | met |
-| Clock drivers, gate-side opening after channel side (project row) | at least 1 ns | 3.93 ns | 5.70 ns | 3.16 ns | met |
-| Phase generator testbench failures | 0 | 0 | | | met |
-| Model SNDR, model agreement, flow slack and violations | | | | | not built, pending |
+The loop, the charge-gain bench and the offset bench simulate the drawn first integrator from its extraction (merged as above), with the other blocks as schematics. signoff labels these rows "met on the schematic", because the other blocks of the bench are not drawn. Every other row is a schematic figure.
 
-Other figures of the same run:
+| Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
+|---|---|---|---|---|---|---|
+| Bitstream mean at 0.25 FS (100 frames after 25) | 0.25 +- 0.04 (tt), +- 0.05 | 0.24 | 0.24 | 0.26 | extracted | met |
+| Supply power, vdda, vddd and vforce | 0.6 mW at tt | 0.430 mW | 0.386 mW | 0.480 mW | extracted | met |
+| First integrator charge gain against Ao/Am1 (signoff/orpine.toml) | 3% | 0.613% | 0.631% | 1.111% | merged extraction | met |
+| The same row of signoff/integrator1.toml | 3% | 0.599% | 0.628% | 1.089% | Magic's extraction | met on the extracted block, pending as drawn (the bench's other blocks are not drawn) |
+| First integrator charge error, mean and 3 sigma of 30 samples | +-1.5% at tt | -1.67% / +2.37% | | | extracted | unmet, pending after three attempts |
+| OTA1 DC gain, loaded | 60 dB | 80.5 dB | 78.5 dB | 80.4 dB | schematic | met |
+| OTA1 phase margin, differential and common mode | 60 deg | 85.3 / 107.6 | 85.1 / 107.0 | 85.3 / 106.7 | schematic | met |
+| OTA1 settling to 1e-4 with the hold in place (project row) | 450 ns | 345.7 ns | 281.0 ns | 390.9 ns | schematic | met |
+| OTA2 DC gain, loaded | 60 dB | 80.4 dB | 78.5 dB | 80.4 dB | schematic | met |
+| OTA2 phase margin, differential and common mode | 60 deg | 81.3 / 65.5 | 81.0 / 66.2 | 81.1 / 65.6 | schematic | met |
+| OTA2 at ff, 85 C, 1.62 V: gain, margins (project rows) | 60 dB, 60 deg | | | 71.3 dB, 81.6 / 67.1 | schematic | met |
+| Hold loop phase margin (project row) | 60 deg | 107.2 | 106.3 | 105.6 | schematic | met |
+| Bias start-up after the supply ramp | 20 us | 1 us | 1 us | 0 us | schematic | met |
+| Least end-of-slot gate-to-channel voltage, charge-gain bench (project row) | 0.75 V | 0.764 V | 0.761 V | 0.760 V | extracted | met |
+| Least end-of-slot gate-to-channel voltage, loop (project row) | 0.75 V | 0.771 V | 0.782 V | 0.764 V | extracted | met |
+| Qref, charge of Cref1 a frame (project row) | 1.14 to 1.26 pC | 1.205 pC | 1.210 pC | 1.201 pC | schematic | met |
+| Switch on-resistance at 1.03 V (project row) | 3 kohm | 1.16 | 1.58 | 0.76 | schematic | met |
+| Clock drivers, break-before-make gap (project row) | at least 1 ns | 2.31 ns | 3.05 ns | 1.94 ns | schematic | met |
+| Clock drivers, gate-side opening after channel side (project row) | at least 1 ns | 3.94 ns | 5.71 ns | 3.16 ns | schematic | met |
+| Comparator, wrong bits at +-1 mV and decision time (project rows) | 0, 500 ns | 0, 0.70 ns | 0, 1.26 ns | 0, 0.52 ns | schematic | met |
+| Electrode drivers, settling and level errors (project rows) | 50 ns, 0.15 mV | 15.3 ns, 1.4e-6 mV | 19.3 ns | 14.3 ns, 2.4e-5 mV | schematic | met |
+| Phase generator testbench failures | 0 | 0 | | | RTL | met |
+| Model SNDR, model agreement, flow slack and violations | | | | | | not built, pending |
+
+The power row counts every supply that the IP draws from at the bench:
+
+| Supply | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| vdda | 0.422 mW | 0.379 mW | 0.465 mW |
+| vddd | 0.0028 mW | 0.0021 mW | 0.0104 mW |
+| vforce (electrode charge) | 0.0049 mW | 0.0047 mW | 0.0051 mW |
+
+Other figures of the loop in the same run:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| u1 peak at the end of integration (differential) | 0.129 V | 0.130 V | 0.131 V |
-| u2 peak at the end of integration (differential) | 0.097 V | 0.102 V | 0.097 V |
-| u1 and u2 peaks including the edge transients | 0.28 / 0.23 V | 0.27 / 0.24 V | 0.28 / 0.24 V |
-| Least gate-to-channel voltage of Am1 at the end of integration | 0.784 V | 0.784 V | 0.782 V |
-| Least gate-to-channel voltage of Am1 during the edge transients | 0.64 V | 0.65 V | 0.63 V |
-| OTA1 crossover, slew, settling to 1e-4 | 5.3 MHz, 28 V/us, 337 ns | 6.2 MHz, 30 V/us, 273 ns | 4.8 MHz, 27 V/us, 379 ns |
-| OTA input noise in 1 kHz, .noise estimate | 4.0 uV | 3.5 uV | 4.3 uV |
-| Switch on-resistance at 0.2 V and 1.5 V | 0.87 / 0.62 kohm | 0.93 / 0.61 kohm | 0.81 / 0.62 kohm |
+| u1 and u2 peaks at the end of integration (differential) | 0.138 / 0.109 V | 0.132 / 0.099 V | 0.147 / 0.117 V |
+| u1 and u2 peaks including the edge transients | 0.238 / 0.251 V | 0.228 / 0.234 V | 0.252 / 0.260 V |
+| Least gate-to-channel voltage during the edge transients (printed, not judged) | 0.744 V | 0.753 V | 0.739 V |
+| Hold node, lowest and highest over the run | 0.904 / 1.440 V | 0.872 / 1.387 V | 0.950 / 1.491 V |
 
-The Am1 gate-to-channel voltage dips below 0.75 V for a few tens of nanoseconds after each electrode and DAC edge, before OTA1 settles. The charge that the integrator keeps is set at the end of each slot, where every corner holds 0.78 V or more.
-
-One run at -0.25 FS (`signoff sim signoff/orpine.toml loop --corner tt --at fsinput=-0.25`) gave a mean of -0.24 on this revision (its mean_error line reads 0.49, because the post script measures against +0.25), so both feedback paths keep their sign for either direction of acceleration. It took 32 minutes, the first 19 of them beside a CI run.
+The gate-to-channel voltage of the arrays dips below its end-of-slot value for the first tens of nanoseconds after each electrode and DAC edge, before OTA1 and OTA2 settle. These dips are printed by the charge-gain and loop benches and are not judged, because the charge that an integrator keeps is set at the end of each slot, where the rows read it.
 
 ## Simulation time
 
-The whole loop (126 frames, 808 transistors, 168 of them gate capacitors, and the phase generator in Icarus through d_cosim) took 26 minutes at each corner in the sign-off run above, about 12 s a frame on one core, against the 3 s a frame that the plan allowed; that whole run took 26 minutes on 8 cores. The loop deck lifts the trtol that ngspice cuts to 1 for XSPICE decks back to its analog default of 7, and runs at reltol 3e-4; the deck's comments give the checks behind both. Before these changes the netlist had 1,000 transistors and ran at trtol 1: a CI run stopped the loop at its 90-minute limit, and on the machine of this run its first two frames took 122 s (doc/failures.md).
+The loop runs 125 frames with about 710 devices, the drawn first integrator's 180 merged instances among them, and the phase generator in Icarus through d_cosim. In the run above the three corners ran side by side and took 38 to 41 minutes each (41 to 43 minutes of CPU), for the first 20 minutes beside the 30 offset samples on the other cores. The whole `.ci/run` took 50 minutes on 8 cores and 230 CPU-minutes (user and system time of the run and its children). At two simulations at a time that is about 115 minutes on a machine of 2 cores, just inside CI's 120 minutes. Both the aim of 150 CPU-minutes for the run and the plan's 15 minutes a loop corner are missed. The CPU times were read on a machine whose cores were all busy for most of the run, so a machine of 2 idle cores is likely to run faster, but no run on such a machine was made.
+
+Each block bench runs at the project's reltol of 1e-4, except where a deck says otherwise and gives its check. The charge-gain and offset benches run at reltol 1e-3, which read 0.613% against 0.610% and moved three offset samples by at most 0.02 points. The loop runs at reltol 3e-4 with trtol 20, which kept the same bits as reltol 1e-4 and trtol 7 over 30 frames at ff_hot. Looser settings halved the loop's time but let the comparator decide wrongly at ff_hot (doc/failures.md). The merged extraction saves 30% of the loop's time against Magic's netlist.
