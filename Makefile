@@ -37,8 +37,8 @@ build/gds/integrator1.gds: layout/integrator1.py cells/integrator1.spice | build
 # Magic's netlist of the drawn block, then one instance for each set of parallel devices
 extract: build/extracted/integrator1_merged.spice
 
-build/extracted/integrator1_merged.spice: build/gds/integrator1.gds tools/merge_parallel.py
-	signoff extract signoff/integrator1.toml integrator1
+build/extracted/integrator1_merged.spice: build/gds/integrator1.gds tools/merge_parallel.py layout/extract.toml
+	signoff extract layout/extract.toml integrator1
 	python3 tools/merge_parallel.py build/extracted/integrator1.spice $@
 
 # one line, failures = N, summed over the hold-off lengths; a run that breaks exits non-zero

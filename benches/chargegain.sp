@@ -1,8 +1,9 @@
 orpine first integrator charge gain against ao/am1
 .param vdd=1.8 vddd=1.8
 * gear, because the trapezoidal method chatters on the first switch edges; reltol 1e-3 read
-* 0.613% at tt against 0.610% at the project's 1e-4, in a third of the time
-.options method=gear reltol=1e-3
+* 0.613% at tt against 0.610% at the project's 1e-4, in a third of the time; klu read 0.609%
+* in 68% of the sparse solver's time (and a 40 ns step ceiling 0.592%, at no gain, so 10 ns stays)
+.options method=gear reltol=1e-3 klu
 .include sensor_params.spice
 .include int1_wells.inc
 .include int1_fixture.inc

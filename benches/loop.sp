@@ -1,8 +1,8 @@
 orpine loop at 0.25 FS, transistors
 .param vdd=1.8 vddd=1.8
-* gear, because the trapezoidal method chatters on the first switch edges; reltol 3e-4 (the
+* gear, because the trapezoidal method chatters on the first switch edges; reltol 1e-3 (the
 * project's is 1e-4) is checked with trtol below; klu gave the same states as the sparse solver
-.options method=gear reltol=3e-4 klu
+.options method=gear reltol=1e-3 klu
 .include sensor_params.spice
 .include sensor.inc
 .include phasegen.inc
@@ -54,14 +54,30 @@ cbit bit 0 100f
 .ic v(xdut.out1p)={vcmo} v(xdut.out1n)={vcmo} v(xdut.out2p)={vcmo} v(xdut.out2n)={vcmo}
 .ic v(xdut.xint1.sump)={vcmi} v(xdut.xint1.sumn)={vcmi} v(xdut.sum2p)={vcmi} v(xdut.sum2n)={vcmi}
 
+* Breakpoints every 100 ps from 2.0038 us to 2.0058 us of each frame (comparator clock edge 2.0040
+* to 2.0043 us over the corners, latch resolved by 2.0048 us): gear steps of 0.5 ns, which the loose
+* tolerances below allow, hold the comparator's latch at its metastable point and keep the last
+* decision. These sources drive nothing but their own resistors.
+vstep0 step0 0 pulse(0 1 2.0038u 100p 100p 100p 4u)
+rstep0 step0 0 1meg
+vstep1 step1 0 pulse(0 1 2.0042u 100p 100p 100p 4u)
+rstep1 step1 0 1meg
+vstep2 step2 0 pulse(0 1 2.0046u 100p 100p 100p 4u)
+rstep2 step2 0 1meg
+vstep3 step3 0 pulse(0 1 2.0050u 100p 100p 100p 4u)
+rstep3 step3 0 1meg
+vstep4 step4 0 pulse(0 1 2.0054u 100p 100p 100p 4u)
+rstep4 step4 0 1meg
+
 * the 40 ns step ceiling binds only between edges, where every node has settled
 .tran 40n 502u
 
 .control
-* ngspice cuts trtol to 1 in any deck with XSPICE devices; at 20 the first 30 frames at ff_hot
-* kept the same bits as a run at reltol 1e-4 and trtol 7, with u1 within 0.12 mV and u2 within
-* 0.36 mV; trtol 50 or reltol 1e-3 let the comparator decide wrongly within five frames
-set xtrtol=20
+* ngspice cuts trtol to 1 in any deck with XSPICE devices; at 50, with reltol 1e-3 and the
+* breakpoints above, the first 30 frames at tt, ss_cold and ff_hot kept the same bits as a run at
+* reltol 1e-4 and trtol 7, with u1 within 0.26 mV, u2 within 2.3 mV, power within 0.3 uW and the
+* least gate-to-channel voltage within 1.2 mV, in a quarter of that run's time
+set xtrtol=50
 save v(bit) i(vdda) i(vddd) i(vforce) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n) v(xsensor.pos) v(least) v(xdut.xint1.hold)
 run
 wrdata loop.dat v(bit) i(vdda) i(vddd) i(vforce) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n) v(xsensor.pos) v(least) v(xdut.xint1.hold)

@@ -1,8 +1,9 @@
 orpine first integrator charge error at zero input
 .param vdd=1.8 vddd=1.8
 * gear, because the trapezoidal method chatters on the first switch edges; at reltol 1e-3
-* seeds 1 to 3 read within 0.02 points of the project's 1e-4, in half the time
-.options method=gear reltol=1e-3
+* seeds 1 to 3 read within 0.02 points of the project's 1e-4, in half the time; klu read the
+* same three samples as the sparse solver to 1e-4 points
+.options method=gear reltol=1e-3 klu
 .include sensor_params.spice
 .include int1_wells.inc
 .include int1_fixture.inc

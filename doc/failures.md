@@ -134,8 +134,8 @@ Fix: tools/merge_parallel.py folds parallel devices of equal size into one insta
 
 ## Loop tolerances
 Symptom: with reltol 1e-3 and trtol 50, which matched reltol 1e-4 and trtol 7 over the first five frames at tt in a fifth of the iterations, the whole loop at ff_hot ran with u2 offset by about -0.19 V (out2 settled peak 0.33 V against 0.14 V at tt), and the least gate-to-channel voltage of the loop fell to 0.675 V.
-Cause: the comparator's decisions. Against a run at reltol 1e-4 and trtol 7, the bits at ff_hot differed from frame 3 on; reltol 3e-4 with trtol 50 differed from frame 2 and reltol 1e-3 with trtol 20 from frame 5. The latch regenerates from a small imbalance, and a coarse step lets the truncation error decide it.
-Fix: back to reltol 3e-4 and trtol 20, which kept the same bits over 30 frames at ff_hot (u1 within 0.12 mV, u2 within 0.36 mV). A five-frame check at one corner is not enough for a tolerance of the loop.
+Cause: the comparator's decisions. Against a run at reltol 1e-4 and trtol 7, the bits at ff_hot differed from frame 3 on; reltol 3e-4 with trtol 50 differed from frame 2 and reltol 1e-3 with trtol 20 from frame 5. The latch was first thought to regenerate from an imbalance too small for a coarse step; the inputs turned out to be tens of millivolts, and the cause is in the entry on the comparator latch below.
+Fix, for that revision: back to reltol 3e-4 and trtol 20, which kept the same bits over 30 frames at ff_hot (u1 within 0.12 mV, u2 within 0.36 mV). A five-frame check at one corner is not enough for a tolerance of the loop.
 
 ## Mismatch of merged devices
 Symptom: with the merged extraction of the first integrator, the offset bench read a sigma of 1.07% over 30 samples at tt, twice the schematic's 0.54%.
@@ -151,3 +151,8 @@ Attempts: OTA1 with rshunt 1e12 ran at ss_hot_1v98 but stalled at ff_cold_1v98; 
 Symptom: the planted fault that wires the NMOS cascode gates of the OTA core to vdda was not caught: the OTA1 bench's step transient stopped at its first time point at tt and took 17 minutes at ff_hot, and signoff counts a run that stops as no catch.
 Cause: with the cascodes in triode the bench's start is as fragile as at the crossings (doc/crossings.md), and so were the other cascode slips tried (PMOS cascode gates on vbp, NMOS cascode gates on vbn).
 Fix: the circuit fault is now a slip in the clock drivers, whose bench runs in seconds: the delay cell's stages drawn at minimum length, which closes the break-before-make gap to -0.19 to -0.11 ns at the three corners.
+
+## Comparator latch held at its metastable point
+Symptom: the loop at reltol 1e-3 and trtol 50 (see "Loop tolerances") registered wrong bits at ff_hot. Read against the run at reltol 1e-4 and trtol 7, every first difference came with the same u2 in both runs, 18 to 40 mV away from zero (-31 mV at 10.004 us in the first 14 us at ff_hot), so the truncation error had not decided a small input.
+Cause: with the loose tolerances one gear step went from 0.2 ns before the comparator's clock edge to 0.3 ns after it. It left both latch nodes near 0.98 V, the latch's unstable balance point, and the next 0.5 ns steps held them there: gear damps a growing mode once the step is several times its time constant (about 25 ps here), so the latch never regenerated and the set-reset stage kept the previous frame's decision. The circuit was right; the step was too long.
+Fix: the loop deck adds breakpoints every 100 ps over the 2 ns in which the comparator's clock rises and its latch resolves at every corner (five pulse sources that drive only their own resistors), and then runs at reltol 1e-3 and trtol 50. The first 14 us at ff_hot decided all three bits as the tight run did, and 30 frames at each of tt, ss_cold and ff_hot kept the same bits as reltol 1e-4 and trtol 7, with u1 within 0.26 mV, u2 within 2.3 mV, power within 0.3 uW and the least end-of-slot gate-to-channel voltage within 1.2 mV, in a quarter of the tight run's time (235 s against 874 to 928 s of analysis for 30 frames, three runs beside each other). Breakpoints every 200 ps saved only 6% and changed a bit in frame 5 at ss_cold and at ff_hot, so 100 ps stays. The whole loop then took 16.4 minutes of CPU a corner (three corners side by side), against 41 to 43 before.
