@@ -50,13 +50,13 @@ The first integrator is drawn by layout/integrator1.py, one klayout.db script th
 
 signoff/integrator1.toml checks the block: DRC in KLayout and in Magic, LVS against cells/integrator1.spice, and a capacitance-only extraction. The drawn block's schematic carries no wire loads and no well junctions, because LVS refuses ideal capacitors. Magic's extraction carries the p-well to deep n-well junction of each island by its area, 8.4 fF a unit (519 fF on each summing node). The kit's diode gives 25 fF a unit at the 1.6 V reverse bias, so the benches that use the drawn block add the rest outside the cell (int1_wells_drawn in benches/int1_wells.inc), and the benches that build OTA1's load from the array cells add the whole 25 fF a unit (int1_wells).
 
-signoff/orpine.toml simulates the loop and every row that uses integrator1 on the extraction. `make extract` writes Magic's netlist with `signoff extract` and folds each set of parallel units or fingers of equal size into one instance with m and mult (561 devices into 180, tools/merge_parallel.py). Five loop frames on the merged and the unmerged netlist kept the same bits, with u1 within 6 uV and u2 within 12 uV, and the merged netlist ran 30% faster. signoff/integrator1.toml simulates Magic's netlist as it is.
+signoff/orpine.toml simulates the loop and every row that uses integrator1 on the extraction. `make extract` writes Magic's netlist with `signoff extract` and folds each set of parallel units or fingers of equal size into one instance with m and mult (561 devices into 180, tools/merge_parallel.py). Five loop frames on the merged and the unmerged netlist kept the same bits, with u1 within 6 uV and u2 within 12 uV, and the merged netlist ran 30% faster. signoff/integrator1.toml simulates the same merged netlist. `make extract` runs `signoff extract` on layout/extract.toml, a configuration that lists the drawn block without the merged netlist, because signoff extract refuses a configuration whose extracted netlist does not exist yet.
 
 The planted layout fault (tests/faults/int1_am1_unit_wrong_half.patch) draws one Am1 unit of the sump half with the nets of the sumn half, so that the halves hold 55 and 57 units. LVS refuses it.
 
 ## Results
 
-Every figure below was printed by the clean-clone `.ci/run` of commit 828fbfa on a machine of 8 cores, unless the row names another run. Its `signoff run` of signoff/integrator1.toml and of signoff/orpine.toml ended SIGNOFF OPEN: every miss is listed in signoff/pending.
+Every figure below was printed by the clean-clone `.ci/run` of commit 9325f29, held to 2 cores (`taskset -c 0,1`), unless the row names another run. Its `signoff run` of signoff/integrator1.toml and of signoff/orpine.toml ended SIGNOFF OPEN: every miss is listed in signoff/pending.
 
 The loop, the charge-gain bench and the offset bench simulate the drawn first integrator from its extraction (merged as above), with the other blocks as schematics. signoff labels these rows "met on the schematic", because the other blocks of the bench are not drawn. Every other row is a schematic figure.
 
@@ -64,8 +64,8 @@ The loop, the charge-gain bench and the offset bench simulate the drawn first in
 |---|---|---|---|---|---|---|
 | Bitstream mean at 0.25 FS (100 frames after 25) | 0.25 +- 0.04 (tt), +- 0.05 | 0.24 | 0.24 | 0.26 | extracted | met |
 | Supply power, vdda, vddd and vforce | 0.6 mW at tt | 0.430 mW | 0.386 mW | 0.480 mW | extracted | met |
-| First integrator charge gain against Ao/Am1 (signoff/orpine.toml) | 3% | 0.613% | 0.631% | 1.111% | merged extraction | met |
-| The same row of signoff/integrator1.toml | 3% | 0.599% | 0.628% | 1.089% | Magic's extraction | met on the extracted block, pending as drawn (the bench's other blocks are not drawn) |
+| First integrator charge gain against Ao/Am1 (signoff/orpine.toml) | 3% | 0.609% | 0.630% | 1.111% | merged extraction | met |
+| The same row of signoff/integrator1.toml | 3% | 0.609% | 0.630% | 1.111% | merged extraction | met on the extracted block, pending as drawn (the bench's other blocks are not drawn) |
 | First integrator charge error, mean and 3 sigma of 30 samples | +-1.5% at tt | -1.67% / +2.37% | | | extracted | unmet, pending after three attempts |
 | OTA1 DC gain, loaded | 60 dB | 80.5 dB | 78.5 dB | 80.4 dB | schematic | met |
 | OTA1 phase margin, differential and common mode | 60 deg | 85.3 / 107.6 | 85.1 / 107.0 | 85.3 / 106.7 | schematic | met |
@@ -76,7 +76,7 @@ The loop, the charge-gain bench and the offset bench simulate the drawn first in
 | Hold loop phase margin (project row) | 60 deg | 107.2 | 106.3 | 105.6 | schematic | met |
 | Bias start-up after the supply ramp | 20 us | 1 us | 1 us | 0 us | schematic | met |
 | Least end-of-slot gate-to-channel voltage, charge-gain bench (project row) | 0.75 V | 0.764 V | 0.761 V | 0.760 V | extracted | met |
-| Least end-of-slot gate-to-channel voltage, loop (project row) | 0.75 V | 0.771 V | 0.782 V | 0.764 V | extracted | met |
+| Least end-of-slot gate-to-channel voltage, loop (project row) | 0.75 V | 0.771 V | 0.780 V | 0.772 V | extracted | met |
 | Qref, charge of Cref1 a frame (project row) | 1.14 to 1.26 pC | 1.205 pC | 1.210 pC | 1.201 pC | schematic | met |
 | Switch on-resistance at 1.03 V (project row) | 3 kohm | 1.16 | 1.58 | 0.76 | schematic | met |
 | Clock drivers, break-before-make gap (project row) | at least 1 ns | 2.31 ns | 3.05 ns | 1.94 ns | schematic | met |
@@ -91,22 +91,24 @@ The power row counts every supply that the IP draws from at the bench:
 | Supply | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | vdda | 0.422 mW | 0.379 mW | 0.465 mW |
-| vddd | 0.0028 mW | 0.0021 mW | 0.0104 mW |
+| vddd | 0.0031 mW | 0.0022 mW | 0.0106 mW |
 | vforce (electrode charge) | 0.0049 mW | 0.0047 mW | 0.0051 mW |
 
 Other figures of the loop in the same run:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| u1 and u2 peaks at the end of integration (differential) | 0.138 / 0.109 V | 0.132 / 0.099 V | 0.147 / 0.117 V |
-| u1 and u2 peaks including the edge transients | 0.238 / 0.251 V | 0.228 / 0.234 V | 0.252 / 0.260 V |
-| Least gate-to-channel voltage during the edge transients (printed, not judged) | 0.744 V | 0.753 V | 0.739 V |
-| Hold node, lowest and highest over the run | 0.904 / 1.440 V | 0.872 / 1.387 V | 0.950 / 1.491 V |
+| u1 and u2 peaks at the end of integration (differential) | 0.142 / 0.108 V | 0.138 / 0.099 V | 0.136 / 0.100 V |
+| u1 and u2 peaks including the edge transients | 0.243 / 0.245 V | 0.232 / 0.230 V | 0.241 / 0.235 V |
+| Least gate-to-channel voltage during the edge transients (printed, not judged) | 0.746 V | 0.754 V | 0.750 V |
+| Hold node, lowest and highest over the run | 0.901 / 1.439 V | 0.877 / 1.387 V | 0.951 / 1.493 V |
 
 The gate-to-channel voltage of the arrays dips below its end-of-slot value for the first tens of nanoseconds after each electrode and DAC edge, before OTA1 and OTA2 settle. These dips are printed by the charge-gain and loop benches and are not judged, because the charge that an integrator keeps is set at the end of each slot, where the rows read it.
 
 ## Simulation time
 
-The loop runs 125 frames with about 710 devices, the drawn first integrator's 180 merged instances among them, and the phase generator in Icarus through d_cosim. In the run above the three corners ran side by side and took 38 to 41 minutes each (41 to 43 minutes of CPU), for the first 20 minutes beside the 30 offset samples on the other cores. The whole `.ci/run` took 50 minutes on 8 cores and 230 CPU-minutes (user and system time of the run and its children). At two simulations at a time that is about 115 minutes on a machine of 2 cores, just inside CI's 120 minutes. Both the aim of 150 CPU-minutes for the run and the plan's 15 minutes a loop corner are missed. The CPU times were read on a machine whose cores were all busy for most of the run, so a machine of 2 idle cores is likely to run faster, but no run on such a machine was made.
+The clean-clone `.ci/run` of commit 9325f29 ran held to 2 cores (`taskset -c 0,1`, so `signoff run -j 2`) and took 62 minutes (3,697 s) and 117 CPU-minutes (user and system time of the run and its children), within CI's 120 minutes on a machine of 2 cores and under the aim of 150 CPU-minutes. Of that, signoff/integrator1.toml took about 9 minutes (its charge-gain bench 3.7 to 3.9 minutes a corner), and in signoff/orpine.toml the loop took 16.2 minutes at tt and ss_cold, side by side, and 17.4 minutes at ff_hot beside the offset samples; the 30 offset samples took about a minute each, and the charge-gain bench 3.9 to 4.0 minutes a corner. The loop thus still misses the plan's 15 minutes a corner by 1 to 2.5 minutes (signoff/pending, loop_run_time).
 
-Each block bench runs at the project's reltol of 1e-4, except where a deck says otherwise and gives its check. The charge-gain and offset benches run at reltol 1e-3, which read 0.613% against 0.610% and moved three offset samples by at most 0.02 points. The loop runs at reltol 3e-4 with trtol 20, which kept the same bits as reltol 1e-4 and trtol 7 over 30 frames at ff_hot. Looser settings halved the loop's time but let the comparator decide wrongly at ff_hot (doc/failures.md). The merged extraction saves 30% of the loop's time against Magic's netlist.
+The loop runs 125 frames with about 710 devices, the drawn first integrator's 180 merged instances among them, and the phase generator in Icarus through d_cosim. It runs at reltol 1e-3 and trtol 50, with breakpoints every 100 ps over the 2 ns in which the comparator's clock rises and its latch resolves: without them, gear steps of half a nanosecond held the latch at its metastable point and kept the previous decision (doc/failures.md). Over 30 frames at tt, ss_cold and ff_hot this kept the same bits as reltol 1e-4 and trtol 7, with u1 within 0.26 mV, u2 within 2.3 mV, power within 0.3 uW and the least gate-to-channel voltage within 1.2 mV, in a quarter of that setting's time. The merged extraction saves 30% of the loop's time against Magic's netlist.
+
+Each block bench runs at the project's reltol of 1e-4, except where a deck says otherwise and gives its check. The charge-gain and offset benches run at reltol 1e-3, which read 0.613% against 0.610% and moved three offset samples by at most 0.02 points. The charge-gain, offset, start-up, clock-driver and Qref benches use the KLU solver, which read the same figures as the sparse solver at tt (0.609% against 0.613% for the charge gain, the others equal to within their last printed digit); the OTA and hold benches keep the sparse solver, because KLU breaks .noise.
