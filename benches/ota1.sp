@@ -1,8 +1,10 @@
 ota1 loaded by the first integrator in its integration slot
 .param vdd=1.8 vddd=1.8
 .include sensor_params.spice
-* sparse solver, klu breaks .noise
-.options sparse
+* sparse solver, klu breaks .noise; gmin 1e-15, because the default 1e-12 across every junction
+* left an operating point from which the step transient stalled at its first time point at some
+* crossings (ss 85 C 1.98 V for ota1, ss -40 C with passives low for ota2)
+.options sparse gmin=1e-15
 
 .include ../cells/gatecap.spice
 .include ../cells/am1_array.spice

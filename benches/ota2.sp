@@ -1,8 +1,10 @@
 ota2 loaded by the second integrator in its integration slot
 .param vdd=1.8 vddd=1.8
 .include sensor_params.spice
-* sparse solver, klu breaks .noise
-.options sparse
+* sparse solver, klu breaks .noise; gmin 1e-15, because the default 1e-12 across every junction
+* left an operating point from which the step transient stalled at its first time point at some
+* crossings (ss 85 C 1.98 V for ota1, ss -40 C with passives low for ota2)
+.options sparse gmin=1e-15
 
 .include ../cells/gatecap.spice
 .include ../cells/am2_array.spice
@@ -149,9 +151,11 @@ meas ac phase_ugf find loop_ph when loop_db=0 fall=last
 meas ac cm_ugf when loop_cm_db=0 fall=last
 meas ac cm_phase_ugf find loop_cm_ph when loop_cm_db=0 fall=last
 let ugf_mhz = ugf/1e6
-let pm_deg = 180 + phase_ugf
+* the phase is unwrapped from 1 Hz, where the 1 GH plate paths and gmin shape the loop, so it
+* can arrive a whole turn away; the margin is taken modulo 360 degrees, as in the ota1 bench
+let pm_deg = 180 + phase_ugf - 360*floor((phase_ugf + 180)/360)
 let cm_ugf_mhz = cm_ugf/1e6
-let cm_pm_deg = 180 + cm_phase_ugf
+let cm_pm_deg = 180 + cm_phase_ugf - 360*floor((cm_phase_ugf + 180)/360)
 print gain_db ugf_mhz cm_ugf_mhz
 
 * a margin outside 0 to 180 degrees means the loop measurement itself failed, so no figure is printed
