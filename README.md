@@ -40,7 +40,7 @@ Two commands do the set-up on a fresh machine:
 | tools/ | measurement scripts that the benches run after ngspice, merge_parallel.py (one instance for each set of parallel devices of the extraction), the Yosys script, the logic bench wrapper |
 | tests/ | pytest cases of the measurement scripts and of merge_parallel.py (inputs in tests/cases/), the phase generator testbench, and the planted faults in tests/faults/ |
 | crossings/ | orpine.toml, the crossing corners that `make crossings` runs outside CI (doc/crossings.md) |
-| signoff/ | orpine.toml (the whole IP, kind models) and integrator1.toml (the drawn first integrator, kind analog), the locked limits and the pending list |
+| signoff/ | orpine.toml (the whole IP, kind models), integrator1.toml (the drawn first integrator, kind analog), crossings.toml (the OTA rows at the two crossings where their benches once stopped), the locked limits and the pending list |
 
 ## Drawn first integrator
 

@@ -29,18 +29,18 @@ The first three cross only temperature and supply, so each keeps the passives of
 
 ## Results
 
-Every figure below was printed by `make crossings` on commit 8816a91, which took 58 minutes beside other runs on 8 cores, unless the text names another run. The charge-gain bench then ran at the project's reltol of 1e-4. Its run at ff_cold_1v98 hit signoff's 30-minute limit on that loaded machine, so that corner comes from `signoff sim crossings/orpine.toml chargegain --corner ff_cold_1v98` on commit 4879fe1, where the bench runs at reltol 1e-3 (0.613% against 0.610% at tt).
+Every figure below was printed by `make crossings` on commit 8816a91, which took 58 minutes beside other runs on 8 cores, unless the text names another run. The OTA1 and OTA2 figures come from `make crossings CROSSING_BENCHES="ota1 ota2"` on commit d0b7d04 (1 minute), after the OTA benches took gmin 1e-15 (see Misses and failures). The charge-gain bench then ran at the project's reltol of 1e-4. Its run at ff_cold_1v98 hit signoff's 30-minute limit on that loaded machine, so that corner comes from `signoff sim crossings/orpine.toml chargegain --corner ff_cold_1v98` on commit 4879fe1, where the bench runs at reltol 1e-3 (0.613% against 0.610% at tt).
 
 | Row | Limit | Worst crossing | Status |
 |---|---|---|---|
 | switch_ron (project) | at most 3 kohm | 1.58 kohm, ss_cold_rc_low | met |
 | clock_break_before_make (project) | at least 1 ns | 1.32 ns, ff_cold_1v98 | met |
 | clock_plate_order (project) | at least 1 ns | 2.52 ns, ff_cold_1v98 | met |
-| ota1_gain | at least 60 dB | 71.3 dB, ff_hot_1v62 | met where it ran, no run at ss_hot_1v98 |
-| ota1_pm, ota1_cm_pm | at least 60 deg | 84.4 and 106.0 deg | met where it ran, no run at ss_hot_1v98 |
-| ota1_settle (project) | at most 450 ns | 390.9 ns, ff_hot_rc_high | met where it ran, no run at ss_hot_1v98 |
-| ota2_gain | at least 60 dB | 71.3 dB, ff_hot_1v62 | met where it ran, no run at ss_cold_rc_low |
-| ota2_pm, ota2_cm_pm | at least 60 deg | 79.4 and 64.8 deg, ff_cold_1v98 | met where it ran, no run at ss_cold_rc_low |
+| ota1_gain | at least 60 dB | 71.3 dB, ff_hot_1v62 | met |
+| ota1_pm, ota1_cm_pm | at least 60 deg | 84.4 deg at ff_cold_1v98 and 106.0 deg at ff_hot_1v62 | met |
+| ota1_settle (project) | at most 450 ns | 391.4 ns, ss_hot_1v98 | met |
+| ota2_gain | at least 60 dB | 71.3 dB, ff_hot_1v62 | met |
+| ota2_pm, ota2_cm_pm | at least 60 deg | 79.4 and 64.8 deg, ff_cold_1v98 | met |
 | hold_pm (project) | at least 60 deg | 104.8 deg, ff_hot_1v62 | met |
 | startup | at most 20 us | 1 us, ss_hot_1v98 and ss_cold_rc_low | met |
 | charge_gain | at most 3% | 1.27%, ss_hot_1v98 | met |
@@ -63,29 +63,29 @@ Every figure below was printed by `make crossings` on commit 8816a91, which took
 
 | Figure | ff_hot_1v62 | ff_cold_1v98 | ss_hot_1v98 | ss_cold_rc_low | ff_hot_rc_high |
 |---|---|---|---|---|---|
-| gain_db | 71.33 | 80.98 | no run | 78.52 | 80.43 |
-| pm_deg | 85.35 | 84.39 | no run | 85.06 | 85.29 |
-| cm_pm_deg | 106 | 107.2 | no run | 107 | 106.7 |
-| ugf_mhz | 3.754 | 5.227 | no run | 5.053 | 3.85 |
-| cm_ugf_mhz | 0.4955 | 0.7401 | no run | 0.7146 | 0.538 |
-| slew_v_per_us | 20.86 | 22.95 | no run | 23.03 | 20.75 |
-| settle_ns | 385.5 | 294.2 | no run | 280.8 | 390.9 |
-| noise_uv_est | 4.304 | 3.5 | no run | 3.541 | 4.311 |
+| gain_db | 71.33 | 80.94 | 81.98 | 78.49 | 80.44 |
+| pm_deg | 85.35 | 84.39 | 85.66 | 85.05 | 85.29 |
+| cm_pm_deg | 106 | 107.2 | 107.4 | 107 | 106.6 |
+| ugf_mhz | 3.754 | 5.227 | 3.873 | 5.053 | 3.85 |
+| cm_ugf_mhz | 0.4955 | 0.7401 | 0.5645 | 0.7145 | 0.538 |
+| slew_v_per_us | 20.86 | 22.94 | 20.83 | 23.03 | 20.75 |
+| settle_ns | 385.2 | 294.2 | 391.4 | 280.5 | 390.9 |
+| noise_uv_est | 4.304 | 3.5 | 4.334 | 3.541 | 4.311 |
 
 ### OTA2
 
 | Figure | ff_hot_1v62 | ff_cold_1v98 | ss_hot_1v98 | ss_cold_rc_low | ff_hot_rc_high |
 |---|---|---|---|---|---|
-| gain_db | 71.32 | 80.93 | 81.95 | no run | 80.4 |
-| pm_deg | 81.56 | 79.35 | 82.1 | no run | 81.14 |
-| cm_pm_deg | 67.11 | 64.77 | 65.25 | no run | 65.56 |
-| ugf_mhz | 6.29 | 8.564 | 6.543 | no run | 6.5 |
-| cm_ugf_mhz | 3.563 | 5.194 | 4.02 | no run | 3.867 |
-| slew_v_per_us | 34.77 | 35.15 | 34.87 | no run | 34.35 |
-| settle_ns | 199.2 | 141.2 | 195.8 | no run | 192.2 |
-| noise_uv_est | 4.304 | 3.5 | 4.334 | no run | 4.311 |
+| gain_db | 71.32 | 80.94 | 81.95 | 78.49 | 80.41 |
+| pm_deg | 81.56 | 79.35 | 82.1 | 81.02 | 81.14 |
+| cm_pm_deg | 67.11 | 64.77 | 65.25 | 66.24 | 65.56 |
+| ugf_mhz | 6.29 | 8.564 | 6.543 | 8.278 | 6.501 |
+| cm_ugf_mhz | 3.563 | 5.194 | 4.02 | 5.008 | 3.867 |
+| slew_v_per_us | 34.77 | 35.15 | 34.87 | 36.12 | 34.35 |
+| settle_ns | 198.2 | 140.8 | 195.2 | 152.2 | 191.2 |
+| noise_uv_est | 4.304 | 3.5 | 4.334 | 3.541 | 4.311 |
 
-The rows ota2_*_ff_1v62 run the same bench at 1.62 V on every corner. At the crossings they read gains of 71.3 to 80.4 dB, margins of 79.7 to 82.7 and 65.6 to 67.1 degrees and settling in 148 to 203 ns, with no run at ss_cold_rc_low.
+The rows ota2_*_ff_1v62 run the same bench at 1.62 V on every corner. At the crossings they read gains of 71.3 to 78.5 dB, margins of 79.7 to 82.7 and 65.7 to 67.1 degrees and settling in 148 to 203 ns.
 
 ### Input common-mode hold, bias start-up and Qref
 
@@ -124,13 +124,9 @@ The rows ota2_*_ff_1v62 run the same bench at 1.62 V on every corner. At the cro
 
 ## Misses and failures
 
-No row is missed at any crossing where its bench ran. Two bench runs stopped and left their rows without a figure.
+No row is missed at any crossing.
 
-**OTA1 at ss_hot_1v98.** The step transient of benches/ota1.sp stopped at its first time point ("timestep too small", node vshift#branch), and signoff voids the whole run. The AC part of a copy of the deck with `rshunt=1e12` added ran through and read 81.9 dB, margins of 85.7 and 107.4 degrees, 20.8 V/us and settling in 414 ns, all within their rows. The same change stalled at ff_cold_1v98 instead and slowed the settling at ff_hot from 391 ns to 414 ns, and a 1 H zeroing path in the step ran at all eight corners but let the hold's store drift, so that settling read 1.7 us everywhere. Neither change was kept.
-
-**OTA2 at ss_cold_rc_low.** The same transient stopped at 5 ps (node vcmo). Copies of the deck with gear integration or with 100 kH plate paths ran there and read 78.5 dB, margins of 81.0 and 66.2 degrees and settling in 153 ns, but each of them stalled at a signed-off corner (gear at tt, 100 kH at tt and ff_hot), and `rshunt=1e12` or `1e13` stalled at ss_cold.
-
-Both stalls come from the start of the step transient, where the floating plates and the hold's store take their operating point through large inductors, and not from the amplifiers: every run that got past the first time point met every row. Both stand in signoff/pending until the benches get a start that does not rest on the inductor values.
+Two bench runs once stopped and left their rows without a figure, in the run on commit 8816a91: the step transient of benches/ota1.sp stopped at its first time point at ss_hot_1v98 ("timestep too small", node vshift#branch), and that of benches/ota2.sp at 5 ps at ss_cold_rc_low (node vcmo); signoff voids a run on any ngspice error, so the AC figures of those runs were lost too. Copies of the decks with rshunt, gear integration, other plate inductors or a transient iteration limit each ran at one of the two crossings and stalled at another corner (doc/failures.md). The operating point from which both transients started carried the default gmin of 1e-12 S across every junction, on nodes whose only DC paths are 1 GH inductors. With gmin 1e-15 both benches ran at all eight corners (the three signed-off corners and the five crossings), and at the signed-off corners they moved little: at tt, against a run of the same benches with the old gmin, by at most 0.05 dB of gain, 0.01 degrees of margin and 0.5 ns of settling; at ss_cold and ff_hot, against the README's figures, by less than their printed digits except OTA1's settling (281.0 to 280.7 ns and 390.9 to 390.4 ns). Both cases are kept as rows of signoff/crossings.toml, which CI runs: the OTA rows of the specification, with the same limits, at ss_hot_1v98 and ss_cold_rc_low.
 
 Rows met with the least margin:
 

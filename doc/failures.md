@@ -145,7 +145,8 @@ Fix: tools/merge_parallel.py gives each merged instance mult equal to m, so the 
 ## OTA bench transients at the crossings
 Symptom: the step transient of the OTA1 bench stopped at its first time point at ss_hot_1v98, and that of the OTA2 bench at 5 ps at ss_cold_rc_low, so signoff voided both runs.
 Cause: the floating plates and the hold's store take their operating point through large inductors, and the first time step fails to converge at some corners. Which corner fails moves with every setting tried.
-Attempts: OTA1 with rshunt 1e12 ran at ss_hot_1v98 but stalled at ff_cold_1v98; a 1 H zeroing path ran at all eight corners but let the store drift (settling 1.7 us). OTA2 with gear integration stalled at tt, with 100 kH plate paths at tt and ff_hot, with rshunt 1e12 or 1e13 at ss_cold. A transient iteration limit of 100 (itl4) stalled OTA1 at ss_hot_1v98 (at vshift#branch) and OTA2 at ss_cold_rc_low (at vcmo) as before. None was kept, and both cases stand in signoff/pending.
+Attempts: OTA1 with rshunt 1e12 ran at ss_hot_1v98 but stalled at ff_cold_1v98; a 1 H zeroing path ran at all eight corners but let the store drift (settling 1.7 us). OTA2 with gear integration stalled at tt, with 100 kH plate paths at tt and ff_hot, with rshunt 1e12 or 1e13 at ss_cold. A transient iteration limit of 100 (itl4) stalled OTA1 at ss_hot_1v98 (at vshift#branch) and OTA2 at ss_cold_rc_low (at vcmo) as before. None was kept.
+Fix: the operating point from which the transient starts carried the default gmin of 1e-12 S across every junction, on nodes held only through 1 GH inductors. With gmin 1e-15 in both decks, both benches ran at the three signed-off corners and the five crossings and met every row; the two crossings are kept as rows of signoff/crossings.toml. The OTA2 bench now takes its margins modulo 360 degrees, as the OTA1 bench did, because with the new gmin its loop phase, unwrapped from 1 Hz, arrived a whole turn away.
 
 ## Planted cascode fault
 Symptom: the planted fault that wires the NMOS cascode gates of the OTA core to vdda was not caught: the OTA1 bench's step transient stopped at its first time point at tt and took 17 minutes at ff_hot, and signoff counts a run that stops as no catch.
