@@ -65,7 +65,7 @@ The loop, the charge-gain bench and the offset bench simulate the drawn first in
 | Bitstream mean at 0.25 FS (100 frames after 25) | 0.25 +- 0.04 (tt), +- 0.05 | 0.24 | 0.24 | 0.26 | extracted | met |
 | Supply power, vdda, vddd and vforce | 0.6 mW at tt | 0.430 mW | 0.386 mW | 0.480 mW | extracted | met |
 | First integrator charge gain against Ao/Am1 (signoff/orpine.toml) | 3% | 0.609% | 0.630% | 1.111% | merged extraction | met |
-| The same row of signoff/integrator1.toml | 3% | 0.609% | 0.630% | 1.111% | merged extraction | met on the extracted block, pending as drawn (the bench's other blocks are not drawn) |
+| The same row of signoff/integrator1.toml | 3% | 0.609% | 0.630% | 1.111% | merged extraction | met on the extracted block; pending with a 'tool:' reason, because signoff judges a row as drawn only when every block of its bench is drawn, and only the first integrator is |
 | First integrator charge error, mean and 3 sigma of 30 samples | +-1.5% at tt | -1.67% / +2.37% | | | extracted | unmet, pending after three attempts |
 | OTA1 DC gain, loaded | 60 dB | 80.5 dB | 78.5 dB | 80.4 dB | schematic | met |
 | OTA1 phase margin, differential and common mode | 60 deg | 85.3 / 107.6 | 85.1 / 107.0 | 85.3 / 106.7 | schematic | met |
