@@ -51,7 +51,7 @@ The plan was checked by hand calculation against the specification before any ci
      - 130 frames of the whole netlist may take longer than CI allows.
      - medium
      - Five frames are timed first, the loop bench has its minutes setting, and the corners run side by side. A CI run still stopped the loop at 90 minutes; the clock drivers' delays now have two stages, and the loop deck runs at reltol 1e-3 with the trtol that XSPICE cuts to 1 lifted to 50, and with breakpoints over the comparator's decision, each checked over 30 frames at three corners against reltol 1e-4 and trtol 7 (doc/failures.md).
-     - README gives the loop's run time and the whole run's time from a clean-clone run on 2 cores (62 minutes, 117 CPU-minutes); the loop's 16 to 17 minutes a corner stay pending against the plan's 15. The clockdrv bench checks the drivers' ordering at every corner.
+     - README gives the loop's run time and the whole run's time from a clean-clone run on 2 cores (54 minutes and 103 CPU-minutes for commit 4639b05); the loop's 15.6 minutes at ff_hot stay pending against the plan's 15 (14.5 minutes at tt and ss_cold). The clockdrv bench checks the drivers' ordering at every corner.
    * - R9
      - An overload of 1.2 FS for 1000 frames never recovers in an unclipped model, and the sensor's gap capacitance goes negative.
      - medium

@@ -56,7 +56,7 @@ The planted layout fault (tests/faults/int1_am1_unit_wrong_half.patch) draws one
 
 ## Results
 
-Every figure below was printed by the clean-clone `.ci/run` of commit 9325f29, held to 2 cores (`taskset -c 0,1`), unless the row names another run. Its `signoff run` of signoff/integrator1.toml and of signoff/orpine.toml ended SIGNOFF OPEN: every miss is listed in signoff/pending.
+Every figure below was printed by the clean-clone `.ci/run` of commit 4639b05, held to 2 cores (`taskset -c 0,1`), unless the row names another run. Its `signoff run` of signoff/integrator1.toml and of signoff/orpine.toml ended SIGNOFF OPEN, every miss listed in signoff/pending, and that of signoff/crossings.toml SIGNOFF PASS.
 
 The loop, the charge-gain bench and the offset bench simulate the drawn first integrator from its extraction (merged as above), with the other blocks as schematics. signoff labels these rows "met on the schematic", because the other blocks of the bench are not drawn. Every other row is a schematic figure.
 
@@ -67,9 +67,9 @@ The loop, the charge-gain bench and the offset bench simulate the drawn first in
 | First integrator charge gain against Ao/Am1 (signoff/orpine.toml) | 3% | 0.609% | 0.630% | 1.111% | merged extraction | met |
 | The same row of signoff/integrator1.toml | 3% | 0.609% | 0.630% | 1.111% | merged extraction | met on the extracted block; pending with a 'tool:' reason, because signoff judges a row as drawn only when every block of its bench is drawn, and only the first integrator is |
 | First integrator charge error, mean and 3 sigma of 30 samples | +-1.5% at tt | -1.67% / +2.37% | | | extracted | unmet, pending after three attempts |
-| OTA1 DC gain, loaded | 60 dB | 80.5 dB | 78.5 dB | 80.4 dB | schematic | met |
+| OTA1 DC gain, loaded | 60 dB | 80.4 dB | 78.5 dB | 80.4 dB | schematic | met |
 | OTA1 phase margin, differential and common mode | 60 deg | 85.3 / 107.6 | 85.1 / 107.0 | 85.3 / 106.7 | schematic | met |
-| OTA1 settling to 1e-4 with the hold in place (project row) | 450 ns | 345.7 ns | 281.0 ns | 390.9 ns | schematic | met |
+| OTA1 settling to 1e-4 with the hold in place (project row) | 450 ns | 345.7 ns | 280.6 ns | 390.4 ns | schematic | met |
 | OTA2 DC gain, loaded | 60 dB | 80.4 dB | 78.5 dB | 80.4 dB | schematic | met |
 | OTA2 phase margin, differential and common mode | 60 deg | 81.3 / 65.5 | 81.0 / 66.2 | 81.1 / 65.6 | schematic | met |
 | OTA2 at ff, 85 C, 1.62 V: gain, margins (project rows) | 60 dB, 60 deg | | | 71.3 dB, 81.6 / 67.1 | schematic | met |
@@ -107,7 +107,7 @@ The gate-to-channel voltage of the arrays dips below its end-of-slot value for t
 
 ## Simulation time
 
-The clean-clone `.ci/run` of commit 9325f29 ran held to 2 cores (`taskset -c 0,1`, so `signoff run -j 2`) and took 62 minutes (3,697 s) and 117 CPU-minutes (user and system time of the run and its children), within CI's 120 minutes on a machine of 2 cores and under the aim of 150 CPU-minutes. Of that, signoff/integrator1.toml took about 9 minutes (its charge-gain bench 3.7 to 3.9 minutes a corner), and in signoff/orpine.toml the loop took 16.2 minutes at tt and ss_cold, side by side, and 17.4 minutes at ff_hot beside the offset samples; the 30 offset samples took about a minute each, and the charge-gain bench 3.9 to 4.0 minutes a corner. The loop thus still misses the plan's 15 minutes a corner by 1 to 2.5 minutes (signoff/pending, loop_run_time).
+The clean-clone `.ci/run` of commit 4639b05 ran held to 2 cores (`taskset -c 0,1`, so `signoff run -j 2`) and took 54 minutes (3,253 s) and 103 CPU-minutes (user and system time of the run and its children), within CI's 120 minutes on a machine of 2 cores and under the aim of 150 CPU-minutes. Of that, signoff/crossings.toml took under a minute, signoff/integrator1.toml about 8 minutes (its charge-gain bench 2.9 to 3.4 minutes a corner), and in signoff/orpine.toml the loop took 14.5 minutes at tt and ss_cold, side by side, and 15.6 minutes at ff_hot beside the charge-gain bench and the offset samples; the 30 offset samples took about a minute each, and the charge-gain bench 3.2 to 3.4 minutes a corner. The loop thus meets the plan's 15 minutes a corner at tt and ss_cold and misses it by 0.6 minutes at ff_hot (signoff/pending, loop_run_time). The same circuits and loop deck took 16.2 and 17.4 minutes a corner and 117 CPU-minutes in the clean-clone run of commit 9325f29, also held to 2 cores, so the run time varied by about a tenth between the two runs.
 
 The loop runs 125 frames with about 710 devices, the drawn first integrator's 180 merged instances among them, and the phase generator in Icarus through d_cosim. It runs at reltol 1e-3 and trtol 50, with breakpoints every 100 ps over the 2 ns in which the comparator's clock rises and its latch resolves: without them, gear steps of half a nanosecond held the latch at its metastable point and kept the previous decision (doc/failures.md). Over 30 frames at tt, ss_cold and ff_hot this kept the same bits as reltol 1e-4 and trtol 7, with u1 within 0.26 mV, u2 within 2.3 mV, power within 0.3 uW and the least gate-to-channel voltage within 1.2 mV, in a quarter of that setting's time. The merged extraction saves 30% of the loop's time against Magic's netlist.
 
