@@ -10,6 +10,11 @@ orpine first integrator charge gain against ao/am1
 .include gatebias.inc
 .include ../cells/orpine.spice
 
+* bit-1 mass routing in every frame, dac1 held low
+vmass_p ph_mass_p 0 pulse(0 {vddd} 1.5u 2n 2n 1u 4u)
+vmass_n ph_mass_n 0 pulse(0 {vddd} 2.5u 2n 2n 1u 4u)
+vdac1 ph_dac1 0 0
+
 * e1 steps of 1.44 V give 0.6 pC a side, so u1 walks to -0.2 V and back to +0.2 V
 ve1 e1_src 0 pwl(0.000u 1.500 8.200u 1.500 8.205u 1.500 10.000u 1.500 10.005u 0.060 11.000u 0.060 11.005u 1.500
 + 12.200u 1.500 12.205u 1.500 14.000u 1.500 14.005u 0.060 15.000u 0.060 15.005u 1.500 16.200u 1.500 16.205u 1.500

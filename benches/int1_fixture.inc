@@ -19,13 +19,10 @@ ibias vdda ibias_src 10u
 rbiasout vdda ibias_src 100meg
 rbias ibias_src ibias 1k
 
-* phases, bit-1 routing in every frame
+* phases; the deck gives the mass routing and the dac polarity (ph_mass_p, ph_mass_n, ph_dac1)
 vmass_cm ph_mass_cm 0 pulse({vddd} 0 1.5u 2n 2n 2u 4u)
-vmass_p ph_mass_p 0 pulse(0 {vddd} 1.5u 2n 2n 1u 4u)
-vmass_n ph_mass_n 0 pulse(0 {vddd} 2.5u 2n 2n 1u 4u)
 vref1_int ph_ref1_int 0 pulse(0 {vddd} 1.5u 2n 2n 2u 4u)
 vref1_cm ph_ref1_cm 0 pulse({vddd} 0 1.5u 2n 2n 2u 4u)
-vdac1 ph_dac1 0 0
 vao_s ph_ao_s 0 pulse({vddd} 0 0.5u 2n 2n 3u 4u)
 vao_t ph_ao_t 0 pulse(0 {vddd} 0.5u 2n 2n 1u 4u)
 vref2_int ph_ref2_int 0 0

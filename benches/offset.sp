@@ -7,17 +7,31 @@ orpine first integrator charge error at zero input
 .include sensor_params.spice
 .include int1_wells.inc
 .include int1_fixture.inc
+.include gatebias.inc
 .include ../cells/orpine.spice
 
-* zero input in frame 2, then one calibration step of 1.44 V on e1 in frame 3
-ve1 e1_src 0 pwl(0.000u 1.500 14.000u 1.500 14.005u 0.060 15.000u 0.060 15.005u 1.500)
+* the loop at zero input: bit 1 in even frames, bit 0 in odd frames, as the phase generator
+* routes the mass (p first for bit 1) and steps dac1 (low through h3 for bit 1, high for bit 0)
+vmass_p ph_mass_p 0 pwl(0 0 1.5u 0 1.502u {vddd} 2.502u {vddd} 2.504u 0
++ 6.5u 0 6.502u {vddd} 7.502u {vddd} 7.504u 0 8u 0) r=0
+vmass_n ph_mass_n 0 pwl(0 0 2.5u 0 2.502u {vddd} 3.502u {vddd} 3.504u 0
++ 5.5u 0 5.502u {vddd} 6.502u {vddd} 6.504u 0 8u 0) r=0
+vdac1 ph_dac1 0 pulse(0 {vddd} 2u 2n 2n 4u 8u)
+
+* zero input through frame 7, then one calibration step of 1.44 V on e1 in frame 8 (bit 1)
+ve1 e1_src 0 pwl(0.000u 1.500 34.000u 1.500 34.005u 0.060 35.000u 0.060 35.005u 1.500)
+
+xgate least out1n xint1.sump out1p xint1.sumn xint1.refgp xint1.refcp xint1.refgn xint1.refcn
++ xint1.aogp xint1.aocp xint1.aogn xint1.aocn xint1.sense xint1.crgp xint1.crcp xint1.crgn xint1.crcn
++ out2n sum2p out2p sum2n xint2.refgp xint2.refcp xint2.refgn xint2.refcn
++ xint2.xcmfb.sense xint2.xcmfb.crgp xint2.xcmfb.crcp xint2.xcmfb.crgn xint2.xcmfb.crcn xint1.hold gatebias
 
 .ic v(out1p)={vcmo} v(out1n)={vcmo} v(out2p)={vcmo} v(out2n)={vcmo}
-.tran 10n 16u
+.tran 10n 36u
 
 .control
-save v(qin) v(out1p) v(out1n)
+save v(qin) v(out1p) v(out1n) v(least) v(xint1.hold)
 run
-wrdata offset.dat v(qin) v(out1p) v(out1n)
+wrdata offset.dat v(qin) v(out1p) v(out1n) v(least) v(xint1.hold)
 .endc
 .end
