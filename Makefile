@@ -60,8 +60,8 @@ test: cosim
 	python3 -m pytest -q tests
 	$(MAKE) -s rtl-test
 
-# the main job, the loop at the typical corner
-loop: cosim
+# the main job, the loop at the typical corner, on the drawn first integrator's extraction
+loop: cosim extract
 	signoff sim signoff/orpine.toml loop --corner tt
 
 # crossing corners, outside CI: each block's shortest bench once at each crossing, two

@@ -80,6 +80,8 @@ rstep4 step4 0 1meg
 set xtrtol=50
 save v(bit) i(vdda) i(vddd) i(vforce) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n) v(xsensor.pos) v(least) v(xdut.xint1.hold)
 run
+* the solver counts go to a file, because rusage prints "label = value" lines that the log would turn into figures
+rusage accept traniter rejected > loop_cost.txt
 wrdata loop.dat v(bit) i(vdda) i(vddd) i(vforce) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n) v(xsensor.pos) v(least) v(xdut.xint1.hold)
 .endc
 .end

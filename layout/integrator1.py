@@ -7,7 +7,7 @@ OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/integrator1.gds"
 
 LAYERS = {"dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
           "npc": (95, 20), "rpm": (86, 20), "polyres": (66, 13), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "li": (67, 20), "mcon": (67, 44),
-          "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "met3.label": (70, 5)}
+          "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "met3.label": (70, 5), "via3": (70, 44), "met4": (71, 20)}
 
 # gate-capacitor unit, w = l
 UNIT = 6.5
@@ -51,7 +51,7 @@ def merged(cell, name, boxes, close):
 
 WELL = {"n": "p", "ptap": "p", "p": "n", "ntap": "n"}
 
-def device(name, parts, order=()):
+def device(name, parts, order=(), least=0.0):
     """parts are taps and multi-finger strips on one baseline; every net gets a met1 strap across the cell,
     source and drain nets above the diffusion, gate nets below, nearest first in the given order"""
     cell = layout.create_cell(name)
@@ -104,7 +104,7 @@ def device(name, parts, order=()):
     rank = {net: index for index, net in enumerate(order)}
     above = sorted(dict.fromkeys(above), key=lambda net: rank.get(net, -1))
     below = sorted(dict.fromkeys(below), key=lambda net: rank.get(net, -1))
-    width = max(x + 0.3, 2 * PITCH * (len(above) + len(below)) + 0.6)
+    width = max(x + 0.3, 2 * PITCH * (len(above) + len(below)) + 0.6, least)
     straps = []
     for index, net in enumerate(above):
         bottom = height + 0.5 + index * STRAP
@@ -164,25 +164,62 @@ TGATE = device("tgate", [
 NTAP = {"kind": "ntap", "net": "vdda"}
 PTAP = {"kind": "ptap", "net": "vss"}
 
-# fingers as wide as the schematic's, since the models are binned by width; the body taps between strips keep
-# every diffusion within the 15 um latch-up distance, and the straps of a matched pair lie on either side of a
-# common one, so that both halves see the same neighbours
-OTA = [
-    device("ota_input_pair", interdigitated("p", 1.5, 20, "tail", ("foldn", "foldp"), ("sump", "sumn"), " ".join(["ABBA"] * 7 + ["AB"]), "tail"),
-           ["vdda", "foldn", "tail", "foldp", "sump", "tail", "sumn"]),
-    device("ota_tail", [NTAP | {"w": 24}, fingers("p", 3, 24, ["vdda", "tail"] * 2 + ["vdda"], "vbp"), NTAP | {"w": 24},
-                        fingers("p", 3, 24, ["vdda", "tail"] * 2 + ["vdda"], "vbp"), NTAP | {"w": 24}]),
-    device("ota_top_sources", interdigitated("p", 6, 26, "vdda", ("topp", "topn"), ("vbp", "vbp"), "AB BA AB BA", "vdda"), ["topp", "vdda", "topn"]),
-    device("ota_pcascode", [NTAP | {"w": 10}, fingers("p", 1, 10, ["s", "d", "s"], "g", lvt=True)]),
-    device("ota_ncascode", [PTAP | {"w": 10}, fingers("n", 1, 10, ["s", "d", "s"], "g")]),
-    device("ota_fold_sinks", interdigitated("n", 12, 18, "vss", ("foldp", "foldn"), ("vbn", "vbn"), "A B B A", "vss"), ["foldp", "vss", "foldn"]),
-    device("ota_cm_sinks", [PTAP | {"w": 28}, {"kind": "n", "l": 3.5, "w": 28, "regions": ["foldp", "vss", "foldn"], "gates": ["cmctl"] * 2,
-                                                "lvt": True}, PTAP | {"w": 28}], ["foldp", "vss", "foldn"]),
-    device("cmfb_tail", [NTAP | {"w": 24}, fingers("p", 3, 24, ["vdda", "cmt", "vdda"], "vbp"), NTAP | {"w": 24}]),
-    device("cmfb_pair", interdigitated("p", 1, 10, "cmt", ("dsense", "cmctl"), ("sense", "vcmi"), "AB", "cmt", lvt=True)),
-    device("cmfb_loads", [PTAP | {"w": 14}, {"kind": "n", "l": 3.5, "w": 14, "regions": ["dsense", "vss", "cmctl"], "gates": ["dsense", "cmctl"],
-                                             "lvt": True}, PTAP | {"w": 14}]),
-]
+
+# mirror image: the right half is the left half reflected about x = 0, with every net of a differential pair
+# exchanged for its partner; nets that are not listed map to themselves
+
+PAIRS = [("sump", "sumn"), ("outp", "outn"), ("aogp", "aogn"), ("aocp", "aocn"), ("refgp", "refgn"), ("refcp", "refcn"),
+         ("foldp", "foldn"), ("topp", "topn"), ("crgp", "crgn"), ("crcp", "crcn"), ("aop", "aon"), ("mp", "mn"), ("mp_b", "mn_b"),
+         ("d1h", "d1l"), ("d1h_b", "d1l_b")]
+PARTNER = {a: b for a, b in PAIRS} | {b: a for a, b in PAIRS}
+
+
+def partner(net):
+    return PARTNER.get(net, net)
+
+
+# amplifier devices of the left half; fingers as wide as the schematic's, since the models are binned by width.
+# Body taps between strips keep every diffusion within the 15 um latch-up distance. Each pair's centroid on
+# either half is printed at the end
+HALF_OTA = {
+    "input_pair": device("ota_input_pair", interdigitated("p", 1.5, 20, "tail", ("foldn", "foldp"), ("sump", "sumn"), "ABBA ABBA ABBA ABB", "tail"),
+                         ["vdda", "foldn", "tail", "foldp", "sump", "tail", "sumn"]),
+    "top_sources": device("ota_top_sources", interdigitated("p", 6, 26, "vdda", ("topp", "topn"), ("vbp", "vbp"), "AB BA", "vdda"),
+                          ["topp", "vdda", "topn"]),
+    "pcascode": device("ota_pcascode", [NTAP | {"w": 10}, fingers("p", 1, 10, ["s", "d", "s"], "g", lvt=True)]),
+    "ncascode": device("ota_ncascode", [PTAP | {"w": 10}, fingers("n", 1, 10, ["s", "d", "s"], "g")]),
+    # one sink of each side a half, one above the other, so that the four make a cross-coupled quad; no dummy
+    # fingers, which would put the drain beyond the latch-up distance from the taps
+    "fold_sink": device("ota_fold_sink", [PTAP | {"w": 18}, fingers("n", 12, 18, ["vss", "fold", "vss"], "vbn"), PTAP | {"w": 18}],
+                        ["fold", "vss"]),
+    "cm_sink": device("ota_cm_sink", [PTAP | {"w": 28}, fingers("n", 3.5, 28, ["foldp", "vss"], "cmctl", lvt=True), PTAP | {"w": 28}]),
+}
+
+# half widths of the zone about the axis where pairs cross in the channel, and of the middle column of the
+# hanging rows, which holds the parts that stand on the axis
+ZONE = 14.0
+MIDDLE = 24.0
+
+# self-mapped devices split into two mirrored halves; only the ones that cannot be split stand on the axis
+HALF_SHARED = {
+    "ota_tail": device("ota_tail", [NTAP | {"w": 24}, fingers("p", 3, 24, ["vdda", "tail"] * 2 + ["vdda"], "vbp"), NTAP | {"w": 24}]),
+    "cmfb_tail": device("cmfb_tail", [NTAP | {"w": 24}, fingers("p", 3, 24, ["vdda", "cmt"], "vbp"), NTAP | {"w": 24}]),
+    # one finger of each device a half, on a shared source
+    "cmfb_pair": device("cmfb_pair", [NTAP | {"w": 10}, {"kind": "p", "l": 1, "w": 10, "regions": ["dsense", "cmt", "cmctl"],
+                                                          "gates": ["sense", "vcmi"], "lvt": True}, NTAP | {"w": 10}], least=16.0),
+    "hold_tail": device("hold_tail", [NTAP | {"w": 24}, fingers("p", 3, 24, ["vdda", "htail", "vdda"], "vbp"), NTAP | {"w": 24}]),
+    "hold_mirror": device("hold_mirror", [PTAP | {"w": 8}, fingers("n", 2, 8, ["vss", "hmirror"], "hmirror", lvt=True), PTAP | {"w": 8},
+                                          fingers("n", 2, 8, ["vss", "hfold", "vss"], "hmirror", lvt=True), PTAP | {"w": 8}]),
+    "hold_source": device("hold_source", [NTAP | {"w": 20}, fingers("p", 6, 20, ["vdda", "drive", "vdda"], "zero", lvt=True), NTAP | {"w": 20}]),
+}
+# their straps span the middle column of the hanging rows, where their stubs find room on the grid
+AXIS_PARTS = {
+    "cmfb_loads": device("cmfb_loads", [PTAP | {"w": 14}, {"kind": "n", "l": 3.5, "w": 14, "regions": ["dsense", "vss", "cmctl"],
+                                                           "gates": ["dsense", "cmctl"], "lvt": True}, PTAP | {"w": 14}], least=2 * MIDDLE),
+    "hold_cascode": device("hold_cascode", [PTAP | {"w": 10}, fingers("n", 1, 10, ["hfold", "drive"], "vbnc"), PTAP | {"w": 10}], least=2 * MIDDLE),
+    "hold_store": device("hold_store", [PTAP | {"w": 10}, fingers("n", 10, 10, ["vss", "vss"], "zero", lvt=True), PTAP | {"w": 10}], least=2 * MIDDLE),
+}
+
 
 def resistor_chain(name, length, nets):
     """res_high_po, w = 0.35, in a serpentine of horizontal segments; the marker (66/13) is as long as the schematic's l,
@@ -221,8 +258,6 @@ def resistor_chain(name, length, nets):
 
 
 # input common-mode hold; the sense and reference pairs in strips of eight fingers, so every diffusion is near a tap
-SENSE_STRIPS = ["AABBBBAA", "BBAAAABB", "BBAAAABB", "AABBBBAA"]
-
 
 def pair_strips(gates, drain, strips):
     parts = [NTAP | {"w": 10}]
@@ -232,36 +267,25 @@ def pair_strips(gates, drain, strips):
     return parts
 
 
-HOLD = [
-    resistor_chain("hold_rest", 100, ("vcmo", "rest", "mid", "vforce")),
-    device("hold_tail", [NTAP | {"w": 24}, fingers("p", 3, 24, ["vdda", "htail"] * 2 + ["vdda"], "vbp"), NTAP | {"w": 24}]),
-    device("hold_sense", pair_strips({"A": "sump", "B": "sumn"}, "hfold", SENSE_STRIPS), ["vdda", "hfold", "htail", "sump", "sumn"]),
-    device("hold_reference", pair_strips({"A": "vcmi", "B": "vcmi"}, "hmirror", SENSE_STRIPS), ["vdda", "hmirror", "htail"]),
-    device("hold_mirror", [PTAP | {"w": 8}, fingers("n", 2, 8, ["vss", "hmirror", "vss"], "hmirror", lvt=True), PTAP | {"w": 8},
-                           fingers("n", 2, 8, ["vss", "hfold"] * 2 + ["vss"], "hmirror", lvt=True), PTAP | {"w": 8}]),
-    device("hold_cascode", [PTAP | {"w": 10}, fingers("n", 1, 10, ["hfold", "drive"], "vbnc"), PTAP | {"w": 10}]),
-    device("hold_source", [NTAP | {"w": 20}, fingers("p", 6, 20, ["vdda", "drive", "vdda"], "zero", lvt=True), NTAP | {"w": 20},
-                           fingers("p", 6, 20, ["vdda", "drive", "vdda"], "zero", lvt=True), NTAP | {"w": 20}]),
-    device("hold_store", [PTAP | {"w": 10}, fingers("n", 10, 10, ["vss", "vss"], "zero", lvt=True), PTAP | {"w": 10}]),
-]
+HALF_HOLD = {
+    "sense": device("hold_sense", pair_strips({"A": "sump", "B": "sumn"}, "hfold", ["AABBBBAA", "BBAAAABB"]), ["vdda", "hfold", "htail", "sump", "sumn"]),
+    "reference": device("hold_reference", pair_strips({"A": "vcmi", "B": "vcmi"}, "hmirror", ["AABBBBAA", "BBAAAABB"]), ["vdda", "hmirror", "htail"]),
+}
+REST = resistor_chain("hold_rest", 100, ("vcmo", "rest", "mid", "vforce"))
 
-CASCODES = {"ota_pcascode": [{"s": "topp", "d": "outp", "g": "vbpc"}, {"s": "topn", "d": "outn", "g": "vbpc"}],
-            "ota_ncascode": [{"s": "foldp", "d": "outp", "g": "vbnc"}, {"s": "foldn", "d": "outn", "g": "vbnc"}]}
-
-# switches of integrator1 on vddd, then those of the cmfb on vdda
-SWITCHES = [
-    ("vcmi", "mass", "mcm", "mcm_b"), ("sump", "mass", "mp", "mp_b"), ("sumn", "mass", "mn", "mn_b"),
-    ("sump", "refcp", "r1i", "r1i_b"), ("sumn", "refcn", "r1i", "r1i_b"), ("vcmi", "refcp", "r1c", "r1c_b"), ("vcmi", "refcn", "r1c", "r1c_b"),
-    ("vcmo", "refgp", "d1h", "d1h_b"), ("vforce", "refgp", "d1l", "d1l_b"), ("vforce", "refgn", "d1h", "d1h_b"), ("vcmo", "refgn", "d1l", "d1l_b"),
-    ("vcmi", "aocp", "aosc", "aosc_b"), ("vcmi", "aocn", "aosc", "aosc_b"), ("outn", "aogp", "aosg", "aosg_b"), ("outp", "aogn", "aosg", "aosg_b"),
-    ("aop", "aocp", "aotc", "aotc_b"), ("aon", "aocn", "aotc", "aotc_b"), ("vcmo", "aogp", "aotg", "aotg_b"), ("vcmo", "aogn", "aotg", "aotg_b"),
-    ("drive", "zero", "mcm", "mcm_b"), ("rest", "hold", "mcm", "mcm_b"), ("drive", "hold", "r1i", "r1i_b"),
-    ("vcmo", "outp", "rst", "rst_b"), ("vcmo", "outn", "rst", "rst_b"), ("vcmi", "sump", "rst", "rst_b"), ("vcmi", "sumn", "rst", "rst_b"),
+# switches of the left half, one of each mirrored pair, chosen so that each clock of a pair (mp and mn, d1h and
+# d1l) serves one half only; integrator1's on vddd, the cmfb's on vdda
+HALF_SWITCHES = [
+    ("sump", "mass", "mp", "mp_b", "vddd"), ("sump", "refcp", "r1i", "r1i_b", "vddd"), ("vcmi", "refcp", "r1c", "r1c_b", "vddd"),
+    ("vcmo", "refgp", "d1h", "d1h_b", "vddd"), ("vforce", "refgn", "d1h", "d1h_b", "vddd"),
+    ("vcmi", "aocp", "aosc", "aosc_b", "vddd"), ("outn", "aogp", "aosg", "aosg_b", "vddd"), ("aop", "aocp", "aotc", "aotc_b", "vddd"),
+    ("vcmo", "aogp", "aotg", "aotg_b", "vddd"), ("vcmo", "outp", "rst", "rst_b", "vddd"), ("vcmi", "sump", "rst", "rst_b", "vddd"),
+    ("vcmo", "crgp", "cm1", "cm1_b", "vdda"), ("vcmi", "crcp", "cm1", "cm1_b", "vdda"), ("outp", "crgp", "cm2", "cm2_b", "vdda"),
+    ("sense", "crcp", "cm2", "cm2_b", "vdda"),
 ]
-CMFB_SWITCHES = [
-    ("vcmo", "crgp", "cm1", "cm1_b"), ("vcmo", "crgn", "cm1", "cm1_b"), ("vcmi", "crcp", "cm1", "cm1_b"), ("vcmi", "crcn", "cm1", "cm1_b"),
-    ("outp", "crgp", "cm2", "cm2_b"), ("outn", "crgn", "cm2", "cm2_b"), ("sense", "crcp", "cm2", "cm2_b"), ("sense", "crcn", "cm2", "cm2_b"),
-]
+# switches whose nets all map to themselves stand on the axis
+AXIS_SWITCHES = [("vcmi", "mass", "mcm", "mcm_b", "vddd"), ("drive", "zero", "mcm", "mcm_b", "vddd"), ("rest", "hold", "mcm", "mcm_b", "vddd"),
+                 ("drive", "hold", "r1i", "r1i_b", "vddd")]
 
 
 # gate-capacitor unit in its own p-well island
@@ -270,18 +294,21 @@ COLUMN = 9.8
 ROW = 8.8
 
 
-def capacitor_unit():
-    cell = layout.create_cell("gatecap_unit")
+def capacitor_unit(name, symmetric=False):
+    """a unit with its tap at the left, or, for the dummies on the axis, one on each side"""
+    cell = layout.create_cell(name)
     bottom, edge = 0.8, 0.8 + UNIT
-    left = 1.41
+    left = (COLUMN - 2 * 0.36 - UNIT) / 2 if symmetric else 1.41
     right = left + 2 * 0.36 + UNIT
-    rect(cell, "tap", 0.6, bottom, 0.6 + TAP, edge)
-    rect(cell, "psdm", 0.475, bottom - 0.125, 0.6 + TAP + 0.125, edge + 0.125)
+    taps = [left - 0.4 - TAP, right + 0.4] if symmetric else [0.6]
+    for x in taps:
+        rect(cell, "tap", x, bottom, x + TAP, edge)
+        rect(cell, "psdm", x - 0.125, bottom - 0.125, x + TAP + 0.125, edge + 0.125)
     rect(cell, "diff", left, bottom, right, edge)
     rect(cell, "nsdm", left - 0.125, bottom - 0.125, right + 0.125, edge + 0.125)
     rect(cell, "poly", left + 0.36, bottom - 0.15, right - 0.36, edge + 0.44)
     rect(cell, "lvtn", left - 0.18, bottom - 0.33, right + 0.18, edge + 0.62)
-    for x in (0.6 + TAP / 2, left + 0.18, right - 0.18):
+    for x in [tap + TAP / 2 for tap in taps] + [left + 0.18, right - 0.18]:
         contacts(cell, "licon", x - 0.085, bottom, x + 0.085, edge - 0.2, 0.17, 0.17, 0.12)
         rect(cell, "li", x - 0.165, bottom + 0.04, x + 0.165, edge - 0.2)
         rect(cell, "mcon", x - 0.085, 0.965, x + 0.085, 1.135)
@@ -291,48 +318,60 @@ def capacitor_unit():
     rect(cell, "li", left + 0.46, edge + 0.11, right - 0.46, edge + 0.44)
     contacts(cell, "mcon", left + 0.56, edge + 0.19, right - 0.56, edge + 0.36, 0.17, 0.6, 0.0)
     rect(cell, "met1", 0.1, edge + 0.125, COLUMN - 0.1, edge + 0.425)
-    return cell, 1.05, edge + 0.275
+    island = (taps[0] - 0.2, 0.4, taps[-1] + TAP + 0.2 if symmetric else right + 0.5, edge + 0.5)
+    return cell, island
 
 
-UNIT_CELL, CHANNEL_Y, GATE_Y = capacitor_unit()
+UNIT_CELL, ISLAND = capacitor_unit("gatecap_unit")
+AXIS_UNIT, AXIS_ISLAND = capacitor_unit("gatecap_axis", symmetric=True)
+CHANNEL_Y, GATE_Y = 1.05, 0.8 + UNIT + 0.275
 
 
-def array(target, x0, y0, rows, legend, tracks):
+def well_ties(target, well, axis):
+    """n-well ties along the deep n-well's sides, since Magic looks for a tap near every part of the well; a
+    half array has no tie on its axis side, where its bottom and top ties meet their mirror images"""
+    left, bottom, right, upper_edge = well[0] + 0.8, well[1] + 0.8, well[2] - (0 if axis else 0.8), well[3] - 0.8
+    rows = [(left, bottom, right, bottom + TAP), (left, upper_edge - TAP, right, upper_edge)]
+    sides = [(left, bottom + TAP + 0.4, left + TAP, upper_edge - TAP - 0.4)]
+    if not axis:
+        sides.append((right - TAP, bottom + TAP + 0.4, right, upper_edge - TAP - 0.4))
+    for x1, y1, x2, y2 in rows + sides:
+        rect(target, "tap", x1, y1, x2, y2)
+        inner = x2 - 0.2 if axis and x2 == right else x2
+        contacts(target, "licon", x1, y1, inner, y2, 0.17, 0.17, 0.12)
+        rect(target, "li", x1 + 0.04, y1 + 0.04, x2 - (0 if inner != x2 else 0.04), y2 - 0.04)
+        contacts(target, "mcon", x1 + 0.04, y1 + 0.04, inner - 0.04, y2 - 0.04, 0.17, 0.6, 0.05)
+    merged(target, "nsdm", [(x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125) for x1, y1, x2, y2 in rows + sides], 0.4)
+    for x1, y1, x2, y2 in rows:
+        rect(target, "met1", x1, y1, x2, y2)
+    for x1, y1, x2, y2 in sides:
+        rect(target, "met1", x1, y1 - 0.5, x2, y2 + 0.5)
+    return rows[0]
+
+
+def array(target, x0, y0, rows, legend, tracks, axis_holes=None):
     """rows of legend letters, each a unit whose (gate, channel) nets the legend gives; every column carries one
-    met2 track per net it needs, in the order of tracks. Returns the track ends at the array's foot."""
+    met2 track per net it needs, in the order of tracks. With axis_holes the array is the left half of a mirrored
+    one, whose last column meets the axis column at -COLUMN / 2. Returns the track ends at the array's foot"""
     count = len(rows)
-    islands = []
+    islands = list(axis_holes or [])
     for r, line in enumerate(rows):
         for c, letter in enumerate(line):
             x, y = x0 + c * COLUMN, y0 + (count - 1 - r) * ROW
             target.insert(db.DCellInstArray(UNIT_CELL.cell_index(), db.DTrans(x, y)))
-            islands.append((x + 0.4, y + 0.4, x + 9.13, y + 0.8 + UNIT + 0.5))
+            islands.append((x + ISLAND[0], y + ISLAND[1], x + ISLAND[2], y + ISLAND[3]))
             gate, channel = legend[letter]
             for net, level in ((gate, GATE_Y), (channel, CHANNEL_Y)):
                 middle = x + 0.35 + tracks.index(net) * PITCH
                 rect(target, "via", middle - 0.075, y + level - 0.075, middle + 0.075, y + level + 0.075)
     width, height = len(rows[0]) * COLUMN, count * ROW
-    well = (x0 - 2.5, y0 - 2.5, x0 + width + 1.9, y0 + height + 1.9)
+    well = (x0 - 2.5, y0 - 2.5, 0.0 if axis_holes is not None else x0 + width + 1.9, y0 + height + 1.9)
     rect(target, "dnwell", *well)
-    ring = db.Region(db.Box(db.DBox(well[0] - 0.4, well[1] - 0.4, well[2] + 0.4, well[3] + 0.4).to_itype(layout.dbu)))
+    ring = db.Region(db.Box(db.DBox(well[0] - 0.4, well[1] - 0.4, well[2] + (0 if axis_holes is not None else 0.4),
+                                    well[3] + 0.4).to_itype(layout.dbu)))
     holes = db.Region([db.Box(db.DBox(*one).to_itype(layout.dbu)) for one in islands])
     target.shapes(layer["nwell"]).insert((ring - holes).decompose_trapezoids_to_region())
-
-    # n-well ties on all four sides, since Magic looks for a tap near every part of the well
-    left, bottom, right, upper_edge = well[0] + 0.8, well[1] + 0.8, well[2] - 0.8, well[3] - 0.8
-    ties = [(left, bottom, right, bottom + TAP), (left, upper_edge - TAP, right, upper_edge),
-            (left, bottom + TAP + 0.4, left + TAP, upper_edge - TAP - 0.4), (right - TAP, bottom + TAP + 0.4, right, upper_edge - TAP - 0.4)]
-    for x1, y1, x2, y2 in ties:
-        rect(target, "tap", x1, y1, x2, y2)
-        contacts(target, "licon", x1, y1, x2, y2, 0.17, 0.17, 0.12)
-        rect(target, "li", x1 + 0.04, y1 + 0.04, x2 - 0.04, y2 - 0.04)
-        contacts(target, "mcon", x1 + 0.04, y1 + 0.04, x2 - 0.04, y2 - 0.04, 0.17, 0.6, 0.05)
-    merged(target, "nsdm", [(x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125) for x1, y1, x2, y2 in ties], 0.4)
-    for x1, y1, x2, y2 in ties[:2]:
-        rect(target, "met1", x1, y1, x2, y2)
-    for x1, y1, x2, y2 in ties[2:]:
-        rect(target, "met1", x1, y1 - 0.5, x2, y2 + 0.5)
-    tie = ties[0]
+    tie = well_ties(target, well, axis_holes is not None)
 
     ends = []
     for c in range(len(rows[0])):
@@ -347,57 +386,149 @@ def array(target, x0, y0, rows, legend, tracks):
     return ends, well
 
 
-# am1 (A, B), ao (O, Q), cref1 (R, S), hold pair (H, K), dummies (D); every group is point-symmetric about the
-# middle unit but ao, whose two halves each add a triangle of three units around it, so every centroid is exact
+# left half of the main array: am1 (A, B), ao (O, Q), cref1 (R, S), hold pair (H, K), dummies (D), in columns 8 to
+# 2 from the axis between a ring column and a dummy column; the axis column holds dummies only. Columns 4 to 2
+# hold am1 alone, which leaves room on the stub grid for the devices that hang below them. The right half
+# is the mirror image with each letter exchanged for its partner. Every pair has equal moments about the axis
+# (checked below), so each pair of halves shares a centroid in both directions
 MAIN = """
-DDDDDDDDDDDDDDDDD
-DDBAOBBKAABABSAQD
-DHABDQKDABBSAADBD
-DDDABBABBARAAHBDD
-DBARBKDBBHAABOADD
-DABBABBAOQAAABABD
-DABBABAQDOABABBAD
-DBABAAAOQABBABBAD
-DDAOBAAHBBDKBRABD
-DDBHAARABBABBADDD
-DBDAASBBADKQDBAHD
-DQASBABAAKBBOABDD
-DDDDDDDDDDDDDDDDD
+DDDDDDDDD
+DKBKBABAD
+DBQBOBABD
+DABAAABAD
+DRSOHAABD
+DABABABAD
+DDQDOBABD
+DABABABAD
+DHSRDBABD
+DABABABAD
+DAQBOBABD
+DDHKBABAD
+DDDDDDDDD
 """.split()
 MAIN_LEGEND = {"A": ("outn", "sump"), "B": ("outp", "sumn"), "O": ("aogp", "aocp"), "Q": ("aogn", "aocn"),
                "R": ("refgp", "refcp"), "S": ("refgn", "refcn"), "H": ("hold", "sump"), "K": ("hold", "sumn"), "D": ("vss", "vss")}
-# mirrored about vss, so that both halves see the same neighbours; no capacitor has its two plates on
+MIRROR_LETTER = {"A": "B", "B": "A", "O": "Q", "Q": "O", "R": "S", "S": "R", "H": "K", "K": "H", "D": "D"}
+# mirrored about vss, so that both halves of a column see the same neighbours; no capacitor has its two plates on
 # neighbouring tracks, and the summing nodes lie between vss and the cref1 channel, which sits on them or on vcmi.
 # The hold gate takes the last place, between the ao gates of two columns
 MAIN_TRACKS = ["aogp", "outn", "refgp", "aocp", "refcp", "sump", "vss", "sumn", "refcn", "aocn", "refgn", "outp", "aogn", "hold"]
 
-SENSE = ["DPQRSD"]
-SENSE_LEGEND = {"P": ("outp", "sense"), "Q": ("outn", "sense"), "R": ("crgp", "crcp"), "S": ("crgn", "crcn"), "D": ("vss", "vss")}
-SENSE_TRACKS = ["crgp", "outp", "crcp", "sense", "vss", "crcn", "outn", "crgn"]
+# the cmfb's sense array, split in two: the left half holds its outp and crgp units, the right half their partners
+SENSE = ["DRPD"]
+SENSE_LEGEND = {"P": ("outp", "sense"), "R": ("crgp", "crcp"), "D": ("vss", "vss")}
+SENSE_TRACKS = ["crgp", "outp", "crcp", "sense", "vss"]
 
 
-# floorplan: two rows of amplifier devices hang below the bus channel; the arrays, the switches and the cmfb stand on it
+def moments(rows):
+    """first moment of each letter about the axis, in columns, counting the whole mirrored array"""
+    total = {}
+    for line in rows:
+        for c, letter in enumerate(line):
+            distance = len(line) - c
+            total[letter] = total.get(letter, 0) + distance
+            total[MIRROR_LETTER[letter]] = total.get(MIRROR_LETTER[letter], 0) - distance
+    return total
 
-upper = layout.create_cell("integrator1_upper")
-terminals = []
+
+for letter, moment in moments(MAIN).items():
+    if moment:
+        raise SystemExit(f"the main array's {letter} units are off the common centroid by {moment} column units")
 
 
-def place(target, part, x, y, nets, up):
+# floorplan: the bus channel runs along y = 0 to the lift; amplifier devices hang below it in rows, the arrays
+# and the switches stand on it. The left half and the axis parts are drawn, the right half is the left half's
+# mirror image
+
+half = layout.create_cell("integrator1_half")
+upper_half = layout.create_cell("integrator1_upper_half")
+upper_axis = layout.create_cell("integrator1_upper_axis")
+left_terminals, axis_terminals = [], []
+
+
+def place(target, part, x, y, nets, up, terminals):
     target.insert(db.DCellInstArray(part["cell"].cell_index(), db.DTrans(x, y)))
-    return [{"net": nets.get(net, net), "x": (x + 0.3, x + part["width"] - 0.3), "y": y + level, "up": up}
-            for net, level in part["straps"]]
+    terminals.extend({"net": nets.get(net, net), "x": (x + 0.3, x + part["width"] - 0.3), "y": y + level, "up": up, "upper": not up}
+                     for net, level in part["straps"])
 
 
-def row(target, parts, x, edge, up):
-    """parts side by side from x, hanging from edge (up) or standing on it"""
-    for part, nets in parts:
-        terminals.extend(place(target, part, x, edge - part["top"] if up else edge - part["bottom"], nets, up))
-        x += part["width"] + 1.5
+def height(part):
+    return part["top"] - part["bottom"]
 
 
-def switch_row(target, switches, x, edge):
-    """tgates side by side; a strap on the same net as in the cell before is joined to it and gets no stub"""
+# hanging rows: left parts from their inner edge outwards, axis parts centred on the axis; the fold sinks of
+# rows 2 and 3 share one x, so that the four make a quad
+rows = [
+    ([(HALF_SHARED["ota_tail"], {}), (HALF_OTA["input_pair"], {}), (HALF_OTA["ncascode"], {"s": "foldp", "d": "outp", "g": "vbnc"}),
+      (HALF_OTA["pcascode"], {"s": "topp", "d": "outp", "g": "vbpc"}), (HALF_OTA["cm_sink"], {})], AXIS_PARTS["cmfb_loads"]),
+    ([(HALF_SHARED["cmfb_tail"], {}), (HALF_SHARED["cmfb_pair"], {}), (HALF_OTA["top_sources"], {})], AXIS_PARTS["hold_cascode"]),
+    ([(HALF_SHARED[name], {}) for name in ("hold_tail", "hold_mirror", "hold_source")] + [(HALF_HOLD["reference"], {}), (HALF_HOLD["sense"], {})],
+     AXIS_PARTS["hold_store"]),
+    ([], REST),
+]
+edge, row_edges, inner = 0.0, [], []
+for left_parts, axis_part in rows:
+    place(top, axis_part, -axis_part["width"] / 2, edge - axis_part["top"], {}, True, axis_terminals)
+    x = -max(ZONE + 0.7, axis_part["width"] / 2 + 3.0)
+    for part, nets in left_parts:
+        x -= part["width"]
+        place(half, part, x, edge - part["top"], nets, True, left_terminals)
+        x -= 1.5
+    row_edges.append(edge)
+    inner.append(x)
+    edge -= max([height(part) for part, _ in left_parts] + [height(axis_part)]) + 2.0
+
+# the switches whose nets map to themselves hang in a last row about the axis, where their stubs cross only the
+# self-mapped parts above; a strap on the same net as in the cell before is joined to it and gets no stub
+x, before = -(len(AXIS_SWITCHES) * (TGATE["width"] + 1.5) - 1.5) / 2, None
+y = edge - TGATE["top"]
+for a, b, en, enb, supply in AXIS_SWITCHES:
+    nets = {"a": a, "b": b, "en": en, "enb": enb, "vdd": supply, "vss": "vss"}
+    for role, level in TGATE["straps"]:
+        if before and before[1][role] == nets[role]:
+            rect(top, "met1", before[0] + TGATE["width"], y + level - 0.15, x, y + level + 0.15)
+        else:
+            axis_terminals.append({"net": nets[role], "x": (x + 0.3, x + TGATE["width"] - 0.3), "y": y + level, "up": True,
+                                   "upper": False, "single": True})
+    top.insert(db.DCellInstArray(TGATE["cell"].cell_index(), db.DTrans(x, y)))
+    before = (x, nets)
+    x += TGATE["width"] + 1.5
+
+sink = HALF_OTA["fold_sink"]
+fold_x = min(inner[1], inner[2]) - sink["width"]
+for index, net in ((1, "foldp"), (2, "foldn")):
+    place(half, sink, fold_x, row_edges[index] - sink["top"], {"fold": net}, True, left_terminals)
+
+
+# upper region of the left half: the main array against the axis, the sense array and the switches outside it
+
+ARRAY_Y = 4.0
+main_x0 = -COLUMN / 2 - len(MAIN[0]) * COLUMN
+axis_holes = [(-COLUMN / 2 + AXIS_ISLAND[0], ARRAY_Y + r * ROW + AXIS_ISLAND[1], -COLUMN / 2 + AXIS_ISLAND[2], ARRAY_Y + r * ROW + AXIS_ISLAND[3])
+              for r in range(len(MAIN))]
+ends, main_well = array(upper_half, main_x0, ARRAY_Y, MAIN, MAIN_LEGEND, MAIN_TRACKS, axis_holes)
+left_terminals.extend(one | {"upper": True} for one in ends)
+
+# the axis column: dummies tied to vss through a track on either side of the axis
+for r in range(len(MAIN)):
+    y = ARRAY_Y + r * ROW
+    upper_axis.insert(db.DCellInstArray(AXIS_UNIT.cell_index(), db.DTrans(-COLUMN / 2, y)))
+    for middle in (-PITCH / 2, PITCH / 2):
+        for level in (GATE_Y, CHANNEL_Y):
+            rect(upper_axis, "via", middle - 0.075, y + level - 0.075, middle + 0.075, y + level + 0.075)
+for middle in (-PITCH / 2, PITCH / 2):
+    axis_terminals.append({"net": "vss", "x": middle, "y": ARRAY_Y + (len(MAIN) - 1) * ROW + GATE_Y + 0.16, "up": False, "upper": True})
+
+sense_x = round((main_well[0] - 10.0 - len(SENSE[0]) * COLUMN - 1.9) / PITCH) * PITCH
+ends, sense_well = array(upper_half, sense_x, 2 * height(TGATE) + 10.0, SENSE, SENSE_LEGEND, SENSE_TRACKS)
+left_terminals.extend(one | {"upper": True} for one in ends)
+row_cell = HALF_OTA["cm_sink"]
+
+
+def switch_row(target, switches, right, edge):
+    """tgates side by side, ending at right; a strap on the same net as in the cell before is joined to it and gets no stub"""
     before = None
+    x = right - len(switches) * (TGATE["width"] + 1.5) + 1.5
     for a, b, en, enb, supply in switches:
         nets = {"a": a, "b": b, "en": en, "enb": enb, "vdd": supply, "vss": "vss"}
         y = edge - TGATE["bottom"]
@@ -405,75 +536,111 @@ def switch_row(target, switches, x, edge):
             if before and before[1][role] == nets[role]:
                 rect(target, "met1", before[0] + TGATE["width"], y + level - 0.15, x, y + level + 0.15)
             else:
-                terminals.append({"net": nets[role], "x": (x + 0.3, x + TGATE["width"] - 0.3), "y": y + level, "up": False})
+                left_terminals.append({"net": nets[role], "x": (x + 0.3, x + TGATE["width"] - 0.3), "y": y + level, "up": False, "upper": True})
         target.insert(db.DCellInstArray(TGATE["cell"].cell_index(), db.DTrans(x, y)))
         before = (x, nets)
         x += TGATE["width"] + 1.5
 
 
-PARTS = {part["cell"].name: part for part in OTA}
-first = [(PARTS["ota_input_pair"], {}), (PARTS["ota_tail"], {})] + [(PARTS[name], nets) for name, group in CASCODES.items() for nets in group] \
-    + [(PARTS["ota_cm_sinks"], {})]
-second = [(PARTS["ota_top_sources"], {}), (PARTS["ota_fold_sinks"], {})]
-row(top, first, 0.0, 0.0, True)
-second_edge = -max(part["top"] - part["bottom"] for part, _ in first) - 2.0
-row(top, second, 0.0, second_edge, True)
-row(top, [(part, {}) for part in HOLD], 0.0, second_edge - max(part["top"] - part["bottom"] for part, _ in second) - 2.0, True)
-
-ARRAY_X = 2.8
-ARRAY_Y = 4.0
-ends, well = array(upper, ARRAY_X, ARRAY_Y, MAIN, MAIN_LEGEND, MAIN_TRACKS)
-terminals.extend(ends)
-
-# switches of one phase side by side, so that they share straps
-switches = sorted([one + ("vddd",) for one in SWITCHES] + [one + ("vdda",) for one in CMFB_SWITCHES], key=lambda one: (one[4], one[2], one[0]))
-half = (len(switches) + 1) // 2
-# the switches start past the ota cascodes and the cmfb sinks, whose narrow cells take most stub places there
-start = well[2] + 33.6
-height = TGATE["top"] - TGATE["bottom"]
-switch_row(upper, switches[:half], start, 1.0)
-switch_row(upper, switches[half:], start + (TGATE["width"] + 1.5) / 2, 1.0 + height + 2.0)
-
-# the sense array keeps 4.5 um between its deep n-well and the switches' n-wells
-sense_x = round((start + 2.6) / PITCH) * PITCH
-sense_y = 1.0 + 2 * height + 2.0 + 8.0
-ends, sense_well = array(upper, sense_x, sense_y, SENSE, SENSE_LEGEND, SENSE_TRACKS)
-terminals.extend(ends)
-row(upper, [(PARTS[name], {}) for name in ("cmfb_tail", "cmfb_pair", "cmfb_loads")], sense_well[2] + 7.0, sense_well[1], False)
+# switches of one phase side by side, so that they share straps; the sense array keeps 4.5 um between its deep
+# n-well and the switches' n-wells
+switches = sorted(HALF_SWITCHES, key=lambda one: (one[4], one[2], one[0]))
+middle = (len(switches) + 1) // 2
+switch_right = sense_well[0] - 8.0
+tgate_height = height(TGATE)
+switch_row(upper_half, switches[:middle], switch_right, 1.0)
+switch_row(upper_half, switches[middle:], switch_right - (TGATE["width"] + 1.5) / 2, 1.0 + tgate_height + 2.0)
 
 
-# stubs on the shared grid: array tracks first, then narrow cells, which have the fewest places
+# stubs on the shared grid: array tracks first, then narrow cells, which have the fewest places; every stub of
+# the left half takes its mirror image's place too
 
 taken = set()
 
 
-def slot(terminal, parity):
+def mirror_slot(k):
+    return -k - 1
+
+
+# one met2 slot a crossing, every 2.8 um across the zone from its left edge
+nets = {terminal["net"] for terminal in left_terminals} | {terminal["net"] for terminal in axis_terminals}
+crossing = sorted({net for net in nets if partner(net) != net and partner(net) in nets and net < partner(net)})
+fixed = set()
+for terminal in left_terminals + axis_terminals:
+    if isinstance(terminal["x"], float):
+        k = round((terminal["x"] - PITCH / 2) / PITCH)
+        fixed |= {k, mirror_slot(k)} if any(terminal is one for one in left_terminals) else {k}
+crossings = {}
+FIRST_CROSSINGS = ["foldn", "sumn", "outn", "topn"]
+order = sorted(crossing, key=lambda net: FIRST_CROSSINGS.index(net) if net in FIRST_CROSSINGS else len(FIRST_CROSSINGS))
+for index, net in enumerate(order):
+    x = (index + 1) // 2 * 2.8 * (1 if index % 2 else -1) - 0.4
+    k = round((x - PITCH / 2) / PITCH)
+    while k in fixed:
+        k += 1
+    crossings[net] = k * PITCH + PITCH / 2
+    taken.add(k)
+if crossings and max(abs(x) for x in crossings.values()) + 1.2 > ZONE:
+    raise SystemExit(f"{len(crossings)} crossings do not fit the zone of {2 * ZONE:.1f} um")
+
+
+def slot(terminal, parity, mirrored):
     if isinstance(terminal["x"], float):
         return round((terminal["x"] - PITCH / 2) / PITCH)
     first, last = (round((edge - PITCH / 2) / PITCH) for edge in terminal["x"])
-    for k in sorted(range(first, last + 1), key=lambda k: (k % 2 != parity, k)):
-        if k not in taken and terminal["x"][0] <= k * PITCH + PITCH / 2 <= terminal["x"][1]:
+    for k in sorted(range(first, last + 1), key=lambda k: (k % 2 != parity, -abs(k))):
+        free = k not in taken and not (mirrored and mirror_slot(k) in taken)
+        if free and terminal["x"][0] <= k * PITCH + PITCH / 2 <= terminal["x"][1]:
             return k
     raise SystemExit(f"no free stub position for {terminal['net']} in {terminal['x']}")
 
 
-for terminal in sorted(terminals, key=lambda one: 0 if isinstance(one["x"], float) else one["x"][1] - one["x"][0]):
-    k = slot(terminal, terminal["up"])
-    if k in taken:
+def width_of(terminal):
+    return 0 if isinstance(terminal["x"], float) else terminal["x"][1] - terminal["x"][0]
+
+
+# the axis parts keep their stubs within the middle column of the hanging rows, which holds nothing else, so
+# that those stubs cross no device of either half
+for terminal in axis_terminals:
+    if not isinstance(terminal["x"], float):
+        terminal["x"] = (max(terminal["x"][0], -MIDDLE), min(terminal["x"][1], MIDDLE))
+
+for terminal in sorted(left_terminals + axis_terminals, key=width_of):
+    mirrored = any(terminal is one for one in left_terminals)
+    k = slot(terminal, terminal["up"], mirrored)
+    if k in taken or (mirrored and mirror_slot(k) in taken):
         raise SystemExit(f"two stubs at x = {k * PITCH + PITCH / 2:.2f}")
     taken.add(k)
+    if mirrored:
+        taken.add(mirror_slot(k))
     terminal["column"] = k * PITCH + PITCH / 2
 
+for terminal in left_terminals:
+    if terminal["column"] > 0:
+        raise SystemExit(f"a stub of the left half, {terminal['net']}, lies right of the axis")
+    if partner(terminal["net"]) != terminal["net"] and terminal["column"] > -ZONE:
+        raise SystemExit(f"{terminal['net']} has a stub inside the crossing zone")
+for terminal in axis_terminals:
+    if partner(terminal["net"]) != terminal["net"]:
+        raise SystemExit(f"{terminal['net']} of an axis part is one of a pair")
 
-# bus channel: left-edge packing, one met3 track per net span; the summing nodes and the mass get tracks of
+
+# bus channel of the left half: left-edge packing, one met3 track per net span. Nets that meet their mirror
+# image run to the axis: those that map to themselves join it there, and each pair whose two nets both lie on
+# the left half crosses over inside the zone about the axis. The summing nodes and the mass get tracks of
 # their own with an empty one on either side, to keep switched nets off them
 
 QUIET = ["mass", "sump", "sumn"]
 
 spans = {}
-for terminal in terminals:
+for terminal in left_terminals + axis_terminals:
     low, high = spans.get(terminal["net"], (1e9, -1e9))
-    spans[terminal["net"]] = (min(low, terminal["column"] - 0.4), max(high, terminal["column"] + 0.4))
+    column = -abs(terminal["column"])
+    spans[terminal["net"]] = (min(low, column - 0.4), max(high, column + 0.4))
+for net, (low, high) in spans.items():
+    if partner(net) == net or partner(net) in nets:
+        spans[net] = (low, 0.0)
+
 tracks, level = [], {}
 for net, (low, high) in sorted(spans.items(), key=lambda item: item[1]):
     if net in QUIET:
@@ -491,29 +658,68 @@ for net in QUIET:
     tracks += [None, spans[net][1]]
 base = 1.2
 lift = base + (len(tracks) + 1) * TRACK + 1.0
-top.insert(db.DCellInstArray(upper.cell_index(), db.DTrans(0, lift)))
+half.insert(db.DCellInstArray(upper_half.cell_index(), db.DTrans(0, lift)))
+top.insert(db.DCellInstArray(upper_axis.cell_index(), db.DTrans(0, lift)))
 
+
+def track_y(net):
+    return base + level[net] * TRACK
+
+
+# crossings: p leaves its track for its partner's on met2, and n passes over it on met4, 0.8 um either side
 for net, (low, high) in spans.items():
-    y = base + level[net] * TRACK
-    rect(top, "met3", low, y - 0.2, high, y + 0.2)
+    y = track_y(net)
+    end = -ZONE if net in crossing or partner(net) in crossing else high
+    rect(half, "met3", low, y - 0.2, end, y + 0.2)
 
-for terminal in terminals:
-    x, y = terminal["column"], base + level[terminal["net"]] * TRACK
-    start = terminal["y"] + (0 if terminal["up"] else lift)
-    rect(top, "via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+for net, x in crossings.items():
+    other = partner(net)
+    mine, theirs = track_y(net), track_y(other)
+    rect(top, "met3", -ZONE, mine - 0.2, x + 0.2, mine + 0.2)
+    rect(top, "met3", x - 0.2, theirs - 0.2, ZONE, theirs + 0.2)
+    rect(top, "met2", x - 0.16, min(mine, theirs) - 0.2, x + 0.16, max(mine, theirs) + 0.2)
+    for y in (mine, theirs):
+        rect(top, "via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    rect(top, "met3", -ZONE, theirs - 0.2, x - 0.6, theirs + 0.2)
+    rect(top, "met3", x + 0.6, mine - 0.2, ZONE, mine + 0.2)
+    rect(top, "met4", x - 1.0, theirs - 0.2, x + 0.6, theirs + 0.2)
+    rect(top, "met4", x + 0.6, min(mine, theirs) - 0.2, x + 1.0, max(mine, theirs) + 0.2)
+    for x3, y3 in ((x - 0.8, theirs), (x + 0.8, mine)):
+        rect(top, "via3", x3 - 0.1, y3 - 0.1, x3 + 0.1, y3 + 0.1)
+
+
+def stub(target, terminal, shift):
+    x, y = terminal["column"], track_y(terminal["net"])
+    start = terminal["y"] + shift
+    rect(target, "via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
     if terminal["up"]:
-        rect(top, "met2", x - 0.16, start - 0.16, x + 0.16, y + 0.2)
+        rect(target, "met2", x - 0.16, start - 0.16, x + 0.16, y + 0.2)
     else:
-        rect(top, "met2", x - 0.16, y - 0.2, x + 0.16, start + 0.16)
+        rect(target, "met2", x - 0.16, y - 0.2, x + 0.16, start + 0.16)
     if not isinstance(terminal["x"], float):
-        rect(top, "via", x - 0.075, start - 0.075, x + 0.075, start + 0.075)
+        rect(target, "via", x - 0.075, start - 0.075, x + 0.075, start + 0.075)
 
+
+for terminal in left_terminals:
+    stub(half, terminal, lift if terminal["upper"] else 0)
+for terminal in axis_terminals:
+    stub(top, terminal, lift if terminal["upper"] else 0)
+
+top.insert(db.DCellInstArray(half.cell_index(), db.DTrans()))
+top.insert(db.DCellInstArray(half.cell_index(), db.DTrans(db.DTrans.M90)))
+
+# ports, labelled on their tracks; a net of the right half alone on its partner's mirrored track
 with open(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "cells", "integrator1.spice")) as schematic:
     PORTS = schematic.read().replace("\n+", " ").split("\n")[0].split()[2:]
 for port in PORTS:
-    low, _ = spans[port]
-    top.shapes(layer["met3.label"]).insert(db.DText(port, db.DTrans(low + 0.2, base + level[port] * TRACK)))
+    if port in spans:
+        x, y = spans[port][0] + 0.2, track_y(port)
+    else:
+        x, y = -spans[partner(port)][0] - 0.2, track_y(partner(port))
+    top.shapes(layer["met3.label"]).insert(db.DText(port, db.DTrans(x, y)))
+
 
 layout.write(OUTPUT)
 box = top.dbbox()
-print(f"{OUTPUT}: {box.width():.1f} x {box.height():.1f} um, {len(tracks)} channel tracks, {len(terminals)} stubs")
+print(f"{OUTPUT}: {box.width():.1f} x {box.height():.1f} um, {len(tracks)} channel tracks, {len(left_terminals)} stubs a half, "
+      f"{len(axis_terminals)} on the axis, {len(crossings)} crossings")

@@ -196,3 +196,50 @@ def test_spice_params(tmp_path):
     path.write_text(".param vforce=one\n")
     with pytest.raises(measure.MeasureError, match="vforce=one"):
         measure.spice_params(path)
+
+
+RUSAGE = "Accepted timepoints = 12550\n\nTransient iterations = 30120\n\nRejected timepoints = 251\n"
+LABELS = ["Accepted timepoints", "Transient iterations", "Rejected timepoints"]
+
+
+def test_rusage_counts_a_frame(tmp_path):
+    path = tmp_path / "loop_cost.txt"
+    path.write_text(RUSAGE)
+    counts = measure.read_rusage(path, LABELS)
+    assert counts == {"Accepted timepoints": 12550, "Transient iterations": 30120, "Rejected timepoints": 251}
+    assert measure.per_frame(counts["Accepted timepoints"], 502e-6, 4e-6) == pytest.approx(100.0)
+    assert measure.per_frame(counts["Transient iterations"], 502e-6, 4e-6) == pytest.approx(240.0)
+    assert measure.per_frame(counts["Rejected timepoints"], 502e-6, 4e-6) == pytest.approx(2.0)
+    assert measure.per_frame(12550, 22e-6, 4e-6) == pytest.approx(2281.818, rel=1e-6)
+
+
+def test_rusage_ignores_other_statistics(tmp_path):
+    path = tmp_path / "loop_cost.txt"
+    path.write_text("Transient timepoints = 12801\nTotal iterations = 30200\nTransient iterations for the last time point = 3\n" + RUSAGE)
+    assert measure.read_rusage(path, LABELS) == {"Accepted timepoints": 12550, "Transient iterations": 30120, "Rejected timepoints": 251}
+
+
+def test_rusage_missing_or_garbled_fails(tmp_path):
+    path = tmp_path / "loop_cost.txt"
+    with pytest.raises(measure.MeasureError, match="cannot read"):
+        measure.read_rusage(path, LABELS)
+    path.write_text("")
+    with pytest.raises(measure.MeasureError, match="no Accepted timepoints"):
+        measure.read_rusage(path, LABELS)
+    path.write_text(RUSAGE.replace("Rejected timepoints = 251\n", ""))
+    with pytest.raises(measure.MeasureError, match="no Rejected timepoints"):
+        measure.read_rusage(path, LABELS)
+    for garbled in ["30120x", "", "3.0e4", "-5", "nan"]:
+        path.write_text(RUSAGE.replace("= 30120", "= " + garbled))
+        with pytest.raises(measure.MeasureError, match="Transient iterations"):
+            measure.read_rusage(path, LABELS)
+    path.write_text(RUSAGE + "Accepted timepoints = 12550\n")
+    with pytest.raises(measure.MeasureError, match="twice"):
+        measure.read_rusage(path, LABELS)
+
+
+def test_per_frame_needs_a_run():
+    with pytest.raises(measure.MeasureError):
+        measure.per_frame(100, 0.0, 4e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.per_frame(100, float("nan"), 4e-6)

@@ -1,13 +1,15 @@
-"""Loop bench figures: bitstream mean and its error, supply power, the integrators' swings and the arrays' gate bias."""
+"""Loop bench figures: bitstream mean and its error, supply power, the integrators' swings, the arrays' gate bias
+and the solver's work a frame."""
 
 import argparse
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, frame_bits, extremes_in, least_of, peak_at, peak_difference, read_wrdata, slot_ends, spice_params, supply_power, window_mean  # noqa: E402
+from measure import MeasureError, frame_bits, extremes_in, least_of, peak_at, peak_difference, per_frame, read_rusage, read_wrdata, slot_ends, spice_params, supply_power, window_mean  # noqa: E402
 
 NAMES = ["bit", "i_vdda", "i_vddd", "i_vforce", "out1p", "out1n", "out2p", "out2n", "position", "least_vgc", "hold"]
+COSTS = {"timepoints": "Accepted timepoints", "iterations": "Transient iterations", "rejected": "Rejected timepoints"}
 
 
 def main():
@@ -19,6 +21,7 @@ def main():
     parser.add_argument("--target", type=float, default=0.25)
     parser.add_argument("--params", default="benches/sensor_params.spice", help="levels of the references")
     parser.add_argument("--data", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "loop.dat"))
+    parser.add_argument("--cost", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "loop_cost.txt"))
     args = parser.parse_args()
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     vddd = float(os.environ.get("SIGNOFF_VDDD", str(vdd)))
@@ -43,6 +46,10 @@ def main():
         settled_gate = least_of(times, waves["least_vgc"][1], slot_ends(start, args.frame, args.count))
         gate_dip = extremes_in(times, waves["least_vgc"][1], start, stop)[0]
         hold_low, hold_high = extremes_in(times, waves["hold"][1], args.first_frame, times[-1])
+
+        # the counts cover the whole transient, start-up included, so 502 us count as 125.5 frames
+        counts = read_rusage(args.cost, list(COSTS.values()))
+        cost = {name: per_frame(counts[label], times[-1] - times[0], args.frame) for name, label in COSTS.items()}
     except MeasureError as error:
         print(f"error: {error}")
         return 1
@@ -59,6 +66,9 @@ def main():
     print(f"least_vgc_dip_v = {gate_dip:.4f}")
     print(f"hold_low_v = {hold_low:.4f}")
     print(f"hold_high_v = {hold_high:.4f}")
+    print(f"timepoints_per_frame = {cost['timepoints']:.1f}")
+    print(f"iterations_per_frame = {cost['iterations']:.1f}")
+    print(f"rejected_per_frame = {cost['rejected']:.2f}")
     return 0
 
 

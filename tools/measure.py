@@ -176,3 +176,37 @@ def spice_params(path):
                 if not value.startswith("{"):
                     raise MeasureError(f"{path}: cannot read .param {word}") from None
     return params
+
+
+def read_rusage(path, labels):
+    """Counts that ngspice's rusage wrote to a file, as {label: count}, from lines such as
+    "Transient iterations = 6136". Every label asked for must appear once, as a whole number."""
+    try:
+        lines = open(path).read().split("\n")
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    counts = {}
+    for number, line in enumerate(lines, 1):
+        label, equals, value = line.partition("=")
+        label = label.strip()
+        if not equals or label not in labels:
+            continue
+        if label in counts:
+            raise MeasureError(f"{path}:{number}: {label} given twice")
+        try:
+            counts[label] = int(value.strip())
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: {label} is not a whole number") from None
+        if counts[label] < 0:
+            raise MeasureError(f"{path}:{number}: {label} is negative")
+    missing = [label for label in labels if label not in counts]
+    if missing:
+        raise MeasureError(f"{path}: no {', '.join(missing)}")
+    return counts
+
+
+def per_frame(count, simulated, frame):
+    """A count over the frames that a run of the given length holds, a part frame included."""
+    if not simulated > 0 or not frame > 0:
+        raise MeasureError(f"cannot share a count over {simulated:g} s in frames of {frame:g} s")
+    return count * frame / simulated
