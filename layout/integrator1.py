@@ -627,10 +627,12 @@ for terminal in axis_terminals:
 
 # bus channel of the left half: left-edge packing, one met3 track per net span. Nets that meet their mirror
 # image run to the axis: those that map to themselves join it there, and each pair whose two nets both lie on
-# the left half crosses over inside the zone about the axis. The summing nodes and the mass get tracks of
-# their own with an empty one on either side, to keep switched nets off them
+# the left half crosses over inside the zone about the axis. The summing nodes, the mass and the nodes that
+# only a capacitor holds (the cmfb's sense node, the hold node and the hold's store) get tracks of their own
+# with an empty one on either side, to keep switched nets off them: a clock track beside the sense node moved
+# the first integrator's output common mode by 0.1 V at each cmfb phase
 
-QUIET = ["mass", "sump", "sumn"]
+QUIET = ["mass", "sump", "sumn", "sense", "hold", "zero"]
 
 spans = {}
 for terminal in left_terminals + axis_terminals:
@@ -641,18 +643,29 @@ for net, (low, high) in spans.items():
     if partner(net) == net or partner(net) in nets:
         spans[net] = (low, 0.0)
 
+CLOCKS = {name + suffix for name in ("mcm", "mp", "mn", "r1i", "r1c", "d1h", "d1l", "aosc", "aosg", "aotc", "aotg", "rst", "cm1", "cm2")
+          for suffix in ("", "_b")}
+
+
+def pack(names, tracks):
+    """left-edge packing of the nets' spans onto tracks above those already taken"""
+    first = len(tracks)
+    for net, (low, high) in sorted(((net, spans[net]) for net in names), key=lambda item: item[1]):
+        for index in range(first, len(tracks)):
+            if tracks[index] + 0.6 < low:
+                tracks[index] = high
+                level[net] = index
+                break
+        else:
+            tracks.append(high)
+            level[net] = len(tracks) - 1
+
+
+# clocks in the lowest band, the other nets above an empty track, the quiet nets on top
 tracks, level = [], {}
-for net, (low, high) in sorted(spans.items(), key=lambda item: item[1]):
-    if net in QUIET:
-        continue
-    for index, end in enumerate(tracks):
-        if end + 0.6 < low:
-            tracks[index] = high
-            level[net] = index
-            break
-    else:
-        tracks.append(high)
-        level[net] = len(tracks) - 1
+pack([net for net in spans if net in CLOCKS], tracks)
+tracks.append(None)
+pack([net for net in spans if net not in CLOCKS and net not in QUIET], tracks)
 for net in QUIET:
     level[net] = len(tracks) + 1
     tracks += [None, spans[net][1]]
