@@ -51,7 +51,7 @@ The plan was checked by hand calculation against the specification before any ci
      - 130 frames of the whole netlist may take longer than CI allows.
      - medium
      - Five frames are timed first, the loop bench has its minutes setting, and the corners run side by side. A CI run still stopped the loop at 90 minutes; the clock drivers' delays now have two stages, and the loop deck runs at reltol 1e-3 with the trtol that XSPICE cuts to 1 lifted to 50, and with breakpoints over the comparator's decision, each checked over 30 frames at three corners against reltol 1e-4 and trtol 7 (doc/failures.md).
-     - README gives the loop's run time and the whole run's time from a clean-clone run on 2 cores (54 minutes and 103 CPU-minutes for commit 4639b05); the loop's 15.6 minutes at ff_hot stay pending against the plan's 15 (14.5 minutes at tt and ss_cold). The clockdrv bench checks the drivers' ordering at every corner.
+     - The loop bench prints its accepted time points and Newton iterations a frame (about 400 and 1,620 to 1,640), and the README gives them beside the minutes of the clean-clone run that it names. The clockdrv bench checks the drivers' ordering at every corner.
    * - R9
      - An overload of 1.2 FS for 1000 frames never recovers in an unclipped model, and the sensor's gap capacitance goes negative.
      - medium
@@ -102,3 +102,23 @@ The plan was checked by hand calculation against the specification before any ci
      - medium
      - A bench prints the measured Qref at every corner from integrators on its ammeters, and Cref1's unit was resized after R16.
      - project row qref (1.20 pC +- 5%) at every corner: 1.201 to 1.210 pC; the mean rows.
+   * - R19
+     - The offset bench routed the mass as for bit 1 in every frame and read one drift frame after reset. At zero input the loop alternates bit 1 and bit 0, and the mass routing and the DAC polarity follow the bit, so the part of the charge error that follows the routing (the mass meeting its first input off vcmi, the mass switch's injection at h5) changes sign with the bit. It scales Qref and cancels over any window of mean zero, so it is a gain term, which the bench read as offset.
+     - high
+     - The offset bench runs the loop's zero-input sequence, bit 1 and bit 0 frames alternating with the mass routing and the dac1 steps of each, and reads the error over whole pairs of frames after the first pair. The part that follows the bit is printed apart as gain_term_pct.
+     - offset row, 30 samples at tt on the extraction of the mirrored layout: pair mean -0.055%, sigma 0.138%, bounds -0.47% and +0.36% against 1.5%; the gain term read 1.90% with a sigma of 0.67%. tools/offset_post.py has tests with a synthetic record of known drift per pair and known alternating term. Project row gate_bias_offset holds the least end-of-slot gate-to-channel voltage of the same samples to 0.75 V.
+   * - R20
+     - The drawn block's routing was not mirror-symmetric. Couplings of a net against its mirror's differed by up to 38 fF (aogn-hold 59.2 fF against aogp-hold 21.0 fF), which turns common-mode steps into differential charge and moves the offset's mean.
+     - medium
+     - layout/integrator1.py draws one half and its mirror image with each net of a pair exchanged for its partner. The array pattern is mirror-symmetric with equal moments for every pair, the devices of each matched pair are split between the halves, and the pairs whose nets both lie on each half cross over in a zone about the axis.
+     - project row pair_imbalance on the extraction (symmetry bench, 5 fF): 2.10 fF, worst refgn-vforce 25.9 fF against refgp-vforce 23.8 fF. The charge-gain, offset and loop rows were run again on the new extraction. tools/symmetry.py has tests with small netlists in tests/cases/.
+   * - R21
+     - `make loop`, the main command of the README, stopped on a fresh clone because the loop simulates the extracted first integrator and the target built only the phase generator. CI hid it because it ran `make all` first.
+     - medium
+     - `make loop` depends on the layout and the extraction.
+     - .ci/run runs `make loop` on the clean clone before `make all`.
+   * - R22
+     - integrator1's own charge-gain row stands in signoff/pending with a 'tool:' reason. signoff judges a row as drawn only when every cell of its bench has a layout, and the bench holds the clock drivers, the bias, the second integrator and the comparator as the first integrator's drivers, bias and load.
+     - low
+     - None within the specification, which draws only the first integrator. Drawing the blocks that its bench holds would clear it.
+     - The item charge_gain/schematic of the same run simulates the merged extraction and gates CI.

@@ -24,10 +24,10 @@ Two commands do the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make loop` | builds the phase generator for d_cosim and runs the whole loop at the typical corner (`signoff sim signoff/orpine.toml loop --corner tt`) |
+| `make loop` | builds the phase generator for d_cosim, the layout of the first integrator and its extraction, and runs the whole loop at the typical corner (`signoff sim signoff/orpine.toml loop --corner tt`) |
 | `make test` | runs the measurement scripts' tests (pytest) and the phase generator's self-checking testbench in Icarus |
 
-`.ci/run` installs what it needs, builds everything (`make all`: the phase generator, its synthesis, the layout of the first integrator and its extraction), runs `make test`, then runs `signoff run` on every configuration in signoff/ and prints signoff/pending.
+`.ci/run` installs what it needs and runs `make loop` on the clean clone first, so that a prerequisite that the main command lacks fails CI. It then builds everything (`make all`: the phase generator, its synthesis, the layout of the first integrator and its extraction), runs `make test`, runs `signoff run` on every configuration in signoff/ and prints signoff/pending.
 
 ## Files
 
@@ -37,22 +37,30 @@ Two commands do the set-up on a fresh machine:
 | layout/ | integrator1.py, the klayout.db script of the drawn first integrator, and plot.py, which draws doc/integrator1_layout.png |
 | rtl/ | phasegen.sv, the phase generator |
 | benches/ | ngspice decks, the sensor model (sensor.inc) and its constants (sensor_params.spice), the d_cosim wrapper of the phase generator |
-| tools/ | measurement scripts that the benches run after ngspice, merge_parallel.py (one instance for each set of parallel devices of the extraction), the Yosys script, the logic bench wrapper |
-| tests/ | pytest cases of the measurement scripts and of merge_parallel.py (inputs in tests/cases/), the phase generator testbench, and the planted faults in tests/faults/ |
+| tools/ | measurement scripts that the benches run after ngspice, symmetry.py (the pair imbalance of the extraction), merge_parallel.py (one instance for each set of parallel devices of the extraction), the Yosys script, the logic bench wrapper |
+| tests/ | pytest cases of the measurement scripts, symmetry.py and merge_parallel.py (inputs in tests/cases/), the phase generator testbench, and the planted faults in tests/faults/ |
 | crossings/ | orpine.toml, the crossing corners that `make crossings` runs outside CI (doc/crossings.md) |
 | signoff/ | orpine.toml (the whole IP, kind models), integrator1.toml (the drawn first integrator, kind analog), crossings.toml (the OTA rows at the two crossings where their benches once stopped), the locked limits and the pending list |
 
 ## Drawn first integrator
 
-The first integrator is drawn by layout/integrator1.py, one klayout.db script that `make layout` runs with $PYTHON_EXE. It writes build/gds/integrator1.gds, 387.3 x 245.1 um, with an area of 94,919 um² as signoff reports it. Am1, Ao, Cref1 and the hold units of both halves share one 11 x 15 core of gate-capacitor units, each pair of halves on one centroid, inside a ring of dummy units. Each plate net has its own p-well island in one deep n-well. The matched pairs of OTA1 and its CMFB are interdigitated with a dummy finger at each end, the hold's pairs lie in strips of eight fingers between body taps, and every net runs on straight buses. doc/integrator1_layout.png shows the drawn block (layout/plot.py, `klayout -zz -r layout/plot.py`).
+The first integrator is drawn by layout/integrator1.py, one klayout.db script that `make layout` runs with $PYTHON_EXE. It writes build/gds/integrator1.gds, 480.0 x 291.7 um, with an area of 140,021 um² as signoff reports it. The script draws the left half and places its mirror image about the block's vertical axis, with each net of a differential pair exchanged for its partner (sump and sumn, outp and outn, and so on), so that every bus of a pair has the same neighbours, crossings and length as its partner.
+
+The main array holds Am1, Ao, Cref1 and the hold units of both halves in 11 rows of 15 units inside a ring of dummy units, with a column of symmetric dummies on the axis. The units of each pair have equal first moments about the axis, so the pattern is mirror-symmetric and each pair of halves shares one centroid. The three columns next to the axis on either side hold Am1 units alone, which leaves room on the stub grid for the devices below them. Each plate net has its own p-well island in one deep n-well.
+
+Each matched device pair of OTA1 is split between the halves, one half of each device on either side. The input pair and the top sources are interdigitated within each half, the fold sinks form a cross-coupled quad over two rows, and the hold's sense pair lies in strips of eight fingers between body taps. The devices whose nets map to themselves are drawn as two mirrored halves where they can be split. The four that cannot (the CMFB loads, the hold's cascode and store, and its resistor chain) and the four switches whose nets map to themselves stand in a middle column of the hanging rows that holds nothing else.
+
+Nets run on straight met3 buses in one channel. Nets that map to themselves run through the axis, and each of the eight pairs whose two nets both lie on each half crosses over in a 28 um zone about the axis, one net on met2 and its partner on met4. Clocks run in the channel's lowest band. The summing nodes, the mass and the nodes held by capacitors alone (the CMFB sense node, the hold node and the hold's store) run on tracks with an empty track on either side. doc/integrator1_layout.png shows the drawn block (layout/plot.py, `klayout -zz -r layout/plot.py`).
 
 ![integrator1 layout](doc/integrator1_layout.png)
 
 signoff/integrator1.toml checks the block: DRC in KLayout and in Magic, LVS against cells/integrator1.spice, and a capacitance-only extraction. The drawn block's schematic carries no wire loads and no well junctions, because LVS refuses ideal capacitors. Magic's extraction carries the p-well to deep n-well junction of each island by its area, 8.4 fF a unit (519 fF on each summing node). The kit's diode gives 25 fF a unit at the 1.6 V reverse bias, so the benches that use the drawn block add the rest outside the cell (int1_wells_drawn in benches/int1_wells.inc), and the benches that build OTA1's load from the array cells add the whole 25 fF a unit (int1_wells).
 
-signoff/orpine.toml simulates the loop and every row that uses integrator1 on the extraction. `make extract` writes Magic's netlist with `signoff extract` and folds each set of parallel units or fingers of equal size into one instance with m and mult (561 devices into 180, tools/merge_parallel.py). Five loop frames on the merged and the unmerged netlist kept the same bits, with u1 within 6 uV and u2 within 12 uV, and the merged netlist ran 30% faster. signoff/integrator1.toml simulates the same merged netlist. `make extract` runs `signoff extract` on layout/extract.toml, a configuration that lists the drawn block without the merged netlist, because signoff extract refuses a configuration whose extracted netlist does not exist yet; signoff/integrator1.toml includes it and adds the merged netlist.
+signoff/orpine.toml simulates the loop and every row that uses integrator1 on the extraction. `make extract` writes Magic's netlist with `signoff extract` and folds each set of parallel units or fingers of equal size into one instance with m and mult (589 devices into 178, tools/merge_parallel.py). On the layout before the mirror-image routing, five loop frames on the merged and the unmerged netlist kept the same bits, with u1 within 6 uV and u2 within 12 uV, and the merged netlist ran 30% faster. signoff/integrator1.toml simulates the same merged netlist. `make extract` runs `signoff extract` on layout/extract.toml, a configuration that lists the drawn block without the merged netlist, because signoff extract refuses a configuration whose extracted netlist does not exist yet; signoff/integrator1.toml includes it and adds the merged netlist.
 
-The planted layout fault (tests/faults/int1_am1_unit_wrong_half.patch) draws one Am1 unit of the sump half with the nets of the sumn half, so that the halves hold 55 and 57 units. LVS refuses it.
+The symmetry bench (tools/symmetry.py, a command bench of signoff/integrator1.toml) reads the extracted capacitances, compares every coupling of a net of a differential pair with the coupling of its mirror image, and prints the largest difference, which a project row holds to 5 fF.
+
+The planted layout fault (tests/faults/int1_am1_gate_wrong_output.patch) takes the gate of the Am1 units of the sump half from the outp track, so that half of each Am1 array sits on the wrong output. LVS refuses it. A slip in the drawn half is mirrored into the other half, so a fault that moves a single unit would keep both arrays at 56 units and pass LVS.
 
 ## Results
 
@@ -63,10 +71,12 @@ The loop, the charge-gain bench and the offset bench simulate the drawn first in
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
 | Bitstream mean at 0.25 FS (100 frames after 25) | 0.25 +- 0.04 (tt), +- 0.05 | 0.24 | 0.24 | 0.26 | extracted | met |
-| Supply power, vdda, vddd and vforce | 0.6 mW at tt | 0.430 mW | 0.386 mW | 0.480 mW | extracted | met |
-| First integrator charge gain against Ao/Am1 (signoff/orpine.toml) | 3% | 0.609% | 0.630% | 1.111% | merged extraction | met |
-| The same row of signoff/integrator1.toml | 3% | 0.609% | 0.630% | 1.111% | merged extraction | met on the extracted block; pending with a 'tool:' reason, because signoff judges a row as drawn only when every block of its bench is drawn, and only the first integrator is |
-| First integrator charge error, mean and 3 sigma of 30 samples | +-1.5% at tt | -1.67% / +2.37% | | | extracted | unmet, pending after three attempts |
+| Supply power, vdda, vddd and vforce | 0.6 mW at tt | 0.433 mW | 0.388 mW | 0.483 mW | extracted | met |
+| First integrator charge gain against Ao/Am1 (signoff/orpine.toml) | 3% | 0.445% | 0.725% | 1.271% | merged extraction | met |
+| The same row of signoff/integrator1.toml | 3% | 0.445% | 0.725% | 1.271% | merged extraction | met on the extracted block; pending with a 'tool:' reason, because signoff judges a row as drawn only when every block of its bench is drawn, and only the first integrator is |
+| First integrator charge error at zero input over frame pairs, mean and 3 sigma of 30 samples | +-1.5% at tt | -0.47% / +0.36% | | | merged extraction | met |
+| Least end-of-slot gate-to-channel voltage, offset bench, 30 samples (project row) | 0.75 V | 0.783 V | | | merged extraction | met |
+| Largest coupling imbalance between a net of a differential pair and its mirror image (project row) | 5 fF | 2.10 fF | | | extraction | met |
 | OTA1 DC gain, loaded | 60 dB | 80.4 dB | 78.5 dB | 80.4 dB | schematic | met |
 | OTA1 phase margin, differential and common mode | 60 deg | 85.3 / 107.6 | 85.1 / 107.0 | 85.3 / 106.7 | schematic | met |
 | OTA1 settling to 1e-4 with the hold in place (project row) | 450 ns | 345.7 ns | 280.6 ns | 390.4 ns | schematic | met |
@@ -75,8 +85,8 @@ The loop, the charge-gain bench and the offset bench simulate the drawn first in
 | OTA2 at ff, 85 C, 1.62 V: gain, margins (project rows) | 60 dB, 60 deg | | | 71.3 dB, 81.6 / 67.1 | schematic | met |
 | Hold loop phase margin (project row) | 60 deg | 107.2 | 106.3 | 105.6 | schematic | met |
 | Bias start-up after the supply ramp | 20 us | 1 us | 1 us | 0 us | schematic | met |
-| Least end-of-slot gate-to-channel voltage, charge-gain bench (project row) | 0.75 V | 0.764 V | 0.761 V | 0.760 V | extracted | met |
-| Least end-of-slot gate-to-channel voltage, loop (project row) | 0.75 V | 0.771 V | 0.780 V | 0.772 V | extracted | met |
+| Least end-of-slot gate-to-channel voltage, charge-gain bench (project row) | 0.75 V | 0.763 V | 0.758 V | 0.758 V | extracted | met |
+| Least end-of-slot gate-to-channel voltage, loop (project row) | 0.75 V | 0.773 V | 0.778 V | 0.768 V | extracted | met |
 | Qref, charge of Cref1 a frame (project row) | 1.14 to 1.26 pC | 1.205 pC | 1.210 pC | 1.201 pC | schematic | met |
 | Switch on-resistance at 1.03 V (project row) | 3 kohm | 1.16 | 1.58 | 0.76 | schematic | met |
 | Clock drivers, break-before-make gap (project row) | at least 1 ns | 2.31 ns | 3.05 ns | 1.94 ns | schematic | met |
@@ -90,18 +100,21 @@ The power row counts every supply that the IP draws from at the bench:
 
 | Supply | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| vdda | 0.422 mW | 0.379 mW | 0.465 mW |
-| vddd | 0.0031 mW | 0.0022 mW | 0.0106 mW |
-| vforce (electrode charge) | 0.0049 mW | 0.0047 mW | 0.0051 mW |
+| vdda | 0.422 mW | 0.379 mW | 0.464 mW |
+| vddd | 0.0061 mW | 0.0047 mW | 0.0143 mW |
+| vforce (electrode charge) | 0.0049 mW | 0.0048 mW | 0.0051 mW |
 
 Other figures of the loop in the same run:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| u1 and u2 peaks at the end of integration (differential) | 0.142 / 0.108 V | 0.138 / 0.099 V | 0.136 / 0.100 V |
-| u1 and u2 peaks including the edge transients | 0.243 / 0.245 V | 0.232 / 0.230 V | 0.241 / 0.235 V |
-| Least gate-to-channel voltage during the edge transients (printed, not judged) | 0.746 V | 0.754 V | 0.750 V |
-| Hold node, lowest and highest over the run | 0.901 / 1.439 V | 0.877 / 1.387 V | 0.951 / 1.493 V |
+| u1 and u2 peaks at the end of integration (differential) | 0.131 / 0.105 V | 0.134 / 0.104 V | 0.133 / 0.105 V |
+| u1 and u2 peaks including the edge transients | 0.233 / 0.238 V | 0.228 / 0.233 V | 0.238 / 0.244 V |
+| Least gate-to-channel voltage during the edge transients (printed, not judged) | 0.750 V | 0.754 V | 0.747 V |
+| Hold node, lowest and highest over the run | 0.918 / 1.476 V | 0.887 / 1.407 V | 0.929 / 1.227 V |
+| Accepted time points and Newton iterations a frame | 398.8 / 1,618 | 403.5 / 1,627 | 400.7 / 1,642 |
+
+The offset bench runs the first integrator as the loop runs it at zero input, bit 1 and bit 0 frames alternating with the mass routing and the dac1 steps of each, and reads the charge error over whole pairs of frames after the first pair. Over the same 30 samples the pair mean was -0.055% with a sigma of 0.138%. The part of the error that follows the bit scales the reference charge, so it is a gain term and not offset. The bench prints it apart (gain_term_pct, together with the deviation of Qref from its 1.20 pC design value), and it read 1.90% with a sigma of 0.67%, the spread that a full-scale error from mismatch would show.
 
 The gate-to-channel voltage of the arrays dips below its end-of-slot value for the first tens of nanoseconds after each electrode and DAC edge, before OTA1 and OTA2 settle. These dips are printed by the charge-gain and loop benches and are not judged, because the charge that an integrator keeps is set at the end of each slot, where the rows read it.
 

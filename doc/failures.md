@@ -162,3 +162,28 @@ Fix: the loop deck adds breakpoints every 100 ps over the 2 ns in which the comp
 Symptom: with the hold in place the offset row stayed unmet after three attempts (a bound of 2.37% on the extracted first integrator, sigma 0.67%), and the error of one frame was still falling by about 8% a frame nine frames after reset.
 Cause: the bench routed the mass as for bit 1 in every frame and held the DAC still. At zero input the loop alternates bit 1 and bit 0, and the mass routing and the DAC polarity follow the bit. The part of the charge error that follows the routing (the mass meeting its first input while the summing nodes sit off vcmi, and the mass switch's injection at h5) changes sign with the bit, so it scales the reference charge and cancels over any window whose mean is zero. It is a gain term, and the bench read it as offset.
 Fix: benches/offset.sp runs the loop's own zero-input sequence, bit 1 and bit 0 frames alternating with the mass routing and the dac1 steps of each, and reads the error over whole pairs of frames after the first pair. The part that follows the bit is printed apart as gain_term_pct. On the extraction of the landed layout, 30 samples at tt read a pair mean of -0.17% to +0.42% (sigma 0.143%) and a bound of 0.56% against 1.5%, with a gain term of 1.25% to 3.79% (sigma 0.62%); one sample takes 72 s.
+
+## Mirror-image routing, first cut
+Symptom: the first mirrored layout of the first integrator read a pair imbalance of 8.5 fF (foldp against the hold's store node 19.4 fF, foldn 10.9 fF) against the project's 5 fF.
+Cause: the devices whose nets all map to themselves (the hold's amplifier, the cmfb's amplifier, the OTA tail) stood side by side on the axis, so most of their stubs ran on one side of it, over the input pair and the top sources of that half only.
+Fix: every such device that can be split is drawn as two mirrored halves. The four that cannot (the cmfb loads, the hold's cascode and store, and the hold's resistor chain) and the four switches whose nets map to themselves stand in a middle column of the hanging rows, 48 um wide, which holds nothing else, and keep their stubs inside it. The imbalance fell to 2.7 fF.
+
+## Stub grid under the mirrored array
+Symptom: layout/integrator1.py stopped with "no free stub position" for the devices that hang below the main array near the axis.
+Cause: every column of the first mirrored pattern held nearly every kind of unit, so each column used most of its 14 tracks and left the stub grid below it almost full.
+Fix: the three columns next to the axis on either side hold Am1 units alone (four tracks each), and Ao, Cref1, the hold units and the dummies sit in the outer columns, with equal moments about the axis for every pair.
+
+## Fold sinks beyond the latch-up distance
+Symptom: Magic's DRC reported LU.2 (n-diffusion more than 15 um from a p-tap) at the fold sinks of the mirrored layout.
+Cause: each sink of the cross-coupled quad was drawn as two 12 um fingers with a 12 um dummy finger at each end, which put its drain 25 um from the taps.
+Fix: the quad's sinks have no dummy fingers. Each is two fingers between body taps, and each sees the same taps as the other three.
+
+## Clock track beside the cmfb sense node
+Symptom: on the mirrored layout the charge-gain bench read 10.2% to 12.6% against 3%, with the least gate-to-channel voltage at -0.07 V. OTA1's output common mode fell by 0.1 V in every cm1 half-slot and the hold node swung by 0.3 V.
+Cause: the channel's left-edge packing put the cmfb's sense node beside cm2_b over the whole width of the block (39 fF, against 0.4 fF before). The sense node is held by capacitors alone, so each cm2_b edge moved it by about 80 mV, and the cmfb moved the outputs to follow. A copy of the extraction with that one capacitor set to 0.4 fF ran as the landed layout did.
+Fix: the sense node, the hold node and the hold's store get tracks of their own with an empty track on either side, as the summing nodes and the mass have, and every clock runs in a lower band of the channel, below an empty track. The charge gain read 0.445%, 0.725% and 1.271% at tt, ss_cold and ff_hot, and the coupling of each of those nodes to the clocks is within a few fF of the landed layout's.
+
+## Layout fault that would not build
+Symptom: the first planted fault of the mirrored layout (the Ao units' gate on the aogn track) stopped `make layout` with "no free stub position", which signoff counts as no catch.
+Cause: the slip changed which tracks the Ao columns use, and the stub grid below the array has little room to spare.
+Fix: the planted fault moves the gate of the Am1 units of the sump half from outn to outp, a track that every one of those columns already carries.
