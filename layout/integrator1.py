@@ -128,7 +128,8 @@ def device(name, parts, order=(), least=0.0):
     for implant, boxes in implants.items():
         if boxes:
             merged(cell, implant, boxes, 1.4 if implant == "nwell" else 0.4)
-    return {"cell": cell, "straps": straps, "width": width, "bottom": straps[-1][1] - 0.15, "top": height + 0.5 + len(above) * STRAP}
+    return {"cell": cell, "straps": straps, "width": width, "bottom": straps[-1][1] - 0.15, "top": height + 0.5 + len(above) * STRAP,
+            "fingers": heads}
 
 
 def interdigitated(kind, length, width, source, drains, gates, pattern, dummy, lvt=False):
@@ -179,10 +180,10 @@ def partner(net):
 
 
 # amplifier devices of the left half; fingers as wide as the schematic's, since the models are binned by width.
-# Body taps between strips keep every diffusion within the 15 um latch-up distance. Each pair's centroid on
-# either half is printed at the end
+# Body taps between strips keep every diffusion within the 15 um latch-up distance. The centroids of the two
+# devices of each split gate pair are printed at the end
 HALF_OTA = {
-    "input_pair": device("ota_input_pair", interdigitated("p", 1.5, 20, "tail", ("foldn", "foldp"), ("sump", "sumn"), "ABBA ABBA ABBA ABB", "tail"),
+    "input_pair": device("ota_input_pair", interdigitated("p", 1.5, 20, "tail", ("foldn", "foldp"), ("sump", "sumn"), "AABB AABB AABB ABB", "tail"),
                          ["vdda", "foldn", "tail", "foldp", "sump", "tail", "sumn"]),
     "top_sources": device("ota_top_sources", interdigitated("p", 6, 26, "vdda", ("topp", "topn"), ("vbp", "vbp"), "AB BA", "vdda"),
                           ["topp", "vdda", "topn"]),
@@ -272,6 +273,7 @@ HALF_HOLD = {
     "reference": device("hold_reference", pair_strips({"A": "vcmi", "B": "vcmi"}, "hmirror", ["AABBBBAA", "BBAAAABB"]), ["vdda", "hmirror", "htail"]),
 }
 REST = resistor_chain("hold_rest", 100, ("vcmo", "rest", "mid", "vforce"))
+PARTS_BY_NAME = {part["cell"].name: part for part in [*HALF_OTA.values(), *HALF_HOLD.values()]}
 
 # switches of the left half, one of each mirrored pair, chosen so that each clock of a pair (mp and mn, d1h and
 # d1l) serves one half only; integrator1's on vddd, the cmfb's on vdda
@@ -446,14 +448,34 @@ upper_axis = layout.create_cell("integrator1_upper_axis")
 left_terminals, axis_terminals = [], []
 
 
+origins = {}
+
+
 def place(target, part, x, y, nets, up, terminals):
     target.insert(db.DCellInstArray(part["cell"].cell_index(), db.DTrans(x, y)))
+    origins[part["cell"].name] = x
     terminals.extend({"net": nets.get(net, net), "x": (x + 0.3, x + part["width"] - 0.3), "y": y + level, "up": up, "upper": not up}
                      for net, level in part["straps"])
 
 
 def height(part):
     return part["top"] - part["bottom"]
+
+
+def switch_row(target, switches, x, y, up, terminals):
+    """tgates side by side from x, their origin at y; a strap on the same net as in the cell before is joined to it
+    and gets no stub"""
+    before = None
+    for a, b, en, enb, supply in switches:
+        nets = {"a": a, "b": b, "en": en, "enb": enb, "vdd": supply, "vss": "vss"}
+        for role, level in TGATE["straps"]:
+            if before and before[1][role] == nets[role]:
+                rect(target, "met1", before[0] + TGATE["width"], y + level - 0.15, x, y + level + 0.15)
+            else:
+                terminals.append({"net": nets[role], "x": (x + 0.3, x + TGATE["width"] - 0.3), "y": y + level, "up": up, "upper": not up})
+        target.insert(db.DCellInstArray(TGATE["cell"].cell_index(), db.DTrans(x, y)))
+        before = (x, nets)
+        x += TGATE["width"] + 1.5
 
 
 # hanging rows: left parts from their inner edge outwards, axis parts centred on the axis; the fold sinks of
@@ -479,20 +501,8 @@ for left_parts, axis_part in rows:
     edge -= max([height(part) for part, _ in left_parts] + [height(axis_part)]) + 2.0
 
 # the switches whose nets map to themselves hang in a last row about the axis, where their stubs cross only the
-# self-mapped parts above; a strap on the same net as in the cell before is joined to it and gets no stub
-x, before = -(len(AXIS_SWITCHES) * (TGATE["width"] + 1.5) - 1.5) / 2, None
-y = edge - TGATE["top"]
-for a, b, en, enb, supply in AXIS_SWITCHES:
-    nets = {"a": a, "b": b, "en": en, "enb": enb, "vdd": supply, "vss": "vss"}
-    for role, level in TGATE["straps"]:
-        if before and before[1][role] == nets[role]:
-            rect(top, "met1", before[0] + TGATE["width"], y + level - 0.15, x, y + level + 0.15)
-        else:
-            axis_terminals.append({"net": nets[role], "x": (x + 0.3, x + TGATE["width"] - 0.3), "y": y + level, "up": True,
-                                   "upper": False, "single": True})
-    top.insert(db.DCellInstArray(TGATE["cell"].cell_index(), db.DTrans(x, y)))
-    before = (x, nets)
-    x += TGATE["width"] + 1.5
+# self-mapped parts above
+switch_row(top, AXIS_SWITCHES, -(len(AXIS_SWITCHES) * (TGATE["width"] + 1.5) - 1.5) / 2, edge - TGATE["top"], True, axis_terminals)
 
 sink = HALF_OTA["fold_sink"]
 fold_x = min(inner[1], inner[2]) - sink["width"]
@@ -522,34 +532,15 @@ for middle in (-PITCH / 2, PITCH / 2):
 sense_x = round((main_well[0] - 10.0 - len(SENSE[0]) * COLUMN - 1.9) / PITCH) * PITCH
 ends, sense_well = array(upper_half, sense_x, 2 * height(TGATE) + 10.0, SENSE, SENSE_LEGEND, SENSE_TRACKS)
 left_terminals.extend(one | {"upper": True} for one in ends)
-row_cell = HALF_OTA["cm_sink"]
 
 
-def switch_row(target, switches, right, edge):
-    """tgates side by side, ending at right; a strap on the same net as in the cell before is joined to it and gets no stub"""
-    before = None
-    x = right - len(switches) * (TGATE["width"] + 1.5) + 1.5
-    for a, b, en, enb, supply in switches:
-        nets = {"a": a, "b": b, "en": en, "enb": enb, "vdd": supply, "vss": "vss"}
-        y = edge - TGATE["bottom"]
-        for role, level in TGATE["straps"]:
-            if before and before[1][role] == nets[role]:
-                rect(target, "met1", before[0] + TGATE["width"], y + level - 0.15, x, y + level + 0.15)
-            else:
-                left_terminals.append({"net": nets[role], "x": (x + 0.3, x + TGATE["width"] - 0.3), "y": y + level, "up": False, "upper": True})
-        target.insert(db.DCellInstArray(TGATE["cell"].cell_index(), db.DTrans(x, y)))
-        before = (x, nets)
-        x += TGATE["width"] + 1.5
-
-
-# switches of one phase side by side, so that they share straps; the sense array keeps 4.5 um between its deep
-# n-well and the switches' n-wells
+# switches of one phase side by side, so that they share straps, in two rows that end 8 um from the sense array's
+# deep n-well, which needs 4.5 um to their n-wells
 switches = sorted(HALF_SWITCHES, key=lambda one: (one[4], one[2], one[0]))
 middle = (len(switches) + 1) // 2
-switch_right = sense_well[0] - 8.0
-tgate_height = height(TGATE)
-switch_row(upper_half, switches[:middle], switch_right, 1.0)
-switch_row(upper_half, switches[middle:], switch_right - (TGATE["width"] + 1.5) / 2, 1.0 + tgate_height + 2.0)
+pitch = TGATE["width"] + 1.5
+for group, right, y in ((switches[:middle], sense_well[0] - 8.0, 1.0), (switches[middle:], sense_well[0] - 8.0 - pitch / 2, 3.0 + height(TGATE))):
+    switch_row(upper_half, group, right - len(group) * pitch + 1.5, y - TGATE["bottom"], False, left_terminals)
 
 
 # stubs on the shared grid: array tracks first, then narrow cells, which have the fewest places; every stub of
@@ -562,7 +553,8 @@ def mirror_slot(k):
     return -k - 1
 
 
-# one met2 slot a crossing, every 2.8 um across the zone from its left edge
+# one met2 slot a crossing, 2.8 um apart on alternate sides of the axis; a pair's halves differ only between its
+# crossing and the axis, so the pairs of the OTA core cross nearest to it
 nets = {terminal["net"] for terminal in left_terminals} | {terminal["net"] for terminal in axis_terminals}
 crossing = sorted({net for net in nets if partner(net) != net and partner(net) in nets and net < partner(net)})
 fixed = set()
@@ -679,12 +671,13 @@ def track_y(net):
     return base + level[net] * TRACK
 
 
-# crossings: p leaves its track for its partner's on met2, and n passes over it on met4, 0.8 um either side
+# tracks of the left half, those of the crossing pairs up to the zone
 for net, (low, high) in spans.items():
     y = track_y(net)
     end = -ZONE if net in crossing or partner(net) in crossing else high
     rect(half, "met3", low, y - 0.2, end, y + 0.2)
 
+# crossings: one net leaves its track for its partner's on met2, and the partner passes over it on met4
 for net, x in crossings.items():
     other = partner(net)
     mine, theirs = track_y(net), track_y(other)
@@ -732,7 +725,16 @@ for port in PORTS:
     top.shapes(layer["met3.label"]).insert(db.DText(port, db.DTrans(x, y)))
 
 
+# centroid of each device of a gate pair over both halves: a finger of the left half at x has its mirror image,
+# on the partner's gate, at -x
+offsets = []
+for name, net in (("ota_input_pair", "sump"), ("hold_sense", "sump")):
+    left = {gate: [origins[name] + middle for other, middle in PARTS_BY_NAME[name]["fingers"] if other == gate] for gate in (net, partner(net))}
+    mine = left[net] + [-x for x in left[partner(net)]]
+    theirs = left[partner(net)] + [-x for x in left[net]]
+    offsets.append(f"{name} {abs(sum(mine) / len(mine) - sum(theirs) / len(theirs)):.2f} um")
+
 layout.write(OUTPUT)
 box = top.dbbox()
 print(f"{OUTPUT}: {box.width():.1f} x {box.height():.1f} um, {len(tracks)} channel tracks, {len(left_terminals)} stubs a half, "
-      f"{len(axis_terminals)} on the axis, {len(crossings)} crossings")
+      f"{len(axis_terminals)} on the axis, {len(crossings)} crossings; centroid offsets: {', '.join(offsets)}")
