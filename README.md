@@ -27,6 +27,8 @@ Two commands do the set-up on a fresh machine:
 | `make loop` | builds the phase generator for d_cosim, the layout of the first integrator and its extraction, and runs the whole loop at the typical corner (`signoff sim signoff/orpine.toml loop --corner tt`) |
 | `make test` | runs the measurement scripts' tests (pytest) and the phase generator's self-checking testbench in Icarus |
 
+`make loop` passes when the loop has run and printed its figures. `signoff sim` also judges the loop's rows and exits non-zero while the model agreement row waits for the model (signoff/pending), and the verdicts are those of `signoff run`.
+
 `.ci/run` installs what it needs and runs `make loop` on the clean clone first, so that a prerequisite that the main command lacks fails CI. It then builds everything (`make all`: the phase generator, its synthesis, the layout of the first integrator and its extraction), runs `make test`, runs `signoff run` on every configuration in signoff/ and prints signoff/pending.
 
 ## Files
@@ -48,7 +50,7 @@ The first integrator is drawn by layout/integrator1.py, one klayout.db script th
 
 The main array holds Am1, Ao, Cref1 and the hold units of both halves in 11 rows of 15 units inside a ring of dummy units, with a column of symmetric dummies on the axis. The units of each pair have equal first moments about the axis, so the pattern is mirror-symmetric and each pair of halves shares one centroid. The three columns next to the axis on either side hold Am1 units alone, which leaves room on the stub grid for the devices below them. Each plate net has its own p-well island in one deep n-well.
 
-Each matched device pair of OTA1 is split between the halves, one half of each device on either side. The input pair and the top sources are interdigitated within each half, the fold sinks form a cross-coupled quad over two rows, and the hold's sense pair lies in strips of eight fingers between body taps. The devices whose nets map to themselves are drawn as two mirrored halves where they can be split. The four that cannot (the CMFB loads, the hold's cascode and store, and its resistor chain) and the four switches whose nets map to themselves stand in a middle column of the hanging rows that holds nothing else.
+Each matched device pair of OTA1 is split between the halves, one half of each device on either side. The input pair and the top sources are interdigitated within each half, the fold sinks form a cross-coupled quad over two rows, and the hold's sense pair lies in strips of eight fingers between body taps. The script prints the distance between the centroids of the two devices of each split gate pair over both halves: 0.14 um for the input pair (AABB AABB AABB ABB in each half) and zero for the hold's sense pair. The top sources and the fold sinks have one centroid by construction. The devices whose nets map to themselves are drawn as two mirrored halves where they can be split. The four that cannot (the CMFB loads, the hold's cascode and store, and its resistor chain) and the four switches whose nets map to themselves stand in a middle column of the hanging rows that holds nothing else.
 
 Nets run on straight met3 buses in one channel. Nets that map to themselves run through the axis, and each of the eight pairs whose two nets both lie on each half crosses over in a 28 um zone about the axis, one net on met2 and its partner on met4. Clocks run in the channel's lowest band. The summing nodes, the mass and the nodes held by capacitors alone (the CMFB sense node, the hold node and the hold's store) run on tracks with an empty track on either side. doc/integrator1_layout.png shows the drawn block (layout/plot.py, `klayout -zz -r layout/plot.py`).
 
