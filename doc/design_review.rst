@@ -106,7 +106,7 @@ The plan was checked by hand calculation against the specification before any ci
      - The offset bench routed the mass as for bit 1 in every frame and read one drift frame after reset. At zero input the loop alternates bit 1 and bit 0, and the mass routing and the DAC polarity follow the bit, so the part of the charge error that follows the routing (the mass meeting its first input off vcmi, the mass switch's injection at h5) changes sign with the bit. It scales Qref and cancels over any window of mean zero, so it is a gain term, which the bench read as offset.
      - high
      - The offset bench runs the loop's zero-input sequence, bit 1 and bit 0 frames alternating with the mass routing and the dac1 steps of each, and reads the error over whole pairs of frames after the first pair. The part that follows the bit is printed apart as gain_term_pct.
-     - offset row, 30 samples at tt on the extraction of the mirrored layout: pair mean -0.055%, sigma 0.138%, bounds -0.47% and +0.36% against 1.5%; the gain term read 1.90% with a sigma of 0.67%. tools/offset_post.py has tests with a synthetic record of known drift per pair and known alternating term. Project row gate_bias_offset holds the least end-of-slot gate-to-channel voltage of the same samples to 0.75 V.
+     - offset row, 30 samples at tt on the extraction of the mirrored layout: pair mean -0.041%, sigma 0.127%, bounds -0.42% and +0.34% against 1.5%; the gain term read 1.92% with a sigma of 0.64%. tools/offset_post.py has tests with a synthetic record of known drift per pair and known alternating term. Project row gate_bias_offset holds the least end-of-slot gate-to-channel voltage of the same samples to 0.75 V.
    * - R20
      - The drawn block's routing was not mirror-symmetric. Couplings of a net against its mirror's differed by up to 38 fF (aogn-hold 59.2 fF against aogp-hold 21.0 fF), which turns common-mode steps into differential charge and moves the offset's mean.
      - medium

@@ -48,11 +48,11 @@ Two commands do the set-up on a fresh machine:
 
 The first integrator is drawn by layout/integrator1.py, one klayout.db script that `make layout` runs with $PYTHON_EXE. It writes build/gds/integrator1.gds, 480.0 x 291.7 um, with an area of 140,021 um² as signoff reports it. The script draws the left half and places its mirror image about the block's vertical axis, with each net of a differential pair exchanged for its partner (sump and sumn, outp and outn, and so on), so that every bus of a pair has the same neighbours, crossings and length as its partner.
 
-The main array holds Am1, Ao, Cref1 and the hold units of both halves in 11 rows of 15 units inside a ring of dummy units, with a column of symmetric dummies on the axis. The units of each pair have equal first moments about the axis, so the pattern is mirror-symmetric and each pair of halves shares one centroid. The three columns next to the axis on either side hold Am1 units alone, which leaves room on the stub grid for the devices below them. Each plate net has its own p-well island in one deep n-well.
+The main array holds Am1, Ao, Cref1 and the hold units of both halves in 11 rows of 14 active columns, seven on either side of the axis. A ring of dummy units surrounds them, a dummy column stands on either side of the axis, and a column of symmetric dummy units stands on it. The units of each pair have equal first moments about the axis, so the pattern is mirror-symmetric and each pair of halves shares one centroid. The three columns next to the axis on either side hold Am1 units alone, which leaves room on the stub grid for the devices below them. Each plate net has its own p-well island in one deep n-well.
 
 Each matched device pair of OTA1 is split between the halves, one half of each device on either side. The input pair and the top sources are interdigitated within each half, the fold sinks form a cross-coupled quad over two rows, and the hold's sense pair lies in strips of eight fingers between body taps. The script prints the distance between the centroids of the two devices of each split gate pair over both halves: 0.14 um for the input pair (AABB AABB AABB ABB in each half) and zero for the hold's sense pair. The top sources and the fold sinks have one centroid by construction. The devices whose nets map to themselves are drawn as two mirrored halves where they can be split. The four that cannot (the CMFB loads, the hold's cascode and store, and its resistor chain) and the four switches whose nets map to themselves stand in a middle column of the hanging rows that holds nothing else.
 
-Nets run on straight met3 buses in one channel. Nets that map to themselves run through the axis, and each of the eight pairs whose two nets both lie on each half crosses over in a 28 um zone about the axis, one net on met2 and its partner on met4. Clocks run in the channel's lowest band. The summing nodes, the mass and the nodes held by capacitors alone (the CMFB sense node, the hold node and the hold's store) run on tracks with an empty track on either side. doc/integrator1_layout.png shows the drawn block (layout/plot.py, `klayout -zz -r layout/plot.py`).
+Nets run on straight met3 buses in one channel. Nets that map to themselves run through the axis, and each of the eight pairs whose two nets both appear in each half crosses over in a 28 um zone about the axis, one net on met2 and its partner on met4. Clocks run in the channel's lowest band. The summing nodes, the mass and the nodes held by capacitors alone (the CMFB sense node, the hold node and the hold's store) run on tracks with an empty track on either side. doc/integrator1_layout.png shows the drawn block (layout/plot.py, `klayout -zz -r layout/plot.py`).
 
 ![integrator1 layout](doc/integrator1_layout.png)
 
@@ -74,9 +74,9 @@ The loop, the charge-gain bench and the offset bench simulate the drawn first in
 |---|---|---|---|---|---|---|
 | Bitstream mean at 0.25 FS (100 frames after 25) | 0.25 +- 0.04 (tt), +- 0.05 | 0.24 | 0.24 | 0.26 | extracted | met |
 | Supply power, vdda, vddd and vforce | 0.6 mW at tt | 0.433 mW | 0.388 mW | 0.483 mW | extracted | met |
-| First integrator charge gain against Ao/Am1 (signoff/orpine.toml) | 3% | 0.445% | 0.725% | 1.271% | merged extraction | met |
-| The same row of signoff/integrator1.toml | 3% | 0.445% | 0.725% | 1.271% | merged extraction | met on the extracted block; pending with a 'tool:' reason, because signoff judges a row as drawn only when every block of its bench is drawn, and only the first integrator is |
-| First integrator charge error at zero input over frame pairs, mean and 3 sigma of 30 samples | +-1.5% at tt | -0.47% / +0.36% | | | merged extraction | met |
+| First integrator charge gain against Ao/Am1 (signoff/orpine.toml) | 3% | 0.445% | 0.726% | 1.271% | merged extraction | met |
+| The same row of signoff/integrator1.toml | 3% | 0.445% | 0.726% | 1.271% | merged extraction | met on the extracted block; pending with a 'tool:' reason, because signoff judges a row as drawn only when every block of its bench is drawn, and only the first integrator is |
+| First integrator charge error at zero input over frame pairs, mean and 3 sigma of 30 samples | +-1.5% at tt | -0.42% / +0.34% | | | merged extraction | met |
 | Least end-of-slot gate-to-channel voltage, offset bench, 30 samples (project row) | 0.75 V | 0.783 V | | | merged extraction | met |
 | Largest coupling imbalance between a net of a differential pair and its mirror image (project row) | 5 fF | 2.10 fF | | | extraction | met |
 | OTA1 DC gain, loaded | 60 dB | 80.4 dB | 78.5 dB | 80.4 dB | schematic | met |
@@ -113,10 +113,10 @@ Other figures of the loop in the same run:
 | u1 and u2 peaks at the end of integration (differential) | 0.131 / 0.105 V | 0.134 / 0.104 V | 0.133 / 0.105 V |
 | u1 and u2 peaks including the edge transients | 0.233 / 0.238 V | 0.228 / 0.233 V | 0.238 / 0.244 V |
 | Least gate-to-channel voltage during the edge transients (printed, not judged) | 0.750 V | 0.754 V | 0.747 V |
-| Hold node, lowest and highest over the run | 0.918 / 1.476 V | 0.887 / 1.407 V | 0.929 / 1.227 V |
+| Hold node, lowest and highest over the run | 0.917 / 1.476 V | 0.887 / 1.407 V | 0.929 / 1.227 V |
 | Accepted time points and Newton iterations a frame | 398.8 / 1,618 | 403.5 / 1,627 | 400.7 / 1,642 |
 
-The offset bench runs the first integrator as the loop runs it at zero input, bit 1 and bit 0 frames alternating with the mass routing and the dac1 steps of each, and reads the charge error over whole pairs of frames after the first pair. Over the same 30 samples the pair mean was -0.055% with a sigma of 0.138%. The part of the error that follows the bit scales the reference charge, so it is a gain term and not offset. The bench prints it apart (gain_term_pct, together with the deviation of Qref from its 1.20 pC design value), and it read 1.90% with a sigma of 0.67%, the spread that a full-scale error from mismatch would show.
+The offset bench runs the first integrator as the loop runs it at zero input, bit 1 and bit 0 frames alternating with the mass routing and the dac1 steps of each, and reads the charge error over whole pairs of frames after the first pair. Over the same 30 samples the pair mean was -0.041% with a sigma of 0.127%. The part of the error that follows the bit scales the reference charge, so it is a gain term and not offset. The bench prints it apart (gain_term_pct, together with the deviation of Qref from its 1.20 pC design value), and it read 1.92% with a sigma of 0.64%, the spread that a full-scale error from mismatch would show.
 
 The gate-to-channel voltage of the arrays dips below its end-of-slot value for the first tens of nanoseconds after each electrode and DAC edge, before OTA1 and OTA2 settle. These dips are printed by the charge-gain and loop benches and are not judged, because the charge that an integrator keeps is set at the end of each slot, where the rows read it.
 

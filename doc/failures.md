@@ -187,3 +187,8 @@ Fix: the sense node, the hold node and the hold's store get tracks of their own 
 Symptom: the first planted fault of the mirrored layout (the Ao units' gate on the aogn track) stopped `make layout` with "no free stub position", which signoff counts as no catch.
 Cause: the slip changed which tracks the Ao columns use, and the stub grid below the array has little room to spare.
 Fix: the planted fault moves the gate of the Am1 units of the sump half from outn to outp, a track that every one of those columns already carries.
+
+## Main command in CI
+Symptom: with `make loop` first in .ci/run, the clean-clone run stopped after the loop at tt had run and met its rows: make reported an error from `signoff sim`.
+Cause: `signoff sim` judges every row of the bench it runs and exits non-zero when one is not measured, and the model agreement row waits for the model (signoff/pending).
+Fix: the target keeps the output of `signoff sim` in build/loop.log and passes when the loop has printed its figures, which a crash or a stalled run never does. The rows' verdicts are those of `signoff run`.
