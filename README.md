@@ -66,7 +66,7 @@ The planted layout fault (tests/faults/int1_am1_gate_wrong_output.patch) takes t
 
 ## Results
 
-Every figure below was printed by the clean-clone `.ci/run` of commit 4639b05, held to 2 cores (`taskset -c 0,1`), unless the row names another run. Its `signoff run` of signoff/integrator1.toml and of signoff/orpine.toml ended SIGNOFF OPEN, every miss listed in signoff/pending, and that of signoff/crossings.toml SIGNOFF PASS.
+Every figure below was printed by the clean-clone `.ci/run` of commit 9234ce6, held to 2 cores (`taskset -c 0,1`), unless the row names another run. Its `signoff run` of signoff/integrator1.toml and of signoff/orpine.toml ended SIGNOFF OPEN, every miss listed in signoff/pending, and that of signoff/crossings.toml SIGNOFF PASS. The commits after it change documents only.
 
 The loop, the charge-gain bench and the offset bench simulate the drawn first integrator from its extraction (merged as above), with the other blocks as schematics. signoff labels these rows "met on the schematic", because the other blocks of the bench are not drawn. Every other row is a schematic figure.
 
@@ -122,8 +122,10 @@ The gate-to-channel voltage of the arrays dips below its end-of-slot value for t
 
 ## Simulation time
 
-The clean-clone `.ci/run` of commit 4639b05 ran held to 2 cores (`taskset -c 0,1`, so `signoff run -j 2`) and took 54 minutes (3,253 s) and 103 CPU-minutes (user and system time of the run and its children), within CI's 120 minutes on a machine of 2 cores and under the aim of 150 CPU-minutes. Of that, signoff/crossings.toml took under a minute, signoff/integrator1.toml about 8 minutes (its charge-gain bench 2.9 to 3.4 minutes a corner), and in signoff/orpine.toml the loop took 14.5 minutes at tt and ss_cold, side by side, and 15.6 minutes at ff_hot beside the charge-gain bench and the offset samples; the 30 offset samples took about a minute each, and the charge-gain bench 3.2 to 3.4 minutes a corner. The loop thus meets the plan's 15 minutes a corner at tt and ss_cold and misses it by 0.6 minutes at ff_hot (signoff/pending, loop_run_time). The same circuits and loop deck took 16.2 and 17.4 minutes a corner and 117 CPU-minutes in the clean-clone run of commit 9325f29, also held to 2 cores, so the run time varied by about a tenth between the two runs.
+The clean-clone `.ci/run` of commit 9234ce6 ran held to 2 cores (`taskset -c 0,1`, so `signoff run -j 2`) and took 48 minutes (2,889 s) and 85 CPU-minutes (user and system time of the run and its children), within CI's 120 minutes on a machine of 2 cores. Of that, `make loop` took 8.2 minutes with one core busy, signoff/crossings.toml under a minute, signoff/integrator1.toml about 4 minutes (its charge-gain bench 1.4 to 1.6 minutes a corner), and signoff/orpine.toml 36 minutes. There the loop took 7.6, 8.3 and 7.4 minutes at tt, ss_cold and ff_hot, the charge-gain bench 1.5 to 1.7 minutes a corner, and the 30 offset samples 61 to 92 s each.
 
-The loop runs 125 frames with about 710 devices, the drawn first integrator's 180 merged instances among them, and the phase generator in Icarus through d_cosim. It runs at reltol 1e-3 and trtol 50, with breakpoints every 100 ps over the 2 ns in which the comparator's clock rises and its latch resolves: without them, gear steps of half a nanosecond held the latch at its metastable point and kept the previous decision (doc/failures.md). Over 30 frames at tt, ss_cold and ff_hot this kept the same bits as reltol 1e-4 and trtol 7, with u1 within 0.26 mV, u2 within 2.3 mV, power within 0.3 uW and the least gate-to-channel voltage within 1.2 mV, in a quarter of that setting's time. The merged extraction saves 30% of the loop's time against Magic's netlist.
+The loop's cost does not depend on the machine: it accepts about 400 time points a frame (398.8, 403.5 and 400.7 at tt, ss_cold and ff_hot) and takes 1,618, 1,627 and 1,642 Newton iterations a frame, over 125.5 frames a run. The minutes do. The same loop deck took 14.5 to 15.6 minutes a corner in the project's clean-clone run of commit 4639b05, also held to 2 cores, so the minutes vary by about a factor of two between machines. Estimated from this run with every simulation taking twice as long, the whole of `.ci/run` on 2 cores would take about 90 minutes, within CI's 120 minutes.
+
+The loop runs 125 frames with about 710 devices, the drawn first integrator's 178 merged instances among them, and the phase generator in Icarus through d_cosim. It runs at reltol 1e-3 and trtol 50, with breakpoints every 100 ps over the 2 ns in which the comparator's clock rises and its latch resolves: without them, gear steps of half a nanosecond held the latch at its metastable point and kept the previous decision (doc/failures.md). Over 30 frames at tt, ss_cold and ff_hot this kept the same bits as reltol 1e-4 and trtol 7, with u1 within 0.26 mV, u2 within 2.3 mV, power within 0.3 uW and the least gate-to-channel voltage within 1.2 mV, in a quarter of that setting's time. The merged extraction saves 30% of the loop's time against Magic's netlist.
 
 Each block bench runs at the project's reltol of 1e-4, except where a deck says otherwise and gives its check. The charge-gain and offset benches run at reltol 1e-3, which read 0.613% against 0.610% and moved three offset samples by at most 0.02 points. The charge-gain, offset, start-up, clock-driver and Qref benches use the KLU solver, which read the same figures as the sparse solver at tt (0.609% against 0.613% for the charge gain, the others equal to within their last printed digit); the OTA and hold benches keep the sparse solver, because KLU breaks .noise.

@@ -156,7 +156,7 @@ Fix: the circuit fault is now a slip in the clock drivers, whose bench runs in s
 ## Comparator latch held at its metastable point
 Symptom: the loop at reltol 1e-3 and trtol 50 (see "Loop tolerances") registered wrong bits at ff_hot. Read against the run at reltol 1e-4 and trtol 7, every first difference came with the same u2 in both runs, 18 to 40 mV away from zero (-31 mV at 10.004 us in the first 14 us at ff_hot), so the truncation error had not decided a small input.
 Cause: with the loose tolerances one gear step went from 0.2 ns before the comparator's clock edge to 0.3 ns after it. It left both latch nodes near 0.98 V, the latch's unstable balance point, and the next 0.5 ns steps held them there: gear damps a growing mode once the step is several times its time constant (about 25 ps here), so the latch never regenerated and the set-reset stage kept the previous frame's decision. The circuit was right; the step was too long.
-Fix: the loop deck adds breakpoints every 100 ps over the 2 ns in which the comparator's clock rises and its latch resolves at every corner (five pulse sources that drive only their own resistors), and then runs at reltol 1e-3 and trtol 50. The first 14 us at ff_hot decided all three bits as the tight run did, and 30 frames at each of tt, ss_cold and ff_hot kept the same bits as reltol 1e-4 and trtol 7, with u1 within 0.26 mV, u2 within 2.3 mV, power within 0.3 uW and the least end-of-slot gate-to-channel voltage within 1.2 mV, in a quarter of the tight run's time (235 s against 874 to 928 s of analysis for 30 frames, three runs beside each other). Breakpoints every 200 ps saved only 6% and changed a bit in frame 5 at ss_cold and at ff_hot, so 100 ps stays. The whole loop then took 16.4 minutes of CPU a corner (three corners side by side), against 41 to 43 before. Against the plan's 15 minutes, two more settings were run over the same 30 frames at the three corners: breakpoints over 1.1 ns instead of 2 ns saved 5% of the iterations with the same bits, and with a 100 ns step ceiling added 12%, but that moved u1 by up to 0.7 mV and u2 by up to 5.4 mV against the tight run. Neither was kept, and the loop's minutes stay pending. ngspice's device bypass (bypass = 1) was also tried on five frames at tt: it took as many Newton iterations (18,595 against 18,173) with the same share of time in device loading, and was not kept.
+Fix: the loop deck adds breakpoints every 100 ps over the 2 ns in which the comparator's clock rises and its latch resolves at every corner (five pulse sources that drive only their own resistors), and then runs at reltol 1e-3 and trtol 50. The first 14 us at ff_hot decided all three bits as the tight run did, and 30 frames at each of tt, ss_cold and ff_hot kept the same bits as reltol 1e-4 and trtol 7, with u1 within 0.26 mV, u2 within 2.3 mV, power within 0.3 uW and the least end-of-slot gate-to-channel voltage within 1.2 mV, in a quarter of the tight run's time (235 s against 874 to 928 s of analysis for 30 frames, three runs beside each other). Breakpoints every 200 ps saved only 6% and changed a bit in frame 5 at ss_cold and at ff_hot, so 100 ps stays. The whole loop then took 16.4 minutes of CPU a corner (three corners side by side), against 41 to 43 before. Against the plan's 15 minutes, two more settings were run over the same 30 frames at the three corners: breakpoints over 1.1 ns instead of 2 ns saved 5% of the iterations with the same bits, and with a 100 ns step ceiling added 12%, but that moved u1 by up to 0.7 mV and u2 by up to 5.4 mV against the tight run. Neither was kept, and the loop's minutes stayed pending. The loop now prints its cost by count, about 400 accepted time points and 1,620 to 1,640 Newton iterations a frame; in the clean-clone run of commit 9234ce6 on 2 cores it took 7.4 to 8.3 minutes a corner, and the item left signoff/pending. ngspice's device bypass (bypass = 1) was also tried on five frames at tt: it took as many Newton iterations (18,595 against 18,173) with the same share of time in device loading, and was not kept.
 
 ## Offset bench with one mass routing
 Symptom: with the hold in place the offset row stayed unmet after three attempts (a bound of 2.37% on the extracted first integrator, sigma 0.67%), and the error of one frame was still falling by about 8% a frame nine frames after reset.
