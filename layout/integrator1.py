@@ -321,12 +321,12 @@ def capacitor_unit(name, symmetric=False):
     contacts(cell, "mcon", left + 0.56, edge + 0.19, right - 0.56, edge + 0.36, 0.17, 0.6, 0.0)
     rect(cell, "met1", 0.1, edge + 0.125, COLUMN - 0.1, edge + 0.425)
     island = (taps[0] - 0.2, 0.4, taps[-1] + TAP + 0.2 if symmetric else right + 0.5, edge + 0.5)
-    return cell, island
+    return cell, island, 1.05, edge + 0.275
 
 
-UNIT_CELL, ISLAND = capacitor_unit("gatecap_unit")
-AXIS_UNIT, AXIS_ISLAND = capacitor_unit("gatecap_axis", symmetric=True)
-CHANNEL_Y, GATE_Y = 1.05, 0.8 + UNIT + 0.275
+# the heights of the channel and gate straps, where the column tracks take their vias
+UNIT_CELL, ISLAND, CHANNEL_Y, GATE_Y = capacitor_unit("gatecap_unit")
+AXIS_UNIT, AXIS_ISLAND, _, _ = capacitor_unit("gatecap_axis", symmetric=True)
 
 
 def well_ties(target, well, axis):

@@ -7,8 +7,9 @@ partner nets. A coupling that is missing from the netlist counts as zero.
 
 import argparse
 import os
-import re
 import sys
+
+from merge_parallel import NetlistError, logical_lines, value
 
 # nets of each differential pair; every other net is its own mirror image
 PAIRS = [
@@ -29,37 +30,18 @@ PAIRS = [
     ("d1h_b", "d1l_b"),
 ]
 
-SCALE = {"": 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
-
-
-class NetlistError(Exception):
-    pass
-
 
 def statements(text):
-    lines = []
-    for line in text.splitlines():
-        line = line.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise NetlistError("continuation line before any statement")
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return [line.lower().split() for line in lines]
+    """the netlist's statements as lists of lower-case words, comments dropped before continuations are joined"""
+    kept = [line.strip() for line in text.splitlines() if line.strip() and not line.strip().startswith("*")]
+    return [line.lower().split() for line in logical_lines("\n".join(kept))]
 
 
 def farads(text):
-    match = NUMBER.match(text)
-    if not match:
-        raise NetlistError(f"not a number: {text}")
-    value = float(match.group(1)) * SCALE[(match.group(2) or "").lower()]
-    if value < 0:
+    farad = value(text)
+    if farad < 0:
         raise NetlistError(f"negative capacitance: {text}")
-    return value
+    return farad
 
 
 def couplings(tokens_list):
