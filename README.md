@@ -66,7 +66,7 @@ The planted layout fault (tests/faults/int1_am1_gate_wrong_output.patch) takes t
 
 ## Results
 
-Every figure below was printed by the clean-clone `.ci/run` of commit 9234ce6, held to 2 cores (`taskset -c 0,1`), unless the row names another run. Its `signoff run` of signoff/integrator1.toml and of signoff/orpine.toml ended SIGNOFF OPEN, every miss listed in signoff/pending, and that of signoff/crossings.toml SIGNOFF PASS. The commits after it change documents only.
+Every figure below was printed by the clean-clone `.ci/run` of commit 9234ce6, held to 2 cores (`taskset -c 0,1`), unless the row names another run. Its `signoff run` of signoff/integrator1.toml and of signoff/orpine.toml ended SIGNOFF OPEN, every miss listed in signoff/pending, and that of signoff/crossings.toml SIGNOFF PASS. The commits after it change documents only, except 3dda391, which shares a netlist reader between two tools and takes the unit's strap heights from the cell that draws them: its GDS is the same, and its clean-clone `.ci/run` on 8 cores (23 minutes, 101 CPU-minutes) ended with the same verdicts and figures.
 
 The loop, the charge-gain bench and the offset bench simulate the drawn first integrator from its extraction (merged as above), with the other blocks as schematics. signoff labels these rows "met on the schematic", because the other blocks of the bench are not drawn. Every other row is a schematic figure.
 
