@@ -12,9 +12,9 @@ RTL_TEST_HOLDS = 256 4 0
 
 PYTHON_EXE ?= python3
 
-.PHONY: all cosim synth layout extract rtl-test test loop crossings clean
+.PHONY: all cosim synth layout extract flow rtl-test test loop crossings clean
 
-all: cosim synth layout extract
+all: cosim synth layout extract flow
 
 cosim: build/phasegen.vvp build/phasegen_loop.vvp
 
@@ -40,6 +40,15 @@ extract: build/extracted/integrator1_merged.spice
 build/extracted/integrator1_merged.spice: build/gds/integrator1.gds tools/merge_parallel.py layout/extract.toml
 	signoff extract layout/extract.toml integrator1
 	python3 tools/merge_parallel.py build/extracted/integrator1.spice $@
+
+# the phase generator through OpenROAD-flow-scripts; flow/run.sh starts from an empty build/flow
+FLOW_SOURCES = flow/run.sh flow/config.mk flow/constraint.sdc flow/post_cts.tcl flow/corner_report.tcl
+FLOW_GDS = build/flow/results/sky130hd/phasegen/base/6_final.gds
+
+flow: $(FLOW_GDS)
+
+$(FLOW_GDS): $(RTL) $(FLOW_SOURCES)
+	bash flow/run.sh
 
 # one line, failures = N, summed over the hold-off lengths; a run that breaks exits non-zero
 rtl-test: | build/rtl
