@@ -12,7 +12,7 @@ RTL_TEST_HOLDS = 256 4 0
 
 PYTHON_EXE ?= python3
 
-.PHONY: all cosim synth layout extract flow rtl-test test loop crossings clean
+.PHONY: all cosim synth layout extract flow rtl-test test loop crossings linearity spectrum clean
 
 all: cosim synth layout extract flow
 
@@ -69,9 +69,9 @@ test: cosim
 	python3 -m pytest -q tests
 	$(MAKE) -s rtl-test
 
-# the main job, the loop at the typical corner, on the drawn first integrator's extraction. signoff sim also
-# judges the loop's rows, and exits non-zero while the model agreement row waits for the model (signoff/pending),
-# so the target passes when the loop has run and printed its figures; signoff run gives the verdicts
+# the main job, the loop at the typical corner from the model's state, on the drawn first integrator's extraction.
+# signoff sim also judges the loop's rows and exits non-zero on any that misses, pending ones too, so the target
+# passes when the loop has run and printed its figures; signoff run gives the verdicts
 loop: cosim extract
 	signoff sim signoff/orpine.toml loop --corner tt | tee build/loop.log
 	@grep -q "^loop tt: mean=" build/loop.log || { echo "the loop printed no figures"; exit 1; }
@@ -95,7 +95,14 @@ crossings: | build/crossings
 	grep -E "^(row |SIGNOFF)" build/crossings/crossings.log || true; \
 	echo "$$(( ($$(date +%s) - start) / 60 )) minutes" | tee -a build/crossings/run.txt
 
-build build/synth build/rtl build/gds build/crossings:
+# records too long for CI, on the model at the typical corner; doc/records.md keeps their results
+RECORDS_CONFIG = records/orpine.toml
+
+linearity spectrum: cosim extract | build/records
+	signoff sim $(RECORDS_CONFIG) $@ --corner tt --out build/records/$@ | tee build/records/$@.log
+	@grep -q "^$@ tt: " build/records/$@.log || { echo "the $@ record printed no figures"; exit 1; }
+
+build build/synth build/rtl build/gds build/crossings build/records:
 	mkdir -p $@
 
 clean:

@@ -10,10 +10,10 @@ orpine loop at 0.25 FS, transistors
 .include gatebias.inc
 .include ../cells/orpine.spice
 
-* input and start state
+* input, and the start state that the loop bench takes from the model
 .param fsinput=0.25
 .param accel={fsinput*afs}
-.param position0={kdelta*fsinput-accel}
+.param position0=0 velocity0=0 u1start=0 u2start=0
 
 * supplies and references, each with a source resistance
 vdda vdda_src 0 {vdd}
@@ -49,9 +49,9 @@ xgate least xdut.out1n xdut.xint1.sump xdut.out1p xdut.xint1.sumn xdut.xint1.ref
 xsensor e1 mass e3 sensor accel={accel} position0={position0}
 cbit bit 0 100f
 
-* integrators start at zero, with every capacitor at vcmo - vcmi
-.ic v(xsensor.pos)={position0} v(xsensor.vel)=0 v(mass)={vcmi}
-.ic v(xdut.out1p)={vcmo} v(xdut.out1n)={vcmo} v(xdut.out2p)={vcmo} v(xdut.out2n)={vcmo}
+* the sensor's velocity node is scaled by 1/omega0
+.ic v(xsensor.pos)={position0} v(xsensor.vel)={velocity0/omega0} v(mass)={vcmi}
+.ic v(xdut.out1p)={vcmo+u1start/2} v(xdut.out1n)={vcmo-u1start/2} v(xdut.out2p)={vcmo+u2start/2} v(xdut.out2n)={vcmo-u2start/2}
 .ic v(xdut.xint1.sump)={vcmi} v(xdut.xint1.sumn)={vcmi} v(xdut.sum2p)={vcmi} v(xdut.sum2n)={vcmi}
 
 * Breakpoints every 100 ps from 2.0038 us to 2.0058 us of each frame (comparator clock edge 2.0040

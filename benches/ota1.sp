@@ -160,6 +160,7 @@ let loop_db = db(loop)
 let loop_ph = 180/pi*cph(loop)
 let loop_cm_db = db(loop_cm)
 let loop_cm_ph = 180/pi*cph(loop_cm)
+wrdata ota1_loop.dat loop_db loop_ph
 meas ac gain_db find amp_db at=1
 meas ac ugf when loop_db=0 cross=last
 meas ac phase_ugf find loop_ph when loop_db=0 cross=last

@@ -192,3 +192,22 @@ Fix: the planted fault moves the gate of the Am1 units of the sump half from out
 Symptom: with `make loop` first in .ci/run, the clean-clone run stopped after the loop at tt had run and met its rows: make reported an error from `signoff sim`.
 Cause: `signoff sim` judges every row of the bench it runs and exits non-zero when one is not measured, and the model agreement row waits for the model (signoff/pending).
 Fix: the target keeps the output of `signoff sim` in build/loop.log and passes when the loop has printed its figures, which a crash or a stalled run never does. The rows' verdicts are those of `signoff run`.
+
+## Clock tree unannotated in the flow
+Symptom: the first OpenROAD run of the phase generator printed about 30 STA-1648 and STA-1650 warnings when it read the final SPEF, and timed the clock tree with no parasitics.
+Cause: the tree builder names its buffers and nets after the clock net in[0] (clkbuf_0_in[0]), and the SPEF reader finds no name with bare brackets.
+Fix: flow/post_cts.tcl renames the tree's cells and nets with underscores before the repair, and the port nets keep their bus names. The final SPEF then reads without a warning.
+
+## Integrator clip read at the output stage's rails
+Symptom: the model's first clip level of OTA1 read 1.69 V differential at tt (1.48 V at ss_cold, 1.84 V at ff_hot), more than the folded cascode can swing about vcmo, and the model then stopped with "no voltage found" for 6.5 pC on Am1.
+Cause: the clip came from a DC sweep of the ota1 bench's injection source, where 1 GH inductors with a level shift close the loop from each output to the opposite summing node. At the clip the summing nodes sat at -0.76 V with their junctions forward-biased, and the outputs at 0.10 V and 1.78 V. The model's Am1 swing up to that clip went past the range of its fitted C(V), where the polynomial has no meaning.
+Fix: the clip is read in the integrator's own circuit, with equal and opposite currents into the summing nodes ramping the outputs through both polarities, as the output at which the integrator's incremental gain falls to half (0.49 V, 0.31 V and 0.71 V at tt, ss_cold and ff_hot). The model compares charge against the clip before it inverts the C(V), and the model bench refuses a clip that would take an array beyond its fit.
+
+## Settling from reset and overload recovery beyond 50 frames
+Symptom: the model bench reads 54, 52 and 46 frames to settle from reset at tt, ss_cold and ff_hot, and 36, 62 and 69 frames to recover from 1000 frames at 1.2 FS, against the 50 frames of the project rows model_settle and model_overload.
+Cause: the slow mechanical mode sets both. The open-loop pole of the mass is 0.970 a frame, and the loop pulls it only to 0.917 at R = 0.934 (the pole test), a time constant of 11.5 frames. After the reset hold the mass sits near p = -a (-0.232) and must travel 0.11 to its operating point. After the overload it starts at -0.67 with the integrators clipped, and all-ones bits give at most a force of Kdelta, so the travel alone takes about 35 frames. The higher clip level at ff_hot leaves more charge to unwind.
+Attempts, each a model run at tt with the block parameters of that corner, recorded here with its figures:
+1. The loop as built (c = 2a, Cref = 400 fF): settle 54, overload 36 at the tt clip of 0.49 V, 63 at the ss_cold clip of 0.315 V.
+2. A larger mechanical loop gain, Cref1 and Cref2 scaled together: Cref x0.75 (R = 1.25) settled in 41 frames and recovered in 61, Cref x0.5 (R = 1.87) in 28 and 69. The slow pole moves little (0.907 at R = 1, 0.897 at R = 2) and full scale moves with Cref.
+3. A lower c/a, Qref2 x0.8 (c = 1.6a, Cref2 at 0.8 of a unit): settle 38 and overload 43 at the tt clip, 51 at the ss_cold clip, with SNDR 83.8 dB against 86.9 dB and u2 at 0.21 V against 0.16 V at -6 dBFS.
+No attempt meets both rows at every clip level, so both rows stay in signoff/pending with the figures of the landed loop. The design keeps c = 2a.
