@@ -43,7 +43,7 @@ def test_cv_fit_out_of_reach_fails():
 
 
 def test_cv_charge_from_ammeter_record():
-    waves = spice.read_wave(case("cv_small.dat"), ["v", "q"])
+    waves = spice.read_wave(case("cv_small.txt"), ["v", "q"])
     volts, charge = waves["v"][1], blocks.ammeter_charge(waves["q"][1])
     assert np.diff(charge) / np.diff(volts) == pytest.approx(310e-15, rel=1e-9)
 
@@ -152,13 +152,13 @@ def test_clip_level_from_uneven_samples():
 
 
 def test_clip_without_a_knee_fails():
-    waves = spice.read_wave(case("clip_never.dat"), ["vod", "verror"])
+    waves = spice.read_wave(case("clip_never.txt"), ["vod", "verror"])
     with pytest.raises(BlockError, match="positive side: no clip"):
         blocks.clip_level(waves["vod"][1], waves["verror"][1])
 
 
 def test_clip_garbled_record_fails():
-    waves = spice.read_wave(case("clip_garbled.dat"), ["vod", "verror"])
+    waves = spice.read_wave(case("clip_garbled.txt"), ["vod", "verror"])
     with pytest.raises(BlockError, match="positive side: 0 samples within 40 mV of zero"):
         blocks.clip_level(waves["vod"][1], waves["verror"][1])
 
@@ -230,14 +230,14 @@ def test_garbled_number_fails():
 
 def test_missing_output_file_fails():
     with pytest.raises(SpiceError, match="cannot read"):
-        spice.read_wave(case("cv_absent.dat"), ["v", "q"])
+        spice.read_wave(case("cv_absent.txt"), ["v", "q"])
 
 
 def test_garbled_output_file_fails():
     with pytest.raises(SpiceError, match="not a row of numbers"):
-        spice.read_wave(case("cv_garbled.dat"), ["v", "q"])
+        spice.read_wave(case("cv_garbled.txt"), ["v", "q"])
 
 
 def test_output_file_with_wrong_columns_fails():
     with pytest.raises(SpiceError, match="columns"):
-        spice.read_wave(case("cv_small.dat"), ["v", "q", "c"])
+        spice.read_wave(case("cv_small.txt"), ["v", "q", "c"])
