@@ -12,7 +12,7 @@ RTL_TEST_HOLDS = 256 4 0
 
 PYTHON_EXE ?= python3
 
-.PHONY: all cosim synth layout extract flow rtl-test test loop crossings linearity spectrum clean
+.PHONY: all cosim synth layout extract flow rtl-test test loop crossings linearity spectrum overload clean
 
 all: cosim synth layout extract flow
 
@@ -95,10 +95,11 @@ crossings: | build/crossings
 	grep -E "^(row |SIGNOFF)" build/crossings/crossings.log || true; \
 	echo "$$(( ($$(date +%s) - start) / 60 )) minutes" | tee -a build/crossings/run.txt
 
-# records too long for CI, on the model at the typical corner; doc/records.md keeps their results
+# records too long for CI at the typical corner, two on the model and the transistor overload run;
+# doc/records.md keeps their results
 RECORDS_CONFIG = records/orpine.toml
 
-linearity spectrum: cosim extract | build/records
+linearity spectrum overload: cosim extract | build/records
 	signoff sim $(RECORDS_CONFIG) $@ --corner tt --out build/records/$@ | tee build/records/$@.log
 	@grep -q "^$@ tt: " build/records/$@.log || { echo "the $@ record printed no figures"; exit 1; }
 

@@ -14,6 +14,7 @@ orpine loop at 0.25 FS, transistors
 .param fsinput=0.25
 .param accel={fsinput*afs}
 .param position0=0 velocity0=0 u1start=0 u2start=0
+.param accel2={accel} tswitch=1
 
 * supplies and references, each with a source resistance
 vdda vdda_src 0 {vdd}
@@ -46,7 +47,7 @@ xgate least xdut.out1n xdut.xint1.sump xdut.out1p xdut.xint1.sumn xdut.xint1.ref
 + xdut.xint1.sense xdut.xint1.crgp xdut.xint1.crcp xdut.xint1.crgn xdut.xint1.crcn
 + xdut.out2n xdut.sum2p xdut.out2p xdut.sum2n xdut.xint2.refgp xdut.xint2.refcp xdut.xint2.refgn xdut.xint2.refcn
 + xdut.xint2.xcmfb.sense xdut.xint2.xcmfb.crgp xdut.xint2.xcmfb.crcp xdut.xint2.xcmfb.crgn xdut.xint2.xcmfb.crcn xdut.xint1.hold gatebias
-xsensor e1 mass e3 sensor accel={accel} position0={position0}
+xsensor e1 mass e3 sensor accel={accel} position0={position0} accel2={accel2} tswitch={tswitch}
 cbit bit 0 100f
 
 * the sensor's velocity node is scaled by 1/omega0

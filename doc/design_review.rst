@@ -16,12 +16,12 @@ The plan was checked by hand calculation against the specification before any ci
      - At -6 dBFS u1 reaches 2.7 Qref. With Qref/Am1 = 0.1 V that is 0.27 V differential, the integrating capacitors fall to 0.72 V gate to channel, and clipping u1 at 0.2 V costs the model about 40 dB of SNDR.
      - high
      - Am1 is 56 units (18 pF) a side, so one Qref moves u1 by 0.066 V and u1 stays within 0.18 V.
-     - loop bench prints out1_peak_v; chargegain bench walks u1 over -0.2 V to +0.2 V. The -6 dBFS case needs the model, not yet built.
+     - loop bench prints out1_peak_v; chargegain bench walks u1 over -0.2 V to +0.2 V. At -6 dBFS the model bench prints u1_peak_v (0.184 V at every corner) and holds the least gate-to-channel voltage of Am1 and Am2 to 0.75 V (project row model_gate_bias, 0.778 V); the model clips each integrator at its OTA's measured clip level.
    * - R2
      - A DAC2 step of 0.36 pC on 2 pF is 0.18 V, so u2 reaches 0.35 V at -6 dBFS and out2 runs into the ceiling at ss_cold.
      - high
      - Am2 is 12 units (3.9 pF), Cref2 one unit, c = 2a kept (Qref2 = 2 (Ao/Am1) Qref1).
-     - loop bench prints out2_peak_v at every corner. The -6 dBFS case needs the model.
+     - loop bench prints out2_peak_v at every corner; the model bench prints u2_peak_v at -6 dBFS (0.161 to 0.163 V) under project row model_gate_bias. The planted fault am2_six_units (Am2 at six units) reads 0.710 V there and fails it.
    * - R3
      - The mass (1.33 pF with its pad) and Cref1 with its well junction make the offset coefficient about 3.5 pF. At sigma(Vos) = 1 mV, 3 sigma uses 60% of the offset row.
      - medium
@@ -31,7 +31,7 @@ The plan was checked by hand calculation against the specification before any ci
      - A 100-frame mean moves in steps of 0.02 and an ideal loop misses 0.25 by up to 0.03 from its start state, so 0.01 to 0.03 of the 0.04 row is left for the circuit.
      - medium
      - Cref1 is four units, sized from the ngspice C(V) of the unit so that Qref is 1.2 pC at tt.
-     - loop bench prints the mean. The model's own window mean is not yet built.
+     - The loop bench starts the transistor loop from the model's state 200 frames after the reset hold and prints both window means over frames 25 to 124 and their difference (locked row agreement, 0.04): 0.24 against 0.26 at every corner. The model's long-run mean is 0.249 to 0.250.
    * - R5
      - A switched-capacitor CMFB that drives a current-source gate leaves its gate capacitors at 0.25 to 0.6 V, in depletion at ss_cold.
      - medium
@@ -46,7 +46,7 @@ The plan was checked by hand calculation against the specification before any ci
      - The noise lines of the plan sum to -82 dBFS, which leaves 2 dB to the SNDR row and no path to the stretch row.
      - medium
      - OTA1 thermal and flicker noise of 8 uV rms or less in 1 kHz.
-     - ota1 bench prints noise_uv_est (a .noise estimate). The model is not yet built.
+     - ota1 bench prints noise_uv_est (a .noise estimate, 3.5 to 4.3 uV in 1 kHz). The model carries it with kT/C of the mass, Cref1, Ao and Cref2 as seeded sequences and prints each term: -93.1 dBFS in all at tt. Model SNDR at -6 dBFS 86.9 to 88.3 dB (locked rows sndr and sndr_stretch).
    * - R8
      - 130 frames of the whole netlist may take longer than CI allows.
      - medium
@@ -56,7 +56,7 @@ The plan was checked by hand calculation against the specification before any ci
      - An overload of 1.2 FS for 1000 frames never recovers in an unclipped model, and the sensor's gap capacitance goes negative.
      - medium
      - The bench sensor has an end stop at abs(p) = 0.9.
-     - Not yet covered. The model's overload test comes with the model.
+     - The model clips both integrators at the clip level measured at its corner, and the model bench prints the frames to recover from 1000 frames at 1.2 FS (project row model_overload, 50 frames): 36, 62 and 69, unmet and pending after three recorded attempts (doc/failures.md). `make overload` runs the transistor loop through the last frames of the overload from the model's state (doc/records.md).
    * - R10
      - A register on both clock edges stops Yosys and has no cell in sky130_fd_sc_hd.
      - medium
@@ -71,7 +71,7 @@ The plan was checked by hand calculation against the specification before any ci
      - The difference equations give an STF of z^-1 while the pole test assumed z^-2.
      - low
      - The pole test uses the loop's own delays.
-     - Not yet covered. It comes with the model.
+     - model/poles.py, the fourth-order loop with this frame timing and quantiser gain 1: largest pole 0.917 at R = 0.934, leaving the unit circle at R = 19.4; its tests check the poles worked by hand with the position charge removed.
    * - R13
      - At 1.05 V on a 1.62 V supply at -40 C both devices of a plain transmission gate sit near cut-off.
      - medium
@@ -81,7 +81,7 @@ The plan was checked by hand calculation against the specification before any ci
      - An asynchronous reset that stops the slot counter also stops the electrodes. With the electrodes frozen in one state the mean force is 0.9 of full force, the mass rests on its stop, and on release the integrators overload for tens of frames.
      - medium
      - rst_n clears the registers. After its release the phase generator holds both integrators in reset for 256 frames while the electrodes alternate bit-1 and bit-0 frames, then starts the loop.
-     - rtl bench checks the hold length and the alternation. The model's reset sequence is not yet built.
+     - rtl bench checks the hold length and the alternation. The model runs the same sequence (mass on its stop under rst_n, 256 alternating frames, start with b = 0) and prints the frames to settle from it at 0.25 FS (project row model_settle, 50 frames): 54, 52 and 46, unmet and pending after three recorded attempts (doc/failures.md).
    * - R15
      - Each electrode edge puts the position charge on one OTA1 input only. Half of it is common mode, which the floating summing nodes take as a step of about 13 mV, and the mass carries its capacitance times that step from the first input to the second, so the position charge reaches u1 short. The first cut's charge-gain bench read 4.5% to 4.7%, of which about 2.6% was its own error in summing sampled currents (doc/failures.md). The same netlist read 2.2% to 2.4% with integrators on the ammeters, and the offset bound stood at 1.55%.
      - high
@@ -101,7 +101,7 @@ The plan was checked by hand calculation against the specification before any ci
      - Qref follows the gate capacitor's threshold at each corner and moves with vcmo and vcmi, and a Qref error shows directly as mean error, since full scale is a design constant.
      - medium
      - A bench prints the measured Qref at every corner from integrators on its ammeters, and Cref1's unit was resized after R16.
-     - project row qref (1.20 pC +- 5%) at every corner: 1.201 to 1.210 pC; the mean rows.
+     - project row qref (1.20 pC +- 5%) at every corner: 1.201 to 1.210 pC; the mean rows. The model takes the measured Qref1 and Qref2 of its corner, and its linearity record reads a gain of 0.9976 against the design's full scale.
    * - R19
      - The offset bench routed the mass as for bit 1 in every frame and read one drift frame after reset. At zero input the loop alternates bit 1 and bit 0, and the mass routing and the DAC polarity follow the bit, so the part of the charge error that follows the routing (the mass meeting its first input off vcmi, the mass switch's injection at h5) changes sign with the bit. It scales Qref and cancels over any window of mean zero, so it is a gain term, which the bench read as offset.
      - high

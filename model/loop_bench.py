@@ -15,7 +15,7 @@ import numpy as np
 
 from model import blocks
 from model.bench import parameters
-from model.design import ROOT, design
+from model.design import FRAME, ROOT, design
 from model.loop import Loop
 from model.measure import MeasureError
 from model.spice import SpiceError, assemble, run
@@ -26,6 +26,7 @@ LEAD_IN = 0.5e-6
 DISCARD, COUNT = 25, 100
 DECK = os.path.join(ROOT, "benches", "loop.sp")
 START_LINE = re.compile(r"^\.param position0=.*$", re.MULTILINE)
+TRAN_LINE = re.compile(r"^\.tran .*$", re.MULTILINE)
 
 
 def start_state(loop, acceleration):
@@ -34,6 +35,26 @@ def start_state(loop, acceleration):
         if trace.applied[frame] < 0:
             return frame, trace.states[frame]
     raise MeasureError(f"no bit-0 frame in the {len(trace.applied) - START_FRAMES} frames after frame {START_FRAMES}")
+
+
+def transistor_run(loop, state, header, netlist, workdir, params=None, frames=None):
+    """benches/loop.sp from a model state: the mass and both integrators start there (.ic), and params
+    sets other .param values of the deck (input, its step); frames shortens the transient."""
+    start = (f".param position0={state.mass.position:.9g} velocity0={state.mass.velocity:.9g} "
+             f"u1start={loop.parameters.am1.voltage(state.q1):.9g} u2start={loop.parameters.am2.voltage(state.q2):.9g}")
+    deck = assemble(DECK, header, netlist)
+    deck, found = START_LINE.subn(start, deck)
+    if found != 1:
+        raise SpiceError(f"{DECK}: expected one '.param position0=' line, found {found}")
+    for name, value in (params or {}).items():
+        deck, found = re.subn(rf"^(\.param\b.*?\b{name})=\S+", rf"\g<1>={value:.9g}", deck, flags=re.MULTILINE)
+        if found != 1:
+            raise SpiceError(f"{DECK}: expected one '.param {name}=' line, found {found}")
+    if frames is not None:
+        deck, found = TRAN_LINE.subn(f".tran 40n {LEAD_IN + frames * FRAME:.9g}", deck)
+        if found != 1:
+            raise SpiceError(f"{DECK}: expected one .tran line, found {found}")
+    return run(deck, workdir, "loop")
 
 
 def main():
@@ -55,13 +76,7 @@ def main():
         np.savez_compressed(os.path.join(workdir, "model_start.npz"), position=model.position, v1=model.v1,
                             v2=model.v2, bits=model.applied)
 
-        start = (f".param position0={state.mass.position:.9g} velocity0={state.mass.velocity:.9g} "
-                 f"u1start={v1:.9g} u2start={v2:.9g}")
-        deck = assemble(DECK, header, netlist)
-        deck, found = START_LINE.subn(start, deck)
-        if found != 1:
-            raise SpiceError(f"{DECK}: expected one '.param position0=' line, found {found}")
-        run(deck, workdir, "loop")
+        transistor_run(loop, state, header, netlist, workdir)
     except (SpiceError, MeasureError, KeyError, ValueError, ArithmeticError) as error:
         print(f"error: {error}")
         return 1
