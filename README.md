@@ -14,22 +14,22 @@ orpine-force is a force-balance readout for a MEMS capacitive accelerometer on S
   bias: mirror network from ibias, serves both OTAs and their CMFB amplifiers
 ```
 
-The frame timing, the difference equations and the signs of both feedback paths are given in doc/loop.md. The design review of the plan is doc/design_review.rst, and the failures met on the way are in doc/failures.md.
+The datasheet is doc/datasheet.md. The frame timing, the difference equations and the signs of both feedback paths are given in doc/loop.md, and the loop model in doc/model.md. The design review of the plan is doc/design_review.rst, and the failures met on the way are in doc/failures.md.
 
 ## Set-up
 
-The project needs ngspice 45 with its XSPICE code models, Icarus Verilog 13, Yosys with read_slang, Python 3 with pytest, the sky130A PDK under $PDK_ROOT, and the sign-off command `signoff`. `signoff` is the project's sign-off, and only a run whose last line reads SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on rows listed in signoff/pending.
+The project needs ngspice 45 with its XSPICE code models, Icarus Verilog 13, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, Python 3 with NumPy, pytest and matplotlib (requirements.txt), the sky130A PDK under $PDK_ROOT, and the sign-off command `signoff`. `signoff` is the project's sign-off, and only a run whose last line reads SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on rows listed in signoff/pending.
 
 Two commands do the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make loop` | builds the phase generator for d_cosim, the layout of the first integrator and its extraction, and runs the whole loop at the typical corner (`signoff sim signoff/orpine.toml loop --corner tt`) |
-| `make test` | runs the measurement scripts' tests (pytest) and the phase generator's self-checking testbench in Icarus |
+| `make loop` | builds the phase generator for d_cosim, the layout of the first integrator and its extraction, and runs the whole loop at the typical corner from the model's state (`signoff sim signoff/orpine.toml loop --corner tt`) |
+| `make test` | runs the tests of the measurement scripts, the model and the plot script (pytest) and the phase generator's self-checking testbench in Icarus |
 
-`make loop` passes when the loop has run and printed its figures. `signoff sim` also judges the loop's rows and exits non-zero while the model agreement row waits for the model (signoff/pending), and the verdicts are those of `signoff run`.
+`make loop` passes when the loop has run and printed its figures. `signoff sim` also judges the loop's rows and exits non-zero on any that misses, and the verdicts are those of `signoff run`.
 
-`.ci/run` installs what it needs and runs `make loop` on the clean clone first, so that a prerequisite that the main command lacks fails CI. It then builds everything (`make all`: the phase generator, its synthesis, the layout of the first integrator and its extraction), runs `make test`, runs `signoff run` on every configuration in signoff/ and prints signoff/pending.
+`.ci/run` installs what it needs and runs `make loop` on the clean clone first, so that a prerequisite that the main command lacks fails CI. It then builds everything (`make all`: the phase generator, its synthesis, the layout of the first integrator and its extraction, and the phase generator's layout through OpenROAD-flow-scripts), runs `make test`, runs `signoff run` on every configuration in signoff/ and prints signoff/pending.
 
 ## Files
 
@@ -39,7 +39,10 @@ Two commands do the set-up on a fresh machine:
 | layout/ | integrator1.py, the klayout.db script of the drawn first integrator, and plot.py, which draws doc/integrator1_layout.png |
 | rtl/ | phasegen.sv, the phase generator |
 | benches/ | ngspice decks, the sensor model (sensor.inc) and its constants (sensor_params.spice), the d_cosim wrapper of the phase generator |
-| tools/ | measurement scripts that the benches run after ngspice, symmetry.py (the pair imbalance of the extraction), merge_parallel.py (one instance for each set of parallel devices of the extraction), the Yosys script, the logic bench wrapper |
+| tools/ | measurement scripts that the benches run after ngspice, symmetry.py (the pair imbalance of the extraction), merge_parallel.py (one instance for each set of parallel devices of the extraction), the Yosys script, the logic bench wrapper, plots.py (the datasheet's curves) |
+| model/ | the loop model (sensor.py, loop.py, capacitor.py, noise.py, poles.py, measure.py), its block simulations (blocks.py, spice.py, decks/), the model bench (bench.py), the loop bench that starts the transistor loop from the model's state (loop_bench.py) and the records (records.py) |
+| flow/ | the phase generator through OpenROAD-flow-scripts (run.sh, config.mk, constraint.sdc, post_cts.tcl, corner_report.tcl) and report.py, which prints the flow bench's slack and violations |
+| records/ | orpine.toml, the records too long for CI that `make linearity`, `make spectrum` and `make overload` run (doc/records.md) |
 | tests/ | pytest cases of the measurement scripts, symmetry.py and merge_parallel.py (inputs in tests/cases/), the phase generator testbench, and the planted faults in tests/faults/ |
 | crossings/ | orpine.toml, the crossing corners that `make crossings` runs outside CI (doc/crossings.md) |
 | signoff/ | orpine.toml (the whole IP, kind models), integrator1.toml (the drawn first integrator, kind analog), crossings.toml (the OTA rows at the two crossings where their benches once stopped), the locked limits and the pending list |
@@ -63,6 +66,18 @@ signoff/orpine.toml simulates the loop and every row that uses integrator1 on th
 The symmetry bench (tools/symmetry.py, a command bench of signoff/integrator1.toml) reads the extracted capacitances, compares every coupling of a net of a differential pair with the coupling of its mirror image, and prints the largest difference, which a project row holds to 5 fF.
 
 The planted layout fault (tests/faults/int1_am1_gate_wrong_output.patch) takes the gate of the Am1 units of the sump half from the outp track, so that half of each Am1 array sits on the wrong output. LVS refuses it. A slip in the drawn half is mirrored into the other half, so a fault that moves a single unit would keep both arrays at 56 units and pass LVS.
+
+## Loop model
+
+model/ holds a frame-by-frame model of the loop in Python and NumPy (doc/model.md). The sensor's mechanics are solved exactly over each slot with the force held, the integrators carry the leak 1 - 1/Av, the charge gain g0 of the extracted first integrator, the measured Qref1 and Qref2, each array's fitted C(V) and each OTA's clip level, the comparator carries its offset, and the noise of the switched capacitors (kT/C) and of both OTAs (.noise) enters as seeded sequences, each labelled an estimate. Every parameter comes from a block simulation at the corner that the model runs at, made by the same command through signoff's header and netlist, so no bench shares a result with another.
+
+The model bench (`python3 -m model.bench`, a command bench of signoff/orpine.toml) prints the SNDR at -6 dBFS, the same figure with linear capacitors, the largest pole of the linearised fourth-order loop against R, and the frames to settle from reset and to recover from an overload. The loop bench (`python3 -m model.loop_bench`) runs the model to 200 frames after the reset hold at 0.25 FS, starts the transistor loop's proof mass and both integrators there, and compares the two window means.
+
+The planted circuit fault for the model (tests/faults/am2_array_six_units.patch) leaves Am2 with six units a side. The model's fitted Am2 halves, the second integrator swings twice as far at -6 dBFS, and the model's gate-bias row fails.
+
+## Phase generator layout
+
+flow/run.sh takes rtl/phasegen.sv through the stock OpenROAD-flow-scripts flow for sky130hd into build/flow/, with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners both repaired and timed and a 5% derate on every delay. The clock is in[0] at 1 MHz, and both of its edges launch and capture. flow/report.py reads the flow's own reports and prints the worst setup and hold slack over both corners and the count of routing DRC markers, antenna nets and max slew, capacitance and fanout violations, which the flow bench (`make -s flow && python3 flow/report.py`) holds to the locked rows.
 
 ## Results
 

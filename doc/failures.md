@@ -211,3 +211,8 @@ Attempts, each a model run at tt with the block parameters of that corner, recor
 2. A larger mechanical loop gain, Cref1 and Cref2 scaled together: Cref x0.75 (R = 1.25) settled in 41 frames and recovered in 61, Cref x0.5 (R = 1.87) in 28 and 69. The slow pole moves little (0.907 at R = 1, 0.897 at R = 2) and full scale moves with Cref.
 3. A lower c/a, Qref2 x0.8 (c = 1.6a, Cref2 at 0.8 of a unit): settle 38 and overload 43 at the tt clip, 51 at the ss_cold clip, with SNDR 83.8 dB against 86.9 dB and u2 at 0.21 V against 0.16 V at -6 dBFS.
 No attempt meets both rows at every clip level, so both rows stay in signoff/pending with the figures of the landed loop. The design keeps c = 2a.
+
+## Model recovers from overload faster than the transistors
+Symptom: `make overload` started the transistor loop from the model's state near the end of a 1.2 FS overload. After the return to 0.25 FS the transistors' position settled in 74 frames and the model's in 37, and the transistors' mass overshot to -0.065.
+Cause: the model holds each integrator at its clip level, where the OTA's incremental gain has halved (0.49 V at tt). An integrator keeps integrating well past that point, because its feedback capacitor sets its output until the OTA's gain falls to about 0 dB, and the transistors' second integrator wound up to 1.72 V, at the rails. More charge then has to unwind.
+Fix: none in this round. A clip at the rails takes the arrays' gate-to-channel voltage down to about 0 V, beyond the C(V) fit, so it needs a fit down to depletion. doc/records.md gives both figures, and the model_overload row stays in signoff/pending.
