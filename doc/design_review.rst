@@ -51,7 +51,7 @@ The plan was checked by hand calculation against the specification before any ci
      - 130 frames of the whole netlist may take longer than CI allows.
      - medium
      - Five frames are timed first, the loop bench has its minutes setting, and the corners run side by side. A CI run still stopped the loop at 90 minutes; the clock drivers' delays now have two stages, and the loop deck runs at reltol 1e-3 with the trtol that XSPICE cuts to 1 lifted to 50, and with breakpoints over the comparator's decision, each checked over 30 frames at three corners against reltol 1e-4 and trtol 7 (doc/failures.md).
-     - The loop bench prints its accepted time points and Newton iterations a frame (about 400 and 1,618 to 1,642), and the README gives them beside the minutes of the clean-clone run that it names: 7.4 to 8.3 minutes a corner and 48 minutes for the whole run of commit 9234ce6 on 2 cores. The clockdrv bench checks the drivers' ordering at every corner.
+     - The loop bench prints its accepted time points and Newton iterations a frame (about 400 and 1,619 to 1,643), and the README gives them beside the minutes of the clean-clone run that it names: 7.6 to 8.2 minutes a corner, the model's block simulations included, and 51 minutes for the whole run of commit 669bead on 2 cores. The clockdrv bench checks the drivers' ordering at every corner.
    * - R9
      - An overload of 1.2 FS for 1000 frames never recovers in an unclipped model, and the sensor's gap capacitance goes negative.
      - medium

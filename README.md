@@ -81,65 +81,26 @@ flow/run.sh takes rtl/phasegen.sv through the stock OpenROAD-flow-scripts flow f
 
 ## Results
 
-Every figure below was printed by the clean-clone `.ci/run` of commit 9234ce6, held to 2 cores (`taskset -c 0,1`), unless the row names another run. Its `signoff run` of signoff/integrator1.toml and of signoff/orpine.toml ended SIGNOFF OPEN, every miss listed in signoff/pending, and that of signoff/crossings.toml SIGNOFF PASS. The commits after it change documents only, except 3dda391, which shares a netlist reader between two tools and takes the unit's strap heights from the cell that draws them: its GDS is the same, and its clean-clone `.ci/run` on 8 cores (23 minutes, 101 CPU-minutes) ended with the same verdicts and figures.
+doc/datasheet.md gives every row at each corner, marked model, schematic or extracted, with the curves. The main rows, from the clean-clone `.ci/run` of commit 669bead held to 2 cores (`taskset -c 0,1`), whose `signoff run` ended SIGNOFF OPEN for signoff/orpine.toml and signoff/integrator1.toml, every miss listed in signoff/pending, and SIGNOFF PASS for signoff/crossings.toml:
 
-The loop, the charge-gain bench and the offset bench simulate the drawn first integrator from its extraction (merged as above), with the other blocks as schematics. signoff labels these rows "met on the schematic", because the other blocks of the bench are not drawn. Every other row is a schematic figure.
-
-| Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
+| Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| Bitstream mean at 0.25 FS (100 frames after 25) | 0.25 +- 0.04 (tt), +- 0.05 | 0.24 | 0.24 | 0.26 | extracted | met |
-| Supply power, vdda, vddd and vforce | 0.6 mW at tt | 0.433 mW | 0.388 mW | 0.483 mW | extracted | met |
-| First integrator charge gain against Ao/Am1 (signoff/orpine.toml) | 3% | 0.445% | 0.726% | 1.271% | merged extraction | met |
-| The same row of signoff/integrator1.toml | 3% | 0.445% | 0.726% | 1.271% | merged extraction | met on the extracted block; pending with a 'tool:' reason, because signoff judges a row as drawn only when every block of its bench is drawn, and only the first integrator is |
-| First integrator charge error at zero input over frame pairs, mean and 3 sigma of 30 samples | +-1.5% at tt | -0.42% / +0.34% | | | merged extraction | met |
-| Least end-of-slot gate-to-channel voltage, offset bench, 30 samples (project row) | 0.75 V | 0.783 V | | | merged extraction | met |
-| Largest coupling imbalance between a net of a differential pair and its mirror image (project row) | 5 fF | 2.10 fF | | | extraction | met |
-| OTA1 DC gain, loaded | 60 dB | 80.4 dB | 78.5 dB | 80.4 dB | schematic | met |
-| OTA1 phase margin, differential and common mode | 60 deg | 85.3 / 107.6 | 85.1 / 107.0 | 85.3 / 106.7 | schematic | met |
-| OTA1 settling to 1e-4 with the hold in place (project row) | 450 ns | 345.7 ns | 280.6 ns | 390.4 ns | schematic | met |
-| OTA2 DC gain, loaded | 60 dB | 80.4 dB | 78.5 dB | 80.4 dB | schematic | met |
-| OTA2 phase margin, differential and common mode | 60 deg | 81.3 / 65.5 | 81.0 / 66.2 | 81.1 / 65.6 | schematic | met |
-| OTA2 at ff, 85 C, 1.62 V: gain, margins (project rows) | 60 dB, 60 deg | | | 71.3 dB, 81.6 / 67.1 | schematic | met |
-| Hold loop phase margin (project row) | 60 deg | 107.2 | 106.3 | 105.6 | schematic | met |
-| Bias start-up after the supply ramp | 20 us | 1 us | 1 us | 0 us | schematic | met |
-| Least end-of-slot gate-to-channel voltage, charge-gain bench (project row) | 0.75 V | 0.763 V | 0.758 V | 0.758 V | extracted | met |
-| Least end-of-slot gate-to-channel voltage, loop (project row) | 0.75 V | 0.773 V | 0.778 V | 0.768 V | extracted | met |
-| Qref, charge of Cref1 a frame (project row) | 1.14 to 1.26 pC | 1.205 pC | 1.210 pC | 1.201 pC | schematic | met |
-| Switch on-resistance at 1.03 V (project row) | 3 kohm | 1.16 | 1.58 | 0.76 | schematic | met |
-| Clock drivers, break-before-make gap (project row) | at least 1 ns | 2.31 ns | 3.05 ns | 1.94 ns | schematic | met |
-| Clock drivers, gate-side opening after channel side (project row) | at least 1 ns | 3.94 ns | 5.71 ns | 3.16 ns | schematic | met |
-| Comparator, wrong bits at +-1 mV and decision time (project rows) | 0, 500 ns | 0, 0.70 ns | 0, 1.26 ns | 0, 0.52 ns | schematic | met |
-| Electrode drivers, settling and level errors (project rows) | 50 ns, 0.15 mV | 15.3 ns, 1.4e-6 mV | 19.3 ns | 14.3 ns, 2.4e-5 mV | schematic | met |
-| Phase generator testbench failures | 0 | 0 | | | RTL | met |
-| Model SNDR, model agreement, flow slack and violations | | | | | | not built, pending |
-
-The power row counts every supply that the IP draws from at the bench:
-
-| Supply | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| vdda | 0.422 mW | 0.379 mW | 0.464 mW |
-| vddd | 0.0061 mW | 0.0047 mW | 0.0143 mW |
-| vforce (electrode charge) | 0.0049 mW | 0.0048 mW | 0.0051 mW |
-
-Other figures of the loop in the same run:
-
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| u1 and u2 peaks at the end of integration (differential) | 0.131 / 0.105 V | 0.134 / 0.104 V | 0.133 / 0.105 V |
-| u1 and u2 peaks including the edge transients | 0.233 / 0.238 V | 0.228 / 0.233 V | 0.238 / 0.244 V |
-| Least gate-to-channel voltage during the edge transients (printed, not judged) | 0.750 V | 0.754 V | 0.747 V |
-| Hold node, lowest and highest over the run | 0.917 / 1.476 V | 0.887 / 1.407 V | 0.929 / 1.227 V |
-| Accepted time points and Newton iterations a frame | 398.8 / 1,618 | 403.5 / 1,627 | 400.7 / 1,642 |
-
-The offset bench runs the first integrator as the loop runs it at zero input, bit 1 and bit 0 frames alternating with the mass routing and the dac1 steps of each, and reads the charge error over whole pairs of frames after the first pair. Over the same 30 samples the pair mean was -0.041% with a sigma of 0.127%. The part of the error that follows the bit scales the reference charge, so it is a gain term and not offset. The bench prints it apart (gain_term_pct, together with the deviation of Qref from its 1.20 pC design value), and it read 1.92% with a sigma of 0.64%, the spread that a full-scale error from mismatch would show.
-
-The gate-to-channel voltage of the arrays dips below its end-of-slot value for the first tens of nanoseconds after each electrode and DAC edge, before OTA1 and OTA2 settle. These dips are printed by the charge-gain and loop benches and are not judged, because the charge that an integrator keeps is set at the end of each slot, where the rows read it.
+| Bitstream mean at 0.25 FS, error | 0.04 at tt, 0.05 | 0.01 | 0.01 | 0.01 | extracted | met |
+| Model against transistors, mean at 0.25 FS | 0.04 | 0.02 | 0.02 | 0.02 | model and extracted | met |
+| Supply power | 0.6 mW at tt | 0.433 mW | 0.388 mW | 0.483 mW | extracted | met |
+| Model SNDR, 1 kHz, -6 dBFS (stretch 80 dB) | 74 dB | 86.9 dB | 88.3 dB | 87.6 dB | model | met |
+| Model C(V) penalty (stretch) | 3 dB | 0.0 dB | 0.0 dB | 0.0 dB | model | met |
+| First integrator charge gain against Ao/Am1 | 3% | 0.445% | 0.726% | 1.271% | extracted | met; the row of signoff/integrator1.toml pending with a 'tool:' reason |
+| First integrator charge error at zero input, 3 sigma of 30 samples | 1.5% | -0.42% / +0.34% | | | extracted | met |
+| OTA1 and OTA2 loaded gain, phase margins | 60 dB, 60 deg | 80.4 dB, 81.3 deg or more | 78.5 dB, 66.2 deg or more | 80.4 dB, 65.6 deg or more | schematic | met |
+| Phase generator slack, setup and hold, slow and fast corners with a 5% derate; violations | 0 ns; 0 | 298.35 / 0.19 ns; 0 | | | OpenROAD | met |
+| Model: frames to settle from reset, to recover from overload (project) | 50 | 54, 36 | 52, 62 | 46, 69 | model | unmet, pending after three attempts |
 
 ## Simulation time
 
-The clean-clone `.ci/run` of commit 9234ce6 ran held to 2 cores (`taskset -c 0,1`, so `signoff run -j 2`) and took 48 minutes (2,889 s) and 85 CPU-minutes (user and system time of the run and its children), within CI's 120 minutes on a machine of 2 cores. Of that, `make loop` took 8.2 minutes with one core busy, signoff/crossings.toml under a minute, signoff/integrator1.toml about 4 minutes (its charge-gain bench 1.4 to 1.6 minutes a corner), and signoff/orpine.toml 36 minutes. There the loop took 7.6, 8.3 and 7.4 minutes at tt, ss_cold and ff_hot, the charge-gain bench 1.5 to 1.7 minutes a corner, and the 30 offset samples 61 to 92 s each.
+The clean-clone `.ci/run` of commit 669bead ran held to 2 cores (`taskset -c 0,1`, so `signoff run -j 2`) and took 51 minutes (3,082 s) and 88 CPU-minutes (user and system time of the run and its children), within CI's 120 minutes on a machine of 2 cores. Of that, `make loop` took 7.9 minutes with one core busy, `make all` (the flow about 1 minute) and `make test` about 1.2 minutes, signoff/crossings.toml under a minute, signoff/integrator1.toml about 3 minutes, and signoff/orpine.toml 39 minutes, of which 6 minutes were the three planted faults. There the loop bench took 7.9, 8.2 and 7.6 minutes at tt, ss_cold and ff_hot, the model's block simulations and its own runs included, and the model bench 1.9 minutes a corner (its block simulations 1.9 minutes, the model's runs a few seconds).
 
-The loop's cost does not depend on the machine: it accepts about 400 time points a frame (398.8, 403.5 and 400.7 at tt, ss_cold and ff_hot) and takes 1,618, 1,627 and 1,642 Newton iterations a frame, over 125.5 frames a run. The minutes do. The same loop deck took 14.5 to 15.6 minutes a corner in the project's clean-clone run of commit 4639b05, also held to 2 cores, so the minutes vary by about a factor of two between machines. Estimated from this run with every simulation taking twice as long, the whole of `.ci/run` on 2 cores would take about 90 minutes, within CI's 120 minutes.
+The loop's cost does not depend on the machine: it accepts about 400 time points a frame (398.7, 403.5 and 400.7 at tt, ss_cold and ff_hot) and takes 1,619, 1,627 and 1,643 Newton iterations a frame, over 125.5 frames a run. The minutes do. The same loop deck took 14.5 to 15.6 minutes a corner in the project's clean-clone run of commit 4639b05, also held to 2 cores, so the minutes vary by about a factor of two between machines. Estimated from the run of commit 669bead with every simulation taking twice as long, the whole of `.ci/run` on 2 cores would take about 103 minutes, within CI's 120 minutes.
 
 The loop runs 125 frames with about 710 devices, the drawn first integrator's 178 merged instances among them, and the phase generator in Icarus through d_cosim. It runs at reltol 1e-3 and trtol 50, with breakpoints every 100 ps over the 2 ns in which the comparator's clock rises and its latch resolves: without them, gear steps of half a nanosecond held the latch at its metastable point and kept the previous decision (doc/failures.md). Over 30 frames at tt, ss_cold and ff_hot this kept the same bits as reltol 1e-4 and trtol 7, with u1 within 0.26 mV, u2 within 2.3 mV, power within 0.3 uW and the least gate-to-channel voltage within 1.2 mV, in a quarter of that setting's time. The merged extraction saves 30% of the loop's time against Magic's netlist.
 
