@@ -64,8 +64,10 @@ rtl-test: | build/rtl
 	done; \
 	echo "failures = $$total"
 
-# the project's own tests: measurement scripts and the logic testbench
+# the project's own tests: measurement scripts, the model, the plot script and the logic testbench; the
+# Python packages that they import come first, so that a fresh machine needs no other step
 test: cosim
+	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
 	python3 -m pytest -q tests
 	$(MAKE) -s rtl-test
 

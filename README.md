@@ -25,7 +25,7 @@ Two commands do the set-up on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make loop` | builds the phase generator for d_cosim, the layout of the first integrator and its extraction, and runs the whole loop at the typical corner from the model's state (`signoff sim signoff/orpine.toml loop --corner tt`) |
-| `make test` | runs the tests of the measurement scripts, the model and the plot script (pytest) and the phase generator's self-checking testbench in Icarus |
+| `make test` | installs the Python packages of requirements.txt, runs the tests of the measurement scripts, the model and the plot script (pytest) and the phase generator's self-checking testbench in Icarus |
 
 `make loop` passes when the loop has run and printed its figures. `signoff sim` also judges the loop's rows and exits non-zero on any that misses, and the verdicts are those of `signoff run`.
 
