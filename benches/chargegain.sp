@@ -2,7 +2,8 @@ orpine first integrator charge gain against ao/am1
 .param vdd=1.8 vddd=1.8
 * gear, because the trapezoidal method chatters on the first switch edges; reltol 1e-3 read
 * 0.613% at tt against 0.610% at the project's 1e-4, in a third of the time; klu read 0.609%
-* in 68% of the sparse solver's time (and a 40 ns step ceiling 0.592%, at no gain, so 10 ns stays)
+* in 68% of the sparse solver's time; a 40 ns step ceiling read 0.445% at tt as the 10 ns ceiling
+* did, with a third fewer time points and 22% less time
 .options method=gear reltol=1e-3 klu
 .include sensor_params.spice
 .include int1_wells.inc
@@ -30,7 +31,7 @@ xgate least out1n xint1.sump out1p xint1.sumn xint1.refgp xint1.refcp xint1.refg
 + xint2.xcmfb.sense xint2.xcmfb.crgp xint2.xcmfb.crcp xint2.xcmfb.crgn xint2.xcmfb.crcn xint1.hold gatebias
 
 .ic v(out1p)={vcmo} v(out1n)={vcmo} v(out2p)={vcmo} v(out2n)={vcmo}
-.tran 10n 48u
+.tran 40n 48u
 
 .control
 save v(qin) v(qoutp) v(qoutn) v(out1p) v(out1n) v(least)

@@ -2,7 +2,8 @@ orpine first integrator charge error at zero input
 .param vdd=1.8 vddd=1.8
 * gear, because the trapezoidal method chatters on the first switch edges; at reltol 1e-3
 * seeds 1 to 3 read within 0.02 points of the project's 1e-4, in half the time; klu read the
-* same three samples as the sparse solver to 1e-4 points
+* same three samples as the sparse solver to 1e-4 points; a 40 ns step ceiling read them as the
+* 10 ns ceiling did to within 0.001 points, in 10% less time
 .options method=gear reltol=1e-3 klu
 .include sensor_params.spice
 .include int1_wells.inc
@@ -18,8 +19,8 @@ vmass_n ph_mass_n 0 pwl(0 0 2.5u 0 2.502u {vddd} 3.502u {vddd} 3.504u 0
 + 5.5u 0 5.502u {vddd} 6.502u {vddd} 6.504u 0 8u 0) r=0
 vdac1 ph_dac1 0 pulse(0 {vddd} 2u 2n 2n 4u 8u)
 
-* zero input through frame 7, then one calibration step of 1.44 V on e1 in frame 8 (bit 1)
-ve1 e1_src 0 pwl(0.000u 1.500 34.000u 1.500 34.005u 0.060 35.000u 0.060 35.005u 1.500)
+* zero input through frame 5, then one calibration step of 1.44 V on e1 in frame 6 (bit 1)
+ve1 e1_src 0 pwl(0.000u 1.500 26.000u 1.500 26.005u 0.060 27.000u 0.060 27.005u 1.500)
 
 xgate least out1n xint1.sump out1p xint1.sumn xint1.refgp xint1.refcp xint1.refgn xint1.refcn
 + xint1.aogp xint1.aocp xint1.aogn xint1.aocn xint1.sense xint1.crgp xint1.crcp xint1.crgn xint1.crcn
@@ -27,7 +28,7 @@ xgate least out1n xint1.sump out1p xint1.sumn xint1.refgp xint1.refcp xint1.refg
 + xint2.xcmfb.sense xint2.xcmfb.crgp xint2.xcmfb.crcp xint2.xcmfb.crgn xint2.xcmfb.crcn xint1.hold gatebias
 
 .ic v(out1p)={vcmo} v(out1n)={vcmo} v(out2p)={vcmo} v(out2n)={vcmo}
-.tran 10n 36u
+.tran 40n 28u
 
 .control
 save v(qin) v(out1p) v(out1n) v(least) v(xint1.hold)

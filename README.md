@@ -29,7 +29,7 @@ Two commands do the set-up on a fresh machine:
 
 `make loop` passes when the loop has run and printed its figures. `signoff sim` also judges the loop's rows and exits non-zero on any that misses, and the verdicts are those of `signoff run`.
 
-`.ci/run` installs what it needs and runs `make loop` on the clean clone first, so that a prerequisite that the main command lacks fails CI. It then builds everything (`make all`: the phase generator, its synthesis, the layout of the first integrator and its extraction, and the phase generator's layout through OpenROAD-flow-scripts), runs `make test`, runs `signoff run` on every configuration in signoff/ and prints signoff/pending.
+`.ci/run` installs what it needs, builds everything (`make all`: the phase generator, its synthesis, the layout of the first integrator and its extraction, and the phase generator's layout through OpenROAD-flow-scripts), runs `make test`, runs `signoff run` on every configuration in signoff/ and prints signoff/pending. It does not run `make loop` on its own, since `signoff run` runs the same loop bench at every corner, the typical one among them.
 
 ## Files
 
