@@ -81,26 +81,26 @@ flow/run.sh takes rtl/phasegen.sv through the stock OpenROAD-flow-scripts flow f
 
 ## Results
 
-doc/datasheet.md gives every row at each corner, marked model, schematic or extracted, with the curves. The main rows, from the clean-clone `.ci/run` of commit 669bead held to 2 cores (`taskset -c 0,1`), whose `signoff run` ended SIGNOFF OPEN for signoff/orpine.toml and signoff/integrator1.toml, every miss listed in signoff/pending, and SIGNOFF PASS for signoff/crossings.toml:
+doc/datasheet.md gives every row at each corner, marked model, schematic or extracted, with the curves. The main rows, from the clean-clone `.ci/run` of commit 914ecba on 8 cores, whose `signoff run` ended SIGNOFF OPEN for signoff/orpine.toml and signoff/integrator1.toml, every miss listed in signoff/pending, and SIGNOFF PASS for signoff/crossings.toml:
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
 | Bitstream mean at 0.25 FS, error | 0.04 at tt, 0.05 | 0.01 | 0.01 | 0.01 | extracted | met |
 | Model against transistors, mean at 0.25 FS | 0.04 | 0.02 | 0.02 | 0.02 | model and extracted | met |
 | Supply power | 0.6 mW at tt | 0.433 mW | 0.388 mW | 0.483 mW | extracted | met |
-| Model SNDR, 1 kHz, -6 dBFS (stretch 80 dB) | 74 dB | 86.9 dB | 88.3 dB | 87.6 dB | model | met |
+| Model SNDR, 1 kHz, -6 dBFS (stretch 80 dB) | 74 dB | 86.9 dB | 88.4 dB | 88.0 dB | model | met |
 | Model C(V) penalty (stretch) | 3 dB | 0.0 dB | 0.0 dB | 0.0 dB | model | met |
-| First integrator charge gain against Ao/Am1 | 3% | 0.445% | 0.726% | 1.271% | extracted | met; the row of signoff/integrator1.toml pending with a 'tool:' reason |
+| First integrator charge gain against Ao/Am1 | 3% | 0.445% | 0.726% | 1.27% | extracted | met; the row of signoff/integrator1.toml pending with a 'tool:' reason |
 | First integrator charge error at zero input, 3 sigma of 30 samples | 1.5% | -0.42% / +0.34% | | | extracted | met |
 | OTA1 and OTA2 loaded gain, phase margins | 60 dB, 60 deg | 80.4 dB, 81.3 deg or more | 78.5 dB, 66.2 deg or more | 80.4 dB, 65.6 deg or more | schematic | met |
 | Phase generator slack, setup and hold, slow and fast corners with a 5% derate; violations | 0 ns; 0 | 298.35 / 0.19 ns; 0 | | | OpenROAD | met |
-| Model: frames to settle from reset, to recover from overload (project) | 50 | 54, 36 | 52, 62 | 46, 69 | model | unmet, pending after three attempts |
+| Model: frames to settle from reset, to recover from overload (project) | 50 | 54, 36 | 51, 62 | 46, 69 | model | unmet, pending after three attempts |
 
 ## Simulation time
 
-The clean-clone `.ci/run` of commit 669bead ran held to 2 cores (`taskset -c 0,1`, so `signoff run -j 2`) and took 51 minutes (3,082 s) and 88 CPU-minutes (user and system time of the run and its children), within CI's 120 minutes on a machine of 2 cores. Of that, `make loop` took 7.9 minutes with one core busy, `make all` (the flow about 1 minute) and `make test` about 1.2 minutes, signoff/crossings.toml under a minute, signoff/integrator1.toml about 3 minutes, and signoff/orpine.toml 39 minutes, of which 6 minutes were the three planted faults. There the loop bench took 7.9, 8.2 and 7.6 minutes at tt, ss_cold and ff_hot, the model's block simulations and its own runs included, and the model bench 1.9 minutes a corner (its block simulations 1.9 minutes, the model's runs a few seconds).
+The clean-clone `.ci/run` of commit 914ecba ran on a machine of 8 cores at 2.0 GHz (`signoff run -j 8`) and took 47 minutes (2,801 s) and 223 CPU-minutes (user and system time of the run and its children), with SIGNOFF PASS for signoff/crossings.toml and SIGNOFF OPEN, on the rows of signoff/pending alone, for signoff/integrator1.toml and signoff/orpine.toml. Of that, signoff/integrator1.toml's rows took 4 minutes (236 s), signoff/orpine.toml's rows 28 minutes (1,672 s) and its three planted faults 10 minutes (614 s). This machine runs a simulation 3.4 times as long as the machine of the earlier runs: `make loop` took 27 minutes alone on it against 7.9, and the clean-clone `.ci/run` of commit 990c1e8, before the changes of doc/failures.md ("CI beyond 120 minutes on a slower machine"), took 98 minutes and 410 CPU-minutes on it. On 2 cores of this machine the 223 CPU-minutes of commit 914ecba would take at most about 115 minutes (half of them, and the few serial minutes of `make all` and `make test` whole), and less where a run on 8 busy cores took longer a thread than it would on 2, within CI's 120 minutes but with little margin. On the machine of the earlier runs, the clean-clone `.ci/run` of commit 669bead, which also ran `make loop`, took 51 minutes (3,082 s) and 88 CPU-minutes held to 2 cores (`taskset -c 0,1`).
 
-The loop's cost does not depend on the machine: it accepts about 400 time points a frame (398.7, 403.5 and 400.7 at tt, ss_cold and ff_hot) and takes 1,619, 1,627 and 1,643 Newton iterations a frame, over 125.5 frames a run. The minutes do. The same loop deck took 14.5 to 15.6 minutes a corner in the project's clean-clone run of commit 4639b05, also held to 2 cores, so the minutes vary by about a factor of two between machines. Estimated from the run of commit 669bead with every simulation taking twice as long, the whole of `.ci/run` on 2 cores would take about 103 minutes, within CI's 120 minutes.
+The loop's cost does not depend on the machine: it accepts about 400 time points a frame (398.7, 403.5 and 400.7 at tt, ss_cold and ff_hot) and takes 1,619, 1,627 and 1,643 Newton iterations a frame, over 125.5 frames a run. The minutes do. The same loop deck took 14.5 to 15.6 minutes a corner in the project's clean-clone run of commit 4639b05, also held to 2 cores, so the minutes vary by about a factor of two between machines. The machine of the run of commit 914ecba took 3.4 times as long again: there the loop bench took 26.9, 27.7 and 26.5 minutes at tt, ss_cold and ff_hot, the model bench 5.5 minutes at tt and one offset sample 2.5 minutes.
 
 The loop runs 125 frames with about 710 devices, the drawn first integrator's 178 merged instances among them, and the phase generator in Icarus through d_cosim. It runs at reltol 1e-3 and trtol 50, with breakpoints every 100 ps over the 2 ns in which the comparator's clock rises and its latch resolves: without them, gear steps of half a nanosecond held the latch at its metastable point and kept the previous decision (doc/failures.md). Over 30 frames at tt, ss_cold and ff_hot this kept the same bits as reltol 1e-4 and trtol 7, with u1 within 0.26 mV, u2 within 2.3 mV, power within 0.3 uW and the least gate-to-channel voltage within 1.2 mV, in a quarter of that setting's time. The merged extraction saves 30% of the loop's time against Magic's netlist.
 

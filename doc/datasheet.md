@@ -35,17 +35,17 @@ After rst_n rises the phase generator holds both integrators in reset for 256 fr
 
 ## Performance
 
-All figures in this table were printed by the clean-clone `.ci/run` of commit 669bead, held to 2 cores (`taskset -c 0,1`), whose `signoff run` ended SIGNOFF OPEN for signoff/orpine.toml and signoff/integrator1.toml, every miss listed in signoff/pending, and SIGNOFF PASS for signoff/crossings.toml. "Extracted" marks a figure of a bench that simulates the drawn first integrator from its extraction (Magic, capacitance only, parallel devices merged), with the other blocks as schematics. "Model" marks a figure of the loop model at that corner, whose parameters come from block simulations of the same run (doc/model.md). The rows marked "project" are the project's own, and the others are the specification's.
+All figures in this table were printed by the clean-clone `.ci/run` of commit 914ecba on 8 cores, whose `signoff run` ended SIGNOFF OPEN for signoff/orpine.toml and signoff/integrator1.toml, every miss listed in signoff/pending, and SIGNOFF PASS for signoff/crossings.toml. "Extracted" marks a figure of a bench that simulates the drawn first integrator from its extraction (Magic, capacitance only, parallel devices merged), with the other blocks as schematics. "Model" marks a figure of the loop model at that corner, whose parameters come from block simulations of the same run (doc/model.md). The rows marked "project" are the project's own, and the others are the specification's.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
 | Bitstream mean at 0.25 FS, 100 frames after 25, error | 0.04 at tt, 0.05 | 0.01 (mean 0.24) | 0.01 (0.24) | 0.01 (0.24) | extracted | met |
 | Model against transistors, bitstream mean at 0.25 FS | 0.04 | 0.02 (model 0.26) | 0.02 (0.26) | 0.02 (0.26) | model and extracted | met |
 | Supply power, vdda, vddd and vforce | 0.6 mW at tt | 0.4325 mW | 0.388 mW | 0.483 mW | extracted | met |
-| Model SNDR in 1 kHz, -6 dBFS sine, noise estimated | at least 74 dB | 86.92 dB | 88.29 dB | 87.57 dB | model | met |
-| Model SNDR, stretch | at least 80 dB | 86.92 dB | 88.29 dB | 87.57 dB | model | met |
+| Model SNDR in 1 kHz, -6 dBFS sine, noise estimated | at least 74 dB | 86.92 dB | 88.41 dB | 88.02 dB | model | met |
+| Model SNDR, stretch | at least 80 dB | 86.92 dB | 88.41 dB | 88.02 dB | model | met |
 | Model SNDR lost to C(V) against linear capacitors, stretch | at most 3 dB | 0.00 dB | 0.00 dB | 0.00 dB | model | met |
-| First integrator charge gain against Ao/Am1 over a 0.4 V span | 3% | 0.445% | 0.726% | 1.271% | extracted | met (the row of signoff/integrator1.toml is pending with a 'tool:' reason, see below) |
+| First integrator charge gain against Ao/Am1 over a 0.4 V span | 3% | 0.445% | 0.726% | 1.27% | extracted | met (the row of signoff/integrator1.toml is pending with a 'tool:' reason, see below) |
 | First integrator charge error at zero input, mean and 3 sigma of 30 samples | +-1.5% at tt | -0.42% / +0.34% | | | extracted | met |
 | OTA1 DC gain, loaded | at least 60 dB | 80.44 dB | 78.49 dB | 80.44 dB | schematic | met |
 | OTA1 phase margin, differential and common mode | at least 60 deg | 85.3 / 107.6 | 85.1 / 107.0 | 85.3 / 106.7 | schematic | met |
@@ -56,11 +56,11 @@ All figures in this table were printed by the clean-clone `.ci/run` of commit 66
 | Phase generator worst setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 298.35 / 0.1865 ns | | | OpenROAD | met |
 | Phase generator routing and DRC violations | 0 | 0 | | | OpenROAD | met |
 | Model: least gate-to-channel voltage of Am1, Ao and Am2 at -6 dBFS (project) | at least 0.75 V | 0.778 V | 0.778 V | 0.778 V | model | met |
-| Model: frames to settle from reset at 0.25 FS (project) | at most 50 | 54 | 52 | 46 | model | unmet, pending |
+| Model: frames to settle from reset at 0.25 FS (project) | at most 50 | 54 | 51 | 46 | model | unmet, pending |
 | Model: frames to recover from 1000 frames at 1.2 FS (project) | at most 50 | 36 | 62 | 69 | model | unmet, pending |
 | Least end-of-slot gate-to-channel voltage, loop (project) | at least 0.75 V | 0.768 V | 0.782 V | 0.770 V | extracted | met |
 | Least end-of-slot gate-to-channel voltage, charge-gain bench (project) | at least 0.75 V | 0.763 V | 0.758 V | 0.758 V | extracted | met |
-| Least end-of-slot gate-to-channel voltage, offset bench, 30 samples (project) | at least 0.75 V | 0.783 V | | | extracted | met |
+| Least end-of-slot gate-to-channel voltage, offset bench, 30 samples (project) | at least 0.75 V | 0.782 V | | | extracted | met |
 | Largest coupling imbalance between a net of a pair and its mirror image (project) | at most 5 fF | 2.10 fF | | | extracted | met |
 | OTA1 settling to 1e-4 with the hold in place (project) | at most 450 ns | 345.7 ns | 280.6 ns | 390.4 ns | schematic | met |
 | Hold loop phase margin (project) | at least 60 deg | 107.2 | 106.3 | 105.6 | schematic | met |
@@ -74,7 +74,7 @@ All figures in this table were printed by the clean-clone `.ci/run` of commit 66
 
 The charge-gain row of signoff/integrator1.toml reads the same figures on the same extraction, but signoff judges a row as drawn only when every block of its bench is drawn, and the bench also holds the clock drivers, the bias, the second integrator and the comparator as schematics, so that row stands in signoff/pending with a 'tool:' reason. The settling and overload rows are unmet after three recorded attempts (doc/failures.md), and the transistor overload record recovers slower than the model (doc/records.md).
 
-The offset bench reads the charge error over whole pairs of frames as the loop runs at zero input. Over its 30 samples the pair mean was -0.041% with a sigma of 0.127%. The part of the error that follows the bit scales the reference charge, so it is a gain term and not offset, and the bench prints it apart: 1.92% with a sigma of 0.64%, together with the deviation of Qref from its design value. The gate-to-channel voltage of the arrays dips below its end-of-slot value for the first tens of nanoseconds after each electrode and DAC edge, before the OTAs settle (0.745 V at the lowest in the loop at tt). These dips are printed and not judged, because an integrator's charge is set at the end of each slot, where the rows read it.
+The offset bench reads the charge error over whole pairs of frames as the loop runs at zero input. It reads the pair of frames 4 and 5, after the pair that carries the reset injection. Over its 30 samples the pair mean was -0.042% with a sigma of 0.127%. The part of the error that follows the bit scales the reference charge, so it is a gain term and not offset, and the bench prints it apart: 1.94% with a sigma of 0.73%, together with the deviation of Qref from its design value. The gate-to-channel voltage of the arrays dips below its end-of-slot value for the first tens of nanoseconds after each electrode and DAC edge, before the OTAs settle (0.745 V at the lowest in the loop at tt). These dips are printed and not judged, because an integrator's charge is set at the end of each slot, where the rows read it.
 
 Other figures of the same run:
 
@@ -84,8 +84,8 @@ Other figures of the same run:
 | u1 and u2 peaks at the end of integration, 0.25 FS | 0.139 / 0.112 V | 0.124 / 0.102 V | 0.135 / 0.100 V | extracted |
 | Hold node range over the loop run | 0.917 to 1.476 V | 0.887 to 1.407 V | 0.929 to 1.224 V | extracted |
 | Model start state: frame after the hold, position, u1, u2 | 201, -0.1189, 6.6 mV, -17.2 mV | 201, -0.1213, -2.9 mV, -12.8 mV | 200, -0.1177, -71.5 mV, -83.4 mV | model |
-| Model u1 and u2 peaks at -6 dBFS | 0.184 / 0.163 V | 0.184 / 0.162 V | 0.184 / 0.161 V | model |
-| Model SNDR without noise at -6 dBFS | 88.50 dB | 88.96 dB | 88.24 dB | model |
+| Model u1 and u2 peaks at -6 dBFS | 0.184 / 0.163 V | 0.184 / 0.161 V | 0.185 / 0.161 V | model |
+| Model SNDR without noise at -6 dBFS | 88.50 dB | 88.00 dB | 88.20 dB | model |
 | In-band noise, estimate: mass kT/C, Cref1 kT/C, OTA1, total first input | -99.1, -99.4, -96.0, -93.1 dBFS | -100.3, -100.5, -97.2, -94.3 dBFS | -98.4, -98.6, -95.5, -92.5 dBFS | model (.noise and kT/C) |
 | OTA1 and OTA2 in-band input noise, 1 Hz to 1 kHz, estimate | 4.04 uV | 3.54 uV | 4.31 uV | schematic (.noise) |
 | Largest pole of the linearised loop at R = 0.934, and the R at which it leaves the unit circle | 0.917, 19.4 | 0.917, 19.4 | 0.917, 19.4 | model |
@@ -96,7 +96,7 @@ Other figures of the same run:
 
 ## Curves
 
-Each curve was drawn by tools/plots.py, which names its run in the footer: the clean-clone CI run of commit 669bead at tt, except SNDR against level, which is `make spectrum` at commit 1c228fd (doc/records.md).
+Each curve was drawn by tools/plots.py, which names its run in the footer: the clean-clone CI run of commit 669bead at tt, whose loop, model and C(V) figures at tt the run of commit 914ecba printed again unchanged, except SNDR against level, which is `make spectrum` at commit 1c228fd (doc/records.md).
 
 The model's output spectrum at -6 dBFS shows the tone at 312.8 Hz and the noise shaped out of the 1 kHz band.
 

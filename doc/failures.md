@@ -204,7 +204,7 @@ Cause: the clip came from a DC sweep of the ota1 bench's injection source, where
 Fix: the clip is read in the integrator's own circuit, with equal and opposite currents into the summing nodes ramping the outputs through both polarities, as the output at which the integrator's incremental gain falls to half (0.49 V, 0.31 V and 0.71 V at tt, ss_cold and ff_hot). The model compares charge against the clip before it inverts the C(V), and the model bench refuses a clip that would take an array beyond its fit.
 
 ## Settling from reset and overload recovery beyond 50 frames
-Symptom: the model bench reads 54, 52 and 46 frames to settle from reset at tt, ss_cold and ff_hot, and 36, 62 and 69 frames to recover from 1000 frames at 1.2 FS, against the 50 frames of the project rows model_settle and model_overload.
+Symptom: the model bench reads 54, 52 and 46 frames (54, 51 and 46 since the charge-gain deck's 40 ns step ceiling) to settle from reset at tt, ss_cold and ff_hot, and 36, 62 and 69 frames to recover from 1000 frames at 1.2 FS, against the 50 frames of the project rows model_settle and model_overload.
 Cause: the slow mechanical mode sets both. The open-loop pole of the mass is 0.970 a frame, and the loop pulls it only to 0.917 at R = 0.934 (the pole test), a time constant of 11.5 frames. After the reset hold the mass sits near p = -a (-0.232) and must travel 0.11 to its operating point. After the overload it starts at -0.67 with the integrators clipped, and all-ones bits give at most a force of Kdelta, so the travel alone takes about 35 frames. The higher clip level at ff_hot leaves more charge to unwind.
 Attempts, each a model run at tt with the block parameters of that corner, recorded here with its figures:
 1. The loop as built (c = 2a, Cref = 400 fF): settle 54, overload 36 at the tt clip of 0.49 V, 63 at the ss_cold clip of 0.315 V.
@@ -216,3 +216,8 @@ No attempt meets both rows at every clip level, so both rows stay in signoff/pen
 Symptom: `make overload` started the transistor loop from the model's state near the end of a 1.2 FS overload. After the return to 0.25 FS the transistors' position settled in 74 frames and the model's in 37, and the transistors' mass overshot to -0.065.
 Cause: the model holds each integrator at its clip level, where the OTA's incremental gain has halved (0.49 V at tt). An integrator keeps integrating well past that point, because its feedback capacitor sets its output until the OTA's gain falls to about 0 dB, and the transistors' second integrator wound up to 1.72 V, at the rails. More charge then has to unwind.
 Fix: none in this round. A clip at the rails takes the arrays' gate-to-channel voltage down to about 0 V, beyond the C(V) fit, so it needs a fit down to depletion. doc/records.md gives both figures, and the model_overload row stays in signoff/pending.
+
+## CI beyond 120 minutes on a slower machine
+Symptom: the clean-clone `.ci/run` of commit 990c1e8 on a machine of 8 cores at 2.0 GHz took 98 minutes (5,876 s) and 410 CPU-minutes, against 98 CPU-minutes for the same run on the machine of the commit 669bead run. Alone on this machine, `make loop` took 27 minutes where it had taken 7.9. Scaled from the 2-core run of commit 669bead by that factor of 3.4, `.ci/run` on 2 cores of this machine would take about 170 minutes, beyond CI's 120.
+Cause: the simulations cost 3.4 times as long a thread on this machine, and most of CI's time is spent in three decks of the whole first integrator with its clock drivers and second integrator: the loop (three corners), the offset bench (30 samples of 9 frames) and the charge-gain deck (run by the chargegain bench, by integrator1.toml and by the model's and the loop's block simulations). `.ci/run` also ran `make loop` before `signoff run`, which runs the same bench again.
+Fix: `.ci/run` leaves the loop at tt to `signoff run`. The offset bench reads one pair of frames (4, 5) after the pair that carries the reset injection, and calibrates Am1 in frame 6 against frame 4, in 7 frames where it ran 9: three samples at tt read -0.2125% to -0.0964% against -0.2176% to -0.0948% over two pairs, a bound of -0.348% against -0.357%, in 36% less CPU time. The offset and charge-gain decks run at a 40 ns step ceiling in place of 10 ns: the charge gain read 0.445% at tt as before with a third fewer time points and 22% less time, and three offset samples moved by at most 0.001 points. A loop run at tt with a 100 ns ceiling in place of 40 ns saved only 5% of its Newton iterations and changed its bit pattern, so the loop deck keeps 40 ns.
