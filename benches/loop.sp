@@ -46,7 +46,7 @@ xgate least xdut.out1n xdut.xint1.sump xdut.out1p xdut.xint1.sumn xdut.xint1.ref
 + xdut.xint1.refgn xdut.xint1.refcn xdut.xint1.aogp xdut.xint1.aocp xdut.xint1.aogn xdut.xint1.aocn
 + xdut.xint1.sense xdut.xint1.crgp xdut.xint1.crcp xdut.xint1.crgn xdut.xint1.crcn
 + xdut.out2n xdut.sum2p xdut.out2p xdut.sum2n xdut.xint2.refgp xdut.xint2.refcp xdut.xint2.refgn xdut.xint2.refcn
-+ xdut.xint2.xcmfb.sense xdut.xint2.xcmfb.crgp xdut.xint2.xcmfb.crcp xdut.xint2.xcmfb.crgn xdut.xint2.xcmfb.crcn xdut.xint1.hold gatebias
++ xdut.xint2.sense xdut.xint2.crgp xdut.xint2.crcp xdut.xint2.crgn xdut.xint2.crcn xdut.xint1.hold gatebias
 xsensor e1 mass e3 sensor accel={accel} position0={position0} accel2={accel2} tswitch={tswitch}
 cbit bit 0 100f
 

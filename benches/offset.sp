@@ -25,7 +25,7 @@ ve1 e1_src 0 pwl(0.000u 1.500 26.000u 1.500 26.005u 0.060 27.000u 0.060 27.005u 
 xgate least out1n xint1.sump out1p xint1.sumn xint1.refgp xint1.refcp xint1.refgn xint1.refcn
 + xint1.aogp xint1.aocp xint1.aogn xint1.aocn xint1.sense xint1.crgp xint1.crcp xint1.crgn xint1.crcn
 + out2n sum2p out2p sum2n xint2.refgp xint2.refcp xint2.refgn xint2.refcn
-+ xint2.xcmfb.sense xint2.xcmfb.crgp xint2.xcmfb.crcp xint2.xcmfb.crgn xint2.xcmfb.crcn xint1.hold gatebias
++ xint2.sense xint2.crgp xint2.crcp xint2.crgn xint2.crcn xint1.hold gatebias
 
 .ic v(out1p)={vcmo} v(out1n)={vcmo} v(out2p)={vcmo} v(out2n)={vcmo}
 .tran 40n 28u

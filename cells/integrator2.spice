@@ -2,8 +2,8 @@
 + cm1 cm1_b cm2 cm2_b vbp vbpc vbnc vbn vdda vddd vss
 
 * amplifier and common-mode loop
-xota sump sumn outp outn cmctl vbp vbpc vbnc vbn vdda vss ota
-xcmfb outp outn cmctl cm1 cm1_b cm2 cm2_b vcmo vcmi vbp vdda vss cmfb
+xota sump sumn outp outn cmctl tail foldp foldn topp topn vbp vbpc vbnc vbn vdda vss ota_core
+xcmfb outp outn cmctl sense crgp crgn crcp crcn cmt dsense cm1 cm1_b cm2 cm2_b vcmo vcmi vbp vdda vss cmfb_core
 
 * am2, 12 units a side
 xamp outn sump am2_array
@@ -41,10 +41,25 @@ cwrefgn refgn vss 10f
 cwrefcp refcp vss 10f
 cwrefcn refcn vss 10f
 cwcmctl cmctl vss 5f
+cwtail tail vss 5f
+cwfoldp foldp vss 5f
+cwfoldn foldn vss 5f
+cwtopp topp vss 5f
+cwtopn topn vss 5f
+cwsense sense vss 3f
+cwcrgp crgp vss 3f
+cwcrgn crgn vss 3f
+cwcrcp crcp vss 3f
+cwcrcn crcn vss 3f
+cwcmt cmt vss 3f
+cwdsense dsense vss 3f
 
 * estimated p-well to deep n-well junctions, 25 fF a unit at 1.6 V reverse bias
 cjsump sump vdda 300f
 cjsumn sumn vdda 300f
 cjrefcp refcp vdda 25f
 cjrefcn refcn vdda 25f
+cjsense sense vdda 50f
+cjcrcp crcp vdda 25f
+cjcrcn crcn vdda 25f
 .ends integrator2
