@@ -31,7 +31,7 @@ synth: $(RTL) tools/synth.tcl | build/synth
 # drawn first integrator; klayout.db comes with $(PYTHON_EXE)
 layout: build/gds/integrator1.gds
 
-build/gds/integrator1.gds: layout/integrator1.py cells/integrator1.spice | build/gds
+build/gds/integrator1.gds: layout/integrator1.py layout/shared.py cells/integrator1.spice | build/gds
 	$(PYTHON_EXE) layout/integrator1.py $@
 
 # Magic's netlist of the drawn block, then one instance for each set of parallel devices
