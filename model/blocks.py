@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -53,6 +54,16 @@ CLIP_PLATE_HENRIES = 1e5
 CLIP_ZERO = 0.04
 CLIP_WINDOW = 0.02
 CLIP_GRID = 2e-3
+
+# g0 is read about the rest point, from one step of e1 each way after reset (frames 2 and 3, u1 at
+# -0.066 V and back to zero), and the deck stops after frame 4's transfer; the bench's walk across the
+# whole span is there for the row's worst error, and its mean read 0.13% above this at tt
+G0_FRAMES = (2, 3)
+G0_INPUT = ("ve1 e1_src 0 pwl(0.000u 1.500 8.200u 1.500 8.205u 1.500 10.000u 1.500 10.005u 0.060 11.000u 0.060 "
+            "11.005u 1.500 12.200u 1.500 12.205u 0.000 14.000u 0.000 14.005u 1.440 15.000u 1.440 15.005u 0.000)")
+G0_INPUT_LINES = re.compile(r"^ve1 .*(?:\n\+.*)*", re.MULTILINE)
+G0_TRAN = ".tran 40n 18u"
+G0_TRAN_LINE = re.compile(r"^\.tran .*$", re.MULTILINE)
 
 # comparator ramps: half-span of the fine pass and of the pass that finds a threshold beyond it
 FINE_SPAN = 1.5e-3
@@ -276,8 +287,8 @@ def simulate_qref(header, netlist, folder, deck, name, figure):
     return {f"{name}_pc": run.measure(figure)}, run.seconds
 
 
-def gain_mean(path):
-    """Mean charge gain of the chargegain bench's input frames, read as tools/chargegain_post.py reads them."""
+def gain_mean(path, frames=chargegain_post.INPUT_FRAMES):
+    """Mean charge gain of the given input frames of a chargegain run, read as tools/chargegain_post.py reads them."""
     try:
         waves = tool_measure.read_wrdata(str(path), ["q_in", "q_outp", "q_outn", "out1p", "out1n", "least_vgc"])
         times = waves["q_in"][0]
@@ -287,7 +298,7 @@ def gain_mean(path):
             return tool_measure.charge_read(times, waves[name][1], start + first * chargegain_post.HALF,
                                             start + last * chargegain_post.HALF)
 
-        frames = list(chargegain_post.INPUT_FRAMES)
+        frames = list(frames)
         charge_in = [taken("q_in", k, 3, 5) - taken("q_in", k, 5, 7) for k in frames]
         charge_out = [taken("q_outp", k, 1, 3) - taken("q_outn", k, 1, 3) for k in [*frames, frames[-1] + 1]]
         gains = tool_measure.charge_gains(charge_in, charge_out)
@@ -296,9 +307,18 @@ def gain_mean(path):
     return sum(gains) / len(gains)
 
 
+def g0_deck(deck):
+    """The chargegain deck with the model's two input frames in place of the bench's span."""
+    for pattern, line in ((G0_INPUT_LINES, G0_INPUT), (G0_TRAN_LINE, G0_TRAN)):
+        deck, found = pattern.subn(line, deck)
+        if found != 1:
+            raise SpiceError(f"chargegain.sp: expected one line for {pattern.pattern!r}, found {found}")
+    return deck
+
+
 def simulate_chargegain(header, netlist, folder):
-    run = spice.run(spice.assemble(BENCHES / "chargegain.sp", header, netlist), folder, "chargegain")
-    return {"g0": gain_mean(Path(folder) / "chargegain.dat")}, run.seconds
+    run = spice.run(g0_deck(spice.assemble(BENCHES / "chargegain.sp", header, netlist)), folder, "chargegain")
+    return {"g0": gain_mean(Path(folder) / "chargegain.dat", G0_FRAMES)}, run.seconds
 
 
 def simulate_comparator(header, netlist, folder):

@@ -241,3 +241,18 @@ def test_garbled_output_file_fails():
 def test_output_file_with_wrong_columns_fails():
     with pytest.raises(SpiceError, match="columns"):
         spice.read_wave(case("cv_small.txt"), ["v", "q", "c"])
+
+
+def test_g0_deck_replaces_the_input_and_the_stop():
+    deck = ("title\nve1 e1_src 0 pwl(0 1.5 8u 1.5\n+ 9u 0.06 10u 1.5)\nrdrive1 e1_src e1 100\n.tran 40n 48u\n.end\n")
+    edited = blocks.g0_deck(deck)
+    assert [line[:4] for line in edited.splitlines()].count("ve1 ") == 1 and "9u 0.06" not in edited
+    assert "15.005u 0.000)\nrdrive1 e1_src e1 100" in edited
+    assert ".tran 40n 18u" in edited and "48u" not in edited
+
+
+def test_g0_deck_without_its_input_fails():
+    with pytest.raises(SpiceError):
+        blocks.g0_deck("title\nrdrive1 e1_src e1 100\n.tran 40n 48u\n.end\n")
+    with pytest.raises(SpiceError):
+        blocks.g0_deck("title\nve1 e1_src 0 1.5\n.end\n")
