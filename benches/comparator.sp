@@ -1,7 +1,7 @@
 comparator decisions at plus and minus 1 mV around the output common mode
 .param vdd=1.8 vddd=1.8
 .include sensor_params.spice
-.include ../cells/clockdrv.spice
+.include drivers.inc
 .include ../cells/comparator.spice
 
 vddd vddd_src 0 {vddd}
@@ -15,9 +15,9 @@ rclk clk_src clk 100
 vcomp comp_src 0 pulse(0 {vddd} 1.5u 1n 1n 999n 4u)
 rcomp comp_src comp_clk 2k
 
-* the same two stages as in the clock drivers
-xcclk1 comp_clk cclk_b vddd 0 clockdrv_inv
-xcclk2 cclk_b cclk vddd 0 clockdrv_invout
+* the bench's copies of the clock drivers' two stages
+xcclk1 comp_clk cclk_b vddd 0 tb_inv
+xcclk2 cclk_b cclk vddd 0 tb_invout
 ccclk cclk_b 0 2f
 
 * differential input of +1 mV in frames 0 and 1, -1 mV in frames 2 and 3 and +1 mV in frame 4,

@@ -2,7 +2,7 @@ electrode drivers into the sensor pads and gaps
 .param vdd=1.8 vddd=1.8
 .include sensor_params.spice
 .include ../cells/tgate.spice
-.include ../cells/clockdrv.spice
+.include drivers.inc
 .include ../cells/electrode.spice
 
 * supplies and references, each with a source resistance, as in the loop
@@ -19,11 +19,11 @@ ccmi vcmi 0 200p
 velec elec_src 0 pwl(0 0 1u 0 1.001u {vddd} 1.5u {vddd} 1.501u 0)
 relec elec_src elec 2k
 
-* the electrode branch of the clock drivers
-xs1in elec elec_b vddd 0 clockdrv_inv
-xs1 elec_b s1 vddd 0 clockdrv_invout
-xs1mid elec_b s1mid vddd 0 clockdrv_invmid
-xs1b s1mid s1b vddd 0 clockdrv_invout
+* the bench's copy of the electrode branch of the clock drivers
+xs1in elec elec_b vddd 0 tb_inv
+xs1 elec_b s1 vddd 0 tb_invout
+xs1mid elec_b s1mid vddd 0 tb_invmid
+xs1b s1mid s1b vddd 0 tb_invout
 celec elec_b 0 3f
 cs1 s1mid 0 2f
 

@@ -2,6 +2,8 @@
 * frame k spans k*4 us to (k+1)*4 us, half-slot h spans h*0.5 us inside it
 * the phase sources stand for the phase generator's outputs, 2 kohm and 2 ns edges
 
+.include drivers.inc
+
 vdda vdda_src 0 {vdd}
 rdda vdda_src vdda 0.5
 vddd vddd_src 0 {vddd}
@@ -51,12 +53,12 @@ rcomp ph_comp comp_clk 2k
 relec ph_elec elec 2k
 rcm ph_cm cm_ph 2k
 
-* drivers; one more early driver, as in the clock drivers, resets the second integrator
-* after every transfer
+* drivers; the bench's copy of an early driver resets the second integrator after every
+* transfer
 xdrive1 mass_cm mass_p mass_n ref1_int ref1_cm dac1 ao_s ao_t ref2_int ref2_cm dac2 rst1 comp_clk elec cm_ph
 + mcm mcm_b mp mp_b mn mn_b r1i r1i_b r1c r1c_b d1h d1h_b d1l d1l_b aosc aosc_b aosg aosg_b aotc aotc_b aotg aotg_b
 + r2i r2i_b r2c r2c_b d2h d2h_b d2l d2l_b rst rst_b cclk s1 s1b cm1 cm1_b cm2 cm2_b vddd 0 clockdrv
-xdrive2 rst2 rst2s rst2s_b vddd 0 clk_early
+xdrive2 rst2 rst2s rst2s_b vddd 0 tb_early
 
 xbias ibias vbp vbpc vbnc vbn vdda 0 bias
 

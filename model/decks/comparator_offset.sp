@@ -1,5 +1,6 @@
 orpine comparator offset, differential input ramped up and down through the threshold
 .include ../../benches/sensor_params.spice
+.include ../../benches/drivers.inc
 
 * ramp from centre - span to centre + span and back, 0.1 mV a comparison at this span; the
 * driver rewrites these two lines for its passes
@@ -18,9 +19,9 @@ rclk clk_src clk 100
 vcomp comp_src 0 pulse(0 {vddd} 1.75u 1n 1n 499n 1u)
 rcomp comp_src comp_clk 2k
 
-* the same two stages as in the clock drivers
-xcclk1 comp_clk cclk_b vddd 0 clockdrv_inv
-xcclk2 cclk_b cclk vddd 0 clockdrv_invout
+* the bench's copies of the clock drivers' two stages
+xcclk1 comp_clk cclk_b vddd 0 tb_inv
+xcclk2 cclk_b cclk vddd 0 tb_invout
 ccclk cclk_b 0 2f
 
 * 30 comparisons up from centre - span to centre + span, then 30 down, split evenly about vcmo

@@ -38,7 +38,7 @@ Two commands do the set-up on a fresh machine:
 | cells/ | one block a file: ota and cmfb (each a core cell of devices and a wrapper with wire loads), bias, tgate, gatecap, one array cell for each of Am1, Ao, Cref1, Am2 and Cref2, cmhold, integrator1, integrator2, comparator, clockdrv, electrode, and the top level orpine |
 | layout/ | integrator1.py, the klayout.db script of the drawn first integrator, and plot.py, which draws doc/integrator1_layout.png |
 | rtl/ | phasegen.sv, the phase generator |
-| benches/ | ngspice decks, the sensor model (sensor.inc) and its constants (sensor_params.spice), the d_cosim wrapper of the phase generator |
+| benches/ | ngspice decks, the sensor model (sensor.inc) and its constants (sensor_params.spice), the d_cosim wrapper of the phase generator, and the benches' own copies of the clock drivers' stages (drivers.inc) for decks that drive a phase without the clockdrv cell |
 | tools/ | measurement scripts that the benches run after ngspice, symmetry.py (the pair imbalance of the extraction), merge_parallel.py (one instance for each set of parallel devices of the extraction), the Yosys script, the logic bench wrapper, plots.py (the datasheet's curves) |
 | model/ | the loop model (sensor.py, loop.py, capacitor.py, noise.py, poles.py, measure.py), its block simulations (blocks.py, spice.py, decks/), the model bench (bench.py), the loop bench that starts the transistor loop from the model's state (loop_bench.py) and the records (records.py) |
 | flow/ | the phase generator through OpenROAD-flow-scripts (run.sh, config.mk, constraint.sdc, post_cts.tcl, corner_report.tcl) and report.py, which prints the flow bench's slack and violations |
