@@ -1,3 +1,5 @@
+import os
+
 import klayout.db as db
 
 LAYERS = {"dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
@@ -264,3 +266,289 @@ def write(top, path):
     options = db.SaveLayoutOptions()
     options.select_cell(top.cell_index())
     layout.write(path, options)
+
+
+# amplifier halves; fingers as wide as the schematic's, since the models are binned by width. Body taps between
+# strips keep every diffusion within the 15 um latch-up distance
+
+def ota_parts():
+    """one half of each matched pair of ota_core, and its tail split in two mirrored halves"""
+    return {
+        "input_pair": device("ota_input_pair", interdigitated("p", 1.5, 20, "tail", ("foldn", "foldp"), ("sump", "sumn"), "AABB AABB AABB ABB", "tail"),
+                             ["vdda", "foldn", "tail", "foldp", "sump", "tail", "sumn"]),
+        "top_sources": device("ota_top_sources", interdigitated("p", 6, 26, "vdda", ("topp", "topn"), ("vbp", "vbp"), "AB BA", "vdda"),
+                              ["topp", "vdda", "topn"]),
+        "pcascode": device("ota_pcascode", [NTAP | {"w": 10}, fingers("p", 1, 10, ["s", "d", "s"], "g", lvt=True)]),
+        "ncascode": device("ota_ncascode", [PTAP | {"w": 10}, fingers("n", 1, 10, ["s", "d", "s"], "g")]),
+        # one sink of each side a half, one above the other, so that the four make a cross-coupled quad; no dummy
+        # fingers, which would put the drain beyond the latch-up distance from the taps
+        "fold_sink": device("ota_fold_sink", [PTAP | {"w": 18}, fingers("n", 12, 18, ["vss", "fold", "vss"], "vbn"), PTAP | {"w": 18}],
+                            ["fold", "vss"]),
+        "cm_sink": device("ota_cm_sink", [PTAP | {"w": 28}, fingers("n", 3.5, 28, ["foldp", "vss"], "cmctl", lvt=True), PTAP | {"w": 28}]),
+        "tail": device("ota_tail", [NTAP | {"w": 24}, fingers("p", 3, 24, ["vdda", "tail"] * 2 + ["vdda"], "vbp"), NTAP | {"w": 24}]),
+    }
+
+
+def cmfb_parts(middle):
+    """cmfb_core's tail and pair split in two mirrored halves; its loads stand on the axis, their straps across the
+    middle column of the hanging rows, 2 middle wide"""
+    return {
+        "tail": device("cmfb_tail", [NTAP | {"w": 24}, fingers("p", 3, 24, ["vdda", "cmt"], "vbp"), NTAP | {"w": 24}]),
+        # one finger of each device a half, on a shared source
+        "pair": device("cmfb_pair", [NTAP | {"w": 10}, {"kind": "p", "l": 1, "w": 10, "regions": ["dsense", "cmt", "cmctl"],
+                                                        "gates": ["sense", "vcmi"], "lvt": True}, NTAP | {"w": 10}], least=16.0),
+        "loads": device("cmfb_loads", [PTAP | {"w": 14}, {"kind": "n", "l": 3.5, "w": 14, "regions": ["dsense", "vss", "cmctl"],
+                                                         "gates": ["dsense", "cmctl"], "lvt": True}, PTAP | {"w": 14}], least=2 * middle),
+    }
+
+
+# the cmfb's sense array, split in two: the left half holds its outp and crgp units, the right half their partners
+SENSE = ["DRPD"]
+SENSE_LEGEND = {"P": ("outp", "sense"), "R": ("crgp", "crcp"), "D": ("vss", "vss")}
+SENSE_TRACKS = ["crgp", "outp", "crcp", "sense", "vss"]
+
+# cmfb switches of the left half, on vdda
+CMFB_SWITCHES = [("vcmo", "crgp", "cm1", "cm1_b", "vdda"), ("vcmi", "crcp", "cm1", "cm1_b", "vdda"), ("outp", "crgp", "cm2", "cm2_b", "vdda"),
+                 ("sense", "crcp", "cm2", "cm2_b", "vdda")]
+
+
+def moments(rows, mirror_letter):
+    """first moment of each letter about the axis, in columns, counting the whole mirrored array"""
+    total = {}
+    for line in rows:
+        for c, letter in enumerate(line):
+            distance = len(line) - c
+            total[letter] = total.get(letter, 0) + distance
+            total[mirror_letter[letter]] = total.get(mirror_letter[letter], 0) - distance
+    return total
+
+
+# placement of the left half and the axis parts; every strap becomes a terminal that wants a stub to the channel
+
+ORIGINS = {}
+
+
+def place(target, part, x, y, nets, up, terminals):
+    target.insert(db.DCellInstArray(part["cell"].cell_index(), db.DTrans(x, y)))
+    ORIGINS[part["cell"].name] = x
+    terminals.extend({"net": nets.get(net, net), "x": (x + 0.3, x + part["width"] - 0.3), "y": y + level, "up": up, "upper": not up}
+                     for net, level in part["straps"])
+
+
+def height(part):
+    return part["top"] - part["bottom"]
+
+
+def switch_row(target, switches, x, y, up, terminals):
+    """tgates side by side from x, their origin at y; a strap on the same net as in the cell before is joined to it
+    and gets no stub"""
+    before = None
+    for a, b, en, enb, supply in switches:
+        nets = {"a": a, "b": b, "en": en, "enb": enb, "vdd": supply, "vss": "vss"}
+        for role, level in TGATE["straps"]:
+            if before and before[1][role] == nets[role]:
+                rect(target, "met1", before[0] + TGATE["width"], y + level - 0.15, x, y + level + 0.15)
+            else:
+                terminals.append({"net": nets[role], "x": (x + 0.3, x + TGATE["width"] - 0.3), "y": y + level, "up": up, "upper": not up})
+        target.insert(db.DCellInstArray(TGATE["cell"].cell_index(), db.DTrans(x, y)))
+        before = (x, nets)
+        x += TGATE["width"] + 1.5
+
+
+def axis_column(target, y0, count, terminals):
+    """dummies on the axis, tied to vss through a track on either side of it"""
+    for r in range(count):
+        y = y0 + r * ROW
+        target.insert(db.DCellInstArray(AXIS_UNIT.cell_index(), db.DTrans(-COLUMN / 2, y)))
+        for middle in (-PITCH / 2, PITCH / 2):
+            for level in (GATE_Y, CHANNEL_Y):
+                rect(target, "via", middle - 0.075, y + level - 0.075, middle + 0.075, y + level + 0.075)
+    for middle in (-PITCH / 2, PITCH / 2):
+        terminals.append({"net": "vss", "x": middle, "y": y0 + (count - 1) * ROW + GATE_Y + 0.16, "up": False, "upper": True})
+    return [(-COLUMN / 2 + AXIS_ISLAND[0], y0 + r * ROW + AXIS_ISLAND[1], -COLUMN / 2 + AXIS_ISLAND[2], y0 + r * ROW + AXIS_ISLAND[3])
+            for r in range(count)]
+
+
+def schematic_ports(cell_name):
+    with open(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "cells", f"{cell_name}.spice")) as schematic:
+        return schematic.read().replace("\n+", " ").split("\n")[0].split()[2:]
+
+
+# mirror image: the right half is the left half reflected about x = 0, with every net of a differential pair
+# exchanged for its partner; nets that are not listed map to themselves
+
+def mirror(top, half, upper_half, upper_axis, left_terminals, axis_terminals, pairs, clocks, quiet, first_crossings, zone, middle):
+    """stubs, channel, crossings and ports of a block whose left half and axis parts are placed; the half's upper
+    region and the axis column are lifted above the channel. Returns the counts that the script prints"""
+    partners = {a: b for a, b in pairs} | {b: a for a, b in pairs}
+
+    def partner(net):
+        return partners.get(net, net)
+
+    # stubs on the shared grid: array tracks first, then narrow cells, which have the fewest places; every stub of
+    # the left half takes its mirror image's place too
+    taken = set()
+
+    def mirror_slot(k):
+        return -k - 1
+
+    # one met2 slot a crossing, 2.8 um apart on alternate sides of the axis; a pair's halves differ only between its
+    # crossing and the axis, so the pairs of the OTA core cross nearest to it
+    nets = {terminal["net"] for terminal in left_terminals} | {terminal["net"] for terminal in axis_terminals}
+    crossing = sorted({net for net in nets if partner(net) != net and partner(net) in nets and net < partner(net)})
+    fixed = set()
+    for terminal in left_terminals + axis_terminals:
+        if isinstance(terminal["x"], float):
+            k = round((terminal["x"] - PITCH / 2) / PITCH)
+            fixed |= {k, mirror_slot(k)} if any(terminal is one for one in left_terminals) else {k}
+    crossings = {}
+    order = sorted(crossing, key=lambda net: first_crossings.index(net) if net in first_crossings else len(first_crossings))
+    for index, net in enumerate(order):
+        x = (index + 1) // 2 * 2.8 * (1 if index % 2 else -1) - 0.4
+        k = round((x - PITCH / 2) / PITCH)
+        while k in fixed:
+            k += 1
+        crossings[net] = k * PITCH + PITCH / 2
+        taken.add(k)
+    if crossings and max(abs(x) for x in crossings.values()) + 1.2 > zone:
+        raise SystemExit(f"{len(crossings)} crossings do not fit the zone of {2 * zone:.1f} um")
+
+    def slot(terminal, parity, mirrored):
+        if isinstance(terminal["x"], float):
+            return round((terminal["x"] - PITCH / 2) / PITCH)
+        first, last = (round((edge - PITCH / 2) / PITCH) for edge in terminal["x"])
+        for k in sorted(range(first, last + 1), key=lambda k: (k % 2 != parity, -abs(k))):
+            free = k not in taken and not (mirrored and mirror_slot(k) in taken)
+            if free and terminal["x"][0] <= k * PITCH + PITCH / 2 <= terminal["x"][1]:
+                return k
+        raise SystemExit(f"no free stub position for {terminal['net']} in {terminal['x']}")
+
+    def width_of(terminal):
+        return 0 if isinstance(terminal["x"], float) else terminal["x"][1] - terminal["x"][0]
+
+    # the axis parts keep their stubs within the middle column of the hanging rows, which holds nothing else, so
+    # that those stubs cross no device of either half
+    for terminal in axis_terminals:
+        if not isinstance(terminal["x"], float):
+            terminal["x"] = (max(terminal["x"][0], -middle), min(terminal["x"][1], middle))
+
+    for terminal in sorted(left_terminals + axis_terminals, key=width_of):
+        mirrored = any(terminal is one for one in left_terminals)
+        k = slot(terminal, terminal["up"], mirrored)
+        if k in taken or (mirrored and mirror_slot(k) in taken):
+            raise SystemExit(f"two stubs at x = {k * PITCH + PITCH / 2:.2f}")
+        taken.add(k)
+        if mirrored:
+            taken.add(mirror_slot(k))
+        terminal["column"] = k * PITCH + PITCH / 2
+
+    for terminal in left_terminals:
+        if terminal["column"] > 0:
+            raise SystemExit(f"a stub of the left half, {terminal['net']}, lies right of the axis")
+        if partner(terminal["net"]) != terminal["net"] and terminal["column"] > -zone:
+            raise SystemExit(f"{terminal['net']} has a stub inside the crossing zone")
+    for terminal in axis_terminals:
+        if partner(terminal["net"]) != terminal["net"]:
+            raise SystemExit(f"{terminal['net']} of an axis part is one of a pair")
+
+    # bus channel of the left half: left-edge packing, one met3 track per net span. Nets that meet their mirror
+    # image run to the axis: those that map to themselves join it there, and each pair whose two nets both lie on
+    # the left half crosses over inside the zone about the axis. The quiet nets get tracks of their own with an
+    # empty one on either side, to keep switched nets off them
+    spans = {}
+    for terminal in left_terminals + axis_terminals:
+        low, high = spans.get(terminal["net"], (1e9, -1e9))
+        column = -abs(terminal["column"])
+        spans[terminal["net"]] = (min(low, column - 0.4), max(high, column + 0.4))
+    for net, (low, high) in spans.items():
+        if partner(net) == net or partner(net) in nets:
+            spans[net] = (low, 0.0)
+
+    def pack(names, tracks):
+        """left-edge packing of the nets' spans onto tracks above those already taken"""
+        first = len(tracks)
+        for net, (low, high) in sorted(((net, spans[net]) for net in names), key=lambda item: item[1]):
+            for index in range(first, len(tracks)):
+                if tracks[index] + 0.6 < low:
+                    tracks[index] = high
+                    level[net] = index
+                    break
+            else:
+                tracks.append(high)
+                level[net] = len(tracks) - 1
+
+    # clocks in the lowest band, the other nets above an empty track, the quiet nets on top
+    tracks, level = [], {}
+    pack([net for net in spans if net in clocks], tracks)
+    tracks.append(None)
+    pack([net for net in spans if net not in clocks and net not in quiet], tracks)
+    for net in quiet:
+        level[net] = len(tracks) + 1
+        tracks += [None, spans[net][1]]
+    base = 1.2
+    lift = base + (len(tracks) + 1) * TRACK + 1.0
+    half.insert(db.DCellInstArray(upper_half.cell_index(), db.DTrans(0, lift)))
+    top.insert(db.DCellInstArray(upper_axis.cell_index(), db.DTrans(0, lift)))
+
+    def track_y(net):
+        return base + level[net] * TRACK
+
+    # tracks of the left half, those of the crossing pairs up to the zone
+    for net, (low, high) in spans.items():
+        y = track_y(net)
+        end = -zone if net in crossing or partner(net) in crossing else high
+        rect(half, "met3", low, y - 0.2, end, y + 0.2)
+
+    # crossings: one net leaves its track for its partner's on met2, and the partner passes over it on met4
+    for net, x in crossings.items():
+        other = partner(net)
+        mine, theirs = track_y(net), track_y(other)
+        rect(top, "met3", -zone, mine - 0.2, x + 0.2, mine + 0.2)
+        rect(top, "met3", x - 0.2, theirs - 0.2, zone, theirs + 0.2)
+        rect(top, "met2", x - 0.16, min(mine, theirs) - 0.2, x + 0.16, max(mine, theirs) + 0.2)
+        for y in (mine, theirs):
+            rect(top, "via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        rect(top, "met3", -zone, theirs - 0.2, x - 0.6, theirs + 0.2)
+        rect(top, "met3", x + 0.6, mine - 0.2, zone, mine + 0.2)
+        rect(top, "met4", x - 1.0, theirs - 0.2, x + 0.6, theirs + 0.2)
+        rect(top, "met4", x + 0.6, min(mine, theirs) - 0.2, x + 1.0, max(mine, theirs) + 0.2)
+        for x3, y3 in ((x - 0.8, theirs), (x + 0.8, mine)):
+            rect(top, "via3", x3 - 0.1, y3 - 0.1, x3 + 0.1, y3 + 0.1)
+
+    def stub(target, terminal, shift):
+        x, y = terminal["column"], track_y(terminal["net"])
+        start = terminal["y"] + shift
+        rect(target, "via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        if terminal["up"]:
+            rect(target, "met2", x - 0.16, start - 0.16, x + 0.16, y + 0.2)
+        else:
+            rect(target, "met2", x - 0.16, y - 0.2, x + 0.16, start + 0.16)
+        if not isinstance(terminal["x"], float):
+            rect(target, "via", x - 0.075, start - 0.075, x + 0.075, start + 0.075)
+
+    for terminal in left_terminals:
+        stub(half, terminal, lift if terminal["upper"] else 0)
+    for terminal in axis_terminals:
+        stub(top, terminal, lift if terminal["upper"] else 0)
+
+    top.insert(db.DCellInstArray(half.cell_index(), db.DTrans()))
+    top.insert(db.DCellInstArray(half.cell_index(), db.DTrans(db.DTrans.M90)))
+
+    # ports, labelled on their tracks; a net of the right half alone on its partner's mirrored track
+    for port in schematic_ports(top.name):
+        if port in spans:
+            x, y = spans[port][0] + 0.2, track_y(port)
+        else:
+            x, y = -spans[partner(port)][0] - 0.2, track_y(partner(port))
+        top.shapes(layer["met3.label"]).insert(db.DText(port, db.DTrans(x, y)))
+    return {"tracks": len(tracks), "crossings": len(crossings), "lift": lift}
+
+
+def centroid_offset(part, net, partner_net):
+    """distance between the centroids of the two devices of a split gate pair over both halves: a finger of the
+    left half at x has its mirror image, on the partner's gate, at -x"""
+    origin = ORIGINS[part["cell"].name]
+    left = {gate: [origin + middle for other, middle in part["fingers"] if other == gate] for gate in (net, partner_net)}
+    mine = left[net] + [-x for x in left[partner_net]]
+    theirs = left[partner_net] + [-x for x in left[net]]
+    return abs(sum(mine) / len(mine) - sum(theirs) / len(theirs))
