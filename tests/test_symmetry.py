@@ -151,3 +151,23 @@ def test_bad_pair_fails():
     assert failed(run(SMALL, "--pair", "sump:sump"))
     assert failed(run(SMALL, "--pair", "sump:sumn", "--pair", "sumn:outn"))
     assert failed(run(SMALL, "--pair", "sump"))
+
+
+# the pairs of another block come from its layout script
+INTEGRATOR2 = os.path.join(CASES, "symmetry_integrator2.spice")
+
+
+def test_block_table_from_its_layout():
+    assert ("d2h", "d2l") in symmetry.block_pairs("integrator2")
+    assert ("aogp", "aogn") in symmetry.block_pairs("integrator1")
+    result = run(INTEGRATOR2, "--block", "integrator2")
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout) == {"pair_imbalance_ff": 0.5, "compared": 9}
+    assert worst(result.stdout) == ["worst: refcp-sense 2.00 fF against refcn-sense 1.50 fF"]
+
+
+def test_other_block_netlist_fails():
+    result = run(INTEGRATOR2)
+    assert failed(result)
+    assert "integrator2" in result.stderr
+    assert failed(run(SMALL, "--block", "integrator9"))

@@ -1,34 +1,36 @@
-"""Mirror imbalance of the extracted capacitances of integrator1.
+"""Mirror imbalance of the extracted capacitances of a drawn integrator.
 
-The two halves of the first integrator are routed as mirror images about the block's vertical axis,
+The two halves of each drawn integrator are routed as mirror images about the block's vertical axis,
 so every coupling that touches a net of a differential pair should equal the coupling between the
-partner nets. A coupling that is missing from the netlist counts as zero.
+partner nets. A coupling that is missing from the netlist counts as zero. The pairs are those of the
+block's layout script (layout/BLOCK.py), integrator1 unless --block names another.
 """
 
 import argparse
+import ast
 import os
 import sys
 
 from merge_parallel import NetlistError, logical_lines, value
 
-# nets of each differential pair; every other net is its own mirror image
-PAIRS = [
-    ("sump", "sumn"),
-    ("outp", "outn"),
-    ("aogp", "aogn"),
-    ("aocp", "aocn"),
-    ("refgp", "refgn"),
-    ("refcp", "refcn"),
-    ("foldp", "foldn"),
-    ("topp", "topn"),
-    ("crgp", "crgn"),
-    ("crcp", "crcn"),
-    ("aop", "aon"),
-    ("mp", "mn"),
-    ("mp_b", "mn_b"),
-    ("d1h", "d1l"),
-    ("d1h_b", "d1l_b"),
-]
+LAYOUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "layout")
+
+
+def block_pairs(block):
+    """the PAIRS table of the block's layout script, read without running it"""
+    path = os.path.join(LAYOUT, f"{block}.py")
+    try:
+        with open(path) as handle:
+            tree = ast.parse(handle.read(), path)
+    except (OSError, SyntaxError) as error:
+        raise NetlistError(f"cannot read the pairs of {block}: {error}")
+    for node in tree.body:
+        if isinstance(node, ast.Assign) and any(isinstance(target, ast.Name) and target.id == "PAIRS" for target in node.targets):
+            try:
+                return [tuple(pair) for pair in ast.literal_eval(node.value)]
+            except ValueError:
+                break
+    raise NetlistError(f"{path} has no literal PAIRS table")
 
 
 def statements(text):
@@ -92,17 +94,19 @@ def imbalances(found, mirror):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("netlist", nargs="?", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--block", default="integrator1", help="drawn block whose layout script gives the pairs")
     parser.add_argument("--pair", action="append", default=[], metavar="PLUS:MINUS",
-                        help="mirror pair replacing the product's table (repeat for more pairs)")
+                        help="mirror pair replacing the block's table (repeat for more pairs)")
     args = parser.parse_args()
     try:
         if not args.netlist:
             raise NetlistError("no netlist given and SIGNOFF_NETLIST is not set")
-        pairs = PAIRS
         if args.pair:
             if not all(item.count(":") == 1 for item in args.pair):
                 raise NetlistError("a pair is written PLUS:MINUS")
             pairs = [tuple(item.lower().split(":")) for item in args.pair]
+        else:
+            pairs = block_pairs(args.block)
         mirror = mirror_map(pairs)
 
         try:
@@ -111,6 +115,11 @@ def main():
         except (OSError, UnicodeDecodeError) as error:
             raise NetlistError(f"cannot read {args.netlist}: {error}")
         found = couplings(tokens_list)
+
+        # another drawn block's netlist would be compared on the wrong table
+        names = [tokens[1] for tokens in tokens_list if tokens[0] == ".subckt" and len(tokens) > 1]
+        if not args.pair and names and names[0] != args.block.lower() and os.path.exists(os.path.join(LAYOUT, f"{names[0]}.py")):
+            raise NetlistError(f"{args.netlist} holds {names[0]}, not {args.block}")
 
         # a net of the table that appears nowhere means another netlist or a renamed net
         nodes = {word for tokens in tokens_list for word in tokens[1:]}
