@@ -31,35 +31,4 @@ xsron vcmo outn rst rst_b vddd vss tgate
 xsrsp vcmi sump rst rst_b vddd vss tgate
 xsrsn vcmi sumn rst rst_b vddd vss tgate
 
-* estimated wire loads
-cwsump sump vss 30f
-cwsumn sumn vss 30f
-cwoutp outp vss 30f
-cwoutn outn vss 30f
-cwrefgp refgp vss 10f
-cwrefgn refgn vss 10f
-cwrefcp refcp vss 10f
-cwrefcn refcn vss 10f
-cwcmctl cmctl vss 5f
-cwtail tail vss 5f
-cwfoldp foldp vss 5f
-cwfoldn foldn vss 5f
-cwtopp topp vss 5f
-cwtopn topn vss 5f
-cwsense sense vss 3f
-cwcrgp crgp vss 3f
-cwcrgn crgn vss 3f
-cwcrcp crcp vss 3f
-cwcrcn crcn vss 3f
-cwcmt cmt vss 3f
-cwdsense dsense vss 3f
-
-* estimated p-well to deep n-well junctions, 25 fF a unit at 1.6 V reverse bias
-cjsump sump vdda 300f
-cjsumn sumn vdda 300f
-cjrefcp refcp vdda 25f
-cjrefcn refcn vdda 25f
-cjsense sense vdda 50f
-cjcrcp crcp vdda 25f
-cjcrcn crcn vdda 25f
 .ends integrator2

@@ -271,10 +271,12 @@ def write(top, path):
 # amplifier halves; fingers as wide as the schematic's, since the models are binned by width. Body taps between
 # strips keep every diffusion within the 15 um latch-up distance
 
-def ota_parts():
-    """one half of each matched pair of ota_core, and its tail split in two mirrored halves"""
+def ota_parts(pattern="AABB AABB AABB ABB"):
+    """one half of each matched pair of ota_core, and its tail split in two mirrored halves. A half holds an odd
+    number of input fingers of each device, so the centroids of the pair depend on where the half stands: each
+    block picks the pattern that brings them together"""
     return {
-        "input_pair": device("ota_input_pair", interdigitated("p", 1.5, 20, "tail", ("foldn", "foldp"), ("sump", "sumn"), "AABB AABB AABB ABB", "tail"),
+        "input_pair": device("ota_input_pair", interdigitated("p", 1.5, 20, "tail", ("foldn", "foldp"), ("sump", "sumn"), pattern, "tail"),
                              ["vdda", "foldn", "tail", "foldp", "sump", "tail", "sumn"]),
         "top_sources": device("ota_top_sources", interdigitated("p", 6, 26, "vdda", ("topp", "topn"), ("vbp", "vbp"), "AB BA", "vdda"),
                               ["topp", "vdda", "topn"]),

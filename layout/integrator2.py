@@ -1,0 +1,126 @@
+import sys
+
+from shared import (CMFB_SWITCHES, COLUMN, PITCH, SENSE, SENSE_LEGEND, SENSE_TRACKS, TGATE, array, axis_column, centroid_offset,
+                    cmfb_parts, height, layout, mirror, moments, ota_parts, place, switch_row, write)
+
+OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/integrator2.gds"
+
+top = layout.create_cell("integrator2")
+
+# differential pairs, exchanged in the mirrored half
+PAIRS = [("sump", "sumn"), ("outp", "outn"), ("refgp", "refgn"), ("refcp", "refcn"), ("foldp", "foldn"), ("topp", "topn"),
+         ("crgp", "crgn"), ("crcp", "crcn"), ("d2h", "d2l"), ("d2h_b", "d2l_b")]
+
+# half widths of the crossing zone, which holds the five crossings, and of the middle column, which holds the
+# cmfb loads alone; the hanging rows start near the main array's second column, since the tracks of the first
+# take most places on the stub grid, at the place that brings the input pair's centroids together
+ZONE = 7.5
+MIDDLE = 6.0
+INNER = 12.2
+
+OTA = ota_parts("ABBA AABB AABB ABB")
+CMFB = cmfb_parts(MIDDLE)
+
+# switches of the left half, one of each mirrored pair, chosen so that each clock of a pair (d2h and d2l) serves
+# one half only; integrator2's on vddd, the cmfb's on vdda
+HALF_SWITCHES = [
+    ("sump", "refcp", "r2i", "r2i_b", "vddd"), ("vcmi", "refcp", "r2c", "r2c_b", "vddd"),
+    ("vcmo", "refgp", "d2h", "d2h_b", "vddd"), ("vforce", "refgn", "d2h", "d2h_b", "vddd"),
+    ("vcmo", "outp", "rst", "rst_b", "vddd"), ("vcmi", "sump", "rst", "rst_b", "vddd"),
+] + CMFB_SWITCHES
+
+
+# left half of the main array: am2 (A, B), cref2 (R), dummies (D), in columns 2 and 1 from the axis inside a ring;
+# the axis column holds dummies only, and the right half is the mirror image with each letter exchanged for its
+# partner. The am2 units have equal moments about the axis, so the two halves of am2 share a centroid. Cref2
+# has one unit a side, which the mirror image puts at the same distance on the other side: its two units
+# share a row, and their centroids lie two columns apart
+MAIN = """
+DDD
+DAB
+DBA
+DAB
+DDR
+DBA
+DAB
+DBA
+DDD
+""".split()
+MAIN_LEGEND = {"A": ("outn", "sump"), "B": ("outp", "sumn"), "R": ("refgp", "refcp"), "S": ("refgn", "refcn"), "D": ("vss", "vss")}
+MIRROR_LETTER = {"A": "B", "B": "A", "R": "S", "S": "R", "D": "D"}
+# mirrored about vss; no capacitor has its two plates on neighbouring tracks, and the summing nodes lie between
+# vss and the cref2 channel
+MAIN_TRACKS = ["refgp", "outn", "refcp", "sump", "vss", "sumn", "refcn", "outp", "refgn"]
+
+for letter, moment in moments(MAIN, MIRROR_LETTER).items():
+    if moment and letter not in "RS":
+        raise SystemExit(f"the main array's {letter} units are off the common centroid by {moment} column units")
+cref_offset = 2 * abs(moments(MAIN, MIRROR_LETTER)["R"]) * COLUMN
+
+
+# floorplan as in integrator1: the bus channel runs along y = 0 to the lift, the amplifier hangs below it in
+# rows, the arrays and the switches stand on it
+
+half = layout.create_cell("integrator2_half")
+upper_half = layout.create_cell("integrator2_upper_half")
+upper_axis = layout.create_cell("integrator2_upper_axis")
+left_terminals, axis_terminals = [], []
+
+# hanging rows: left parts from their inner edge outwards, the cmfb loads centred on the axis; the fold sinks of
+# rows 2 and 3 share one x, so that the four make a quad
+rows = [
+    ([(OTA["tail"], {}), (OTA["input_pair"], {}), (OTA["ncascode"], {"s": "foldp", "d": "outp", "g": "vbnc"}),
+      (OTA["pcascode"], {"s": "topp", "d": "outp", "g": "vbpc"}), (OTA["cm_sink"], {})], CMFB["loads"]),
+    ([(OTA["top_sources"], {})], None),
+    ([(CMFB["tail"], {}), (CMFB["pair"], {})], None),
+]
+edge, row_edges, inner = 0.0, [], []
+for left_parts, axis_part in rows:
+    x = -INNER
+    if axis_part:
+        place(top, axis_part, -axis_part["width"] / 2, edge - axis_part["top"], {}, True, axis_terminals)
+    for part, nets in left_parts:
+        x -= part["width"]
+        place(half, part, x, edge - part["top"], nets, True, left_terminals)
+        x -= 1.5
+    row_edges.append(edge)
+    inner.append(x)
+    edge -= max(height(part) for part, _ in left_parts + ([(axis_part, {})] if axis_part else [])) + 2.0
+
+sink = OTA["fold_sink"]
+fold_x = min(inner[1], inner[2]) - sink["width"]
+for index, net in ((1, "foldp"), (2, "foldn")):
+    place(half, sink, fold_x, row_edges[index] - sink["top"], {"fold": net}, True, left_terminals)
+
+
+# upper region of the left half: the main array against the axis, the sense array and the switches outside it
+
+ARRAY_Y = 4.0
+main_x0 = -COLUMN / 2 - len(MAIN[0]) * COLUMN
+axis_holes = axis_column(upper_axis, ARRAY_Y, len(MAIN), axis_terminals)
+ends, main_well = array(upper_half, main_x0, ARRAY_Y, MAIN, MAIN_LEGEND, MAIN_TRACKS, axis_holes)
+left_terminals.extend(one | {"upper": True} for one in ends)
+
+sense_x = round((main_well[0] - 10.0 - len(SENSE[0]) * COLUMN - 1.9) / PITCH) * PITCH
+ends, sense_well = array(upper_half, sense_x, 2 * height(TGATE) + 10.0, SENSE, SENSE_LEGEND, SENSE_TRACKS)
+left_terminals.extend(one | {"upper": True} for one in ends)
+
+# switches of one phase side by side, in two rows that end 8 um from the sense array's deep n-well
+switches = sorted(HALF_SWITCHES, key=lambda one: (one[4], one[2], one[0]))
+middle = (len(switches) + 1) // 2
+pitch = TGATE["width"] + 1.5
+for group, right, y in ((switches[:middle], sense_well[0] - 8.0, 1.0), (switches[middle:], sense_well[0] - 8.0 - pitch / 2, 3.0 + height(TGATE))):
+    switch_row(upper_half, group, right - len(group) * pitch + 1.5, y - TGATE["bottom"], False, left_terminals)
+
+
+# stubs, channel and ports; clocks in the lowest band, quiet tracks for the summing nodes and the cmfb's sense node
+CLOCKS = {name + suffix for name in ("r2i", "r2c", "d2h", "d2l", "rst", "cm1", "cm2") for suffix in ("", "_b")}
+QUIET = ["sump", "sumn", "sense"]
+channel = mirror(top, half, upper_half, upper_axis, left_terminals, axis_terminals, PAIRS, CLOCKS, QUIET,
+                 ["foldn", "sumn", "outn", "topn"], ZONE, MIDDLE)
+
+write(top, OUTPUT)
+box = top.dbbox()
+print(f"{OUTPUT}: {box.width():.1f} x {box.height():.1f} um, {channel['tracks']} channel tracks, {len(left_terminals)} stubs a half, "
+      f"{len(axis_terminals)} on the axis, {channel['crossings']} crossings; centroid offsets: "
+      f"ota_input_pair {centroid_offset(OTA['input_pair'], 'sump', 'sumn'):.2f} um, cref2 {cref_offset:.1f} um")
