@@ -1,7 +1,7 @@
 import sys
 
-from shared import (CMFB_SWITCHES, COLUMN, PITCH, SENSE, SENSE_LEGEND, SENSE_TRACKS, TGATE, array, axis_column, centroid_offset,
-                    cmfb_parts, height, layout, mirror, moments, ota_parts, place, switch_row, write)
+from shared import (CMFB_SWITCHES, COLUMN, TGATE, array, axis_column, centroid_offset, cmfb_parts, height, layout, mirror, moments,
+                    ota_parts, place, switch_row, write)
 
 OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/integrator2.gds"
 
@@ -30,32 +30,34 @@ HALF_SWITCHES = [
 ] + CMFB_SWITCHES
 
 
-# left half of the main array: am2 (A, B), cref2 (R), dummies (D), in columns 2 and 1 from the axis inside a ring;
-# the axis column holds dummies only, and the right half is the mirror image with each letter exchanged for its
-# partner. The am2 units have equal moments about the axis, so the two halves of am2 share a centroid. Cref2
-# has one unit a side, which the mirror image puts at the same distance on the other side: its two units
-# share a row, and their centroids lie two columns apart
+# left half of the main array: am2 (A, B), cref2 (R), the cmfb's sense unit on outp (P) and its refresh unit (G)
+# in columns 3 to 1 from the axis inside a ring of dummies (D); the axis column holds dummies only, and the right
+# half is the mirror image with each letter exchanged for its partner. The am2 units have equal moments about
+# the axis, so the two halves of am2 share a centroid. Cref2 and the cmfb units have one unit a side, which the
+# mirror image puts at the same distance on the other side: the two units of each share a row, and their
+# centroids lie an even number of columns apart
 MAIN = """
-DDD
-DAB
-DBA
-DAB
-DDR
-DBA
-DAB
-DBA
-DDD
+DDDD
+DABA
+DBAB
+DPGR
+DABA
+DBAB
+DDDD
 """.split()
-MAIN_LEGEND = {"A": ("outn", "sump"), "B": ("outp", "sumn"), "R": ("refgp", "refcp"), "S": ("refgn", "refcn"), "D": ("vss", "vss")}
-MIRROR_LETTER = {"A": "B", "B": "A", "R": "S", "S": "R", "D": "D"}
-# mirrored about vss; no capacitor has its two plates on neighbouring tracks, and the summing nodes lie between
-# vss and the cref2 channel
-MAIN_TRACKS = ["refgp", "outn", "refcp", "sump", "vss", "sumn", "refcn", "outp", "refgn"]
+MAIN_LEGEND = {"A": ("outn", "sump"), "B": ("outp", "sumn"), "R": ("refgp", "refcp"), "P": ("outp", "sense"), "G": ("crgp", "crcp"),
+               "D": ("vss", "vss")}
+MIRROR_LETTER = {"A": "B", "B": "A", "R": "S", "S": "R", "P": "N", "N": "P", "G": "H", "H": "G", "D": "D"}
+SINGLE = {"R": "cref2", "P": "cmfb_sense", "G": "cmfb_refresh"}
+# no capacitor has its two plates on neighbouring tracks, the summing nodes lie between vss and the cref2
+# channel, and the cmfb's sense node takes the first place, where the previous column's tracks are far
+MAIN_TRACKS = ["sense", "crcp", "refgp", "outn", "refcp", "sump", "vss", "sumn", "refcn", "outp", "refgn", "crgp"]
 
-for letter, moment in moments(MAIN, MIRROR_LETTER).items():
-    if moment and letter not in "RS":
-        raise SystemExit(f"the main array's {letter} units are off the common centroid by {moment} column units")
-cref_offset = 2 * abs(moments(MAIN, MIRROR_LETTER)["R"]) * COLUMN
+moment = moments(MAIN, MIRROR_LETTER)
+for letter, value in moment.items():
+    if value and letter not in SINGLE and MIRROR_LETTER[letter] not in SINGLE:
+        raise SystemExit(f"the main array's {letter} units are off the common centroid by {value} column units")
+single_offsets = {name: 2 * abs(moment[letter]) * COLUMN for letter, name in SINGLE.items()}
 
 
 # floorplan as in integrator1: the bus channel runs along y = 0 to the lift, the amplifier hangs below it in
@@ -69,10 +71,10 @@ left_terminals, axis_terminals = [], []
 # hanging rows: left parts from their inner edge outwards, the cmfb loads centred on the axis; the fold sinks of
 # rows 2 and 3 share one x, so that the four make a quad
 rows = [
-    ([(OTA["tail"], {}), (OTA["input_pair"], {}), (OTA["ncascode"], {"s": "foldp", "d": "outp", "g": "vbnc"}),
-      (OTA["pcascode"], {"s": "topp", "d": "outp", "g": "vbpc"}), (OTA["cm_sink"], {})], CMFB["loads"]),
+    ([(OTA["tail"], {}), (OTA["input_pair"], {})], CMFB["loads"]),
     ([(OTA["top_sources"], {})], None),
-    ([(CMFB["tail"], {}), (CMFB["pair"], {})], None),
+    ([(CMFB["tail"], {}), (CMFB["pair"], {}), (OTA["ncascode"], {"s": "foldp", "d": "outp", "g": "vbnc"}),
+      (OTA["pcascode"], {"s": "topp", "d": "outp", "g": "vbpc"}), (OTA["cm_sink"], {})], None),
 ]
 edge, row_edges, inner = 0.0, [], []
 for left_parts, axis_part in rows:
@@ -93,7 +95,7 @@ for index, net in ((1, "foldp"), (2, "foldn")):
     place(half, sink, fold_x, row_edges[index] - sink["top"], {"fold": net}, True, left_terminals)
 
 
-# upper region of the left half: the main array against the axis, the sense array and the switches outside it
+# upper region of the left half: the main array against the axis, the switches outside it
 
 ARRAY_Y = 4.0
 main_x0 = -COLUMN / 2 - len(MAIN[0]) * COLUMN
@@ -101,15 +103,11 @@ axis_holes = axis_column(upper_axis, ARRAY_Y, len(MAIN), axis_terminals)
 ends, main_well = array(upper_half, main_x0, ARRAY_Y, MAIN, MAIN_LEGEND, MAIN_TRACKS, axis_holes)
 left_terminals.extend(one | {"upper": True} for one in ends)
 
-sense_x = round((main_well[0] - 10.0 - len(SENSE[0]) * COLUMN - 1.9) / PITCH) * PITCH
-ends, sense_well = array(upper_half, sense_x, 2 * height(TGATE) + 10.0, SENSE, SENSE_LEGEND, SENSE_TRACKS)
-left_terminals.extend(one | {"upper": True} for one in ends)
-
-# switches of one phase side by side, in two rows that end 8 um from the sense array's deep n-well
+# switches of one phase side by side, in two rows that end 8 um from the array's deep n-well
 switches = sorted(HALF_SWITCHES, key=lambda one: (one[4], one[2], one[0]))
 middle = (len(switches) + 1) // 2
 pitch = TGATE["width"] + 1.5
-for group, right, y in ((switches[:middle], sense_well[0] - 8.0, 1.0), (switches[middle:], sense_well[0] - 8.0 - pitch / 2, 3.0 + height(TGATE))):
+for group, right, y in ((switches[:middle], main_well[0] - 8.0, 1.0), (switches[middle:], main_well[0] - 8.0 - pitch / 2, 3.0 + height(TGATE))):
     switch_row(upper_half, group, right - len(group) * pitch + 1.5, y - TGATE["bottom"], False, left_terminals)
 
 
@@ -123,4 +121,5 @@ write(top, OUTPUT)
 box = top.dbbox()
 print(f"{OUTPUT}: {box.width():.1f} x {box.height():.1f} um, {channel['tracks']} channel tracks, {len(left_terminals)} stubs a half, "
       f"{len(axis_terminals)} on the axis, {channel['crossings']} crossings; centroid offsets: "
-      f"ota_input_pair {centroid_offset(OTA['input_pair'], 'sump', 'sumn'):.2f} um, cref2 {cref_offset:.1f} um")
+      f"ota_input_pair {centroid_offset(OTA['input_pair'], 'sump', 'sumn'):.2f} um, "
+      + ", ".join(f"{name} {offset:.1f} um" for name, offset in single_offsets.items()))

@@ -1,10 +1,12 @@
-# generates doc/integrator1_layout.png from build/gds/integrator1.gds: klayout -zz -r layout/plot.py
+# generates doc/BLOCK_layout.png from build/gds/BLOCK.gds: klayout -zz -r layout/plot.py [-rd block=integrator2]
 import os
 
 import pya
 
+block = globals().get("block", "integrator1")
+
 view = pya.LayoutView()
-view.load_layout("build/gds/integrator1.gds", True)
+view.load_layout(f"build/gds/{block}.gds", True)
 view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
 
 # cuts and implants only blur the picture at this scale
@@ -21,4 +23,4 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.zoom_fit()
-view.save_image("doc/integrator1_layout.png", 960, 600)
+view.save_image(f"doc/{block}_layout.png", 960, 600)
