@@ -24,19 +24,19 @@ Two commands do the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make loop` | builds the phase generator for d_cosim, the layout of the first integrator and its extraction, and runs the whole loop at the typical corner from the model's state (`signoff sim signoff/orpine.toml loop --corner tt`) |
+| `make loop` | builds the phase generator for d_cosim, the layouts of both integrators and their extractions, and runs the whole loop at the typical corner from the model's state (`signoff sim signoff/orpine.toml loop --corner tt`) |
 | `make test` | installs the Python packages of requirements.txt, runs the tests of the measurement scripts, the model and the plot script (pytest) and the phase generator's self-checking testbench in Icarus |
 
 `make loop` passes when the loop has run and printed its figures. `signoff sim` also judges the loop's rows and exits non-zero on any that misses, and the verdicts are those of `signoff run`.
 
-`.ci/run` installs what it needs, builds everything (`make all`: the phase generator, its synthesis, the layout of the first integrator and its extraction, and the phase generator's layout through OpenROAD-flow-scripts), runs `make test`, runs `signoff run` on every configuration in signoff/ and prints signoff/pending. It does not run `make loop` on its own, since `signoff run` runs the same loop bench at every corner, the typical one among them.
+`.ci/run` installs what it needs, builds everything (`make all`: the phase generator, its synthesis, the layouts of both integrators and their extractions, and the phase generator's layout through OpenROAD-flow-scripts), runs `make test`, runs `signoff run` on every configuration in signoff/ and prints signoff/pending. It does not run `make loop` on its own, since `signoff run` runs the same loop bench at every corner, the typical one among them.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | cells/ | one block a file: ota and cmfb (each a core cell of devices and a wrapper with wire loads), bias, tgate, gatecap, one array cell for each of Am1, Ao, Cref1, Am2 and Cref2, cmhold, integrator1, integrator2, comparator, clockdrv, electrode, and the top level orpine |
-| layout/ | integrator1.py, the klayout.db script of the drawn first integrator, and plot.py, which draws doc/integrator1_layout.png |
+| layout/ | integrator1.py and integrator2.py, the klayout.db scripts of the drawn integrators, shared.py, the cells and the mirrored routing that both place, and plot.py, which draws doc/integrator1_layout.png and doc/integrator2_layout.png |
 | rtl/ | phasegen.sv, the phase generator |
 | benches/ | ngspice decks, the sensor model (sensor.inc) and its constants (sensor_params.spice), the d_cosim wrapper of the phase generator |
 | tools/ | measurement scripts that the benches run after ngspice, symmetry.py (the pair imbalance of the extraction), merge_parallel.py (one instance for each set of parallel devices of the extraction), the Yosys script, the logic bench wrapper, plots.py (the datasheet's curves) |
@@ -45,7 +45,7 @@ Two commands do the set-up on a fresh machine:
 | records/ | orpine.toml, the records too long for CI that `make linearity`, `make spectrum` and `make overload` run (doc/records.md) |
 | tests/ | pytest cases of the measurement scripts, symmetry.py and merge_parallel.py (inputs in tests/cases/), the phase generator testbench, and the planted faults in tests/faults/ |
 | crossings/ | orpine.toml, the crossing corners that `make crossings` runs outside CI (doc/crossings.md) |
-| signoff/ | orpine.toml (the whole IP, kind models), integrator1.toml (the drawn first integrator, kind analog), crossings.toml (the OTA rows at the two crossings where their benches once stopped), the locked limits and the pending list |
+| signoff/ | orpine.toml (the whole IP, kind models), integrator1.toml and integrator2.toml (the drawn integrators, kind analog), crossings.toml (the OTA rows at the two crossings where their benches once stopped), the locked limits and the pending list |
 
 ## Drawn first integrator
 
@@ -58,6 +58,26 @@ Each matched device pair of OTA1 is split between the halves, one half of each d
 Nets run on straight met3 buses in one channel. Nets that map to themselves run through the axis, and each of the eight pairs whose two nets both appear in each half crosses over in a 28 um zone about the axis, one net on met2 and its partner on met4. Clocks run in the channel's lowest band. The summing nodes, the mass and the nodes held by capacitors alone (the CMFB sense node, the hold node and the hold's store) run on tracks with an empty track on either side. doc/integrator1_layout.png shows the drawn block (layout/plot.py, `klayout -zz -r layout/plot.py`).
 
 ![integrator1 layout](doc/integrator1_layout.png)
+
+## Drawn second integrator
+
+The second integrator is drawn by layout/integrator2.py in the same way as the first. The primitives, the halves of the OTA core and the CMFB core, the switch rows, the axis column and the mirror-and-exchange step (stub grid, crossings, channel and port labels) are in layout/shared.py, which both scripts import. integrator1.py was rewritten over it, and its GDS is the same as before (the XOR of every layer is empty). build/gds/integrator2.gds is 221.7 x 198.8 um, with an area of 44,076 um² as signoff reports it.
+
+The main array holds Am2, Cref2 and the CMFB's sense and refresh units of both halves in 5 rows of 6 active columns, three on either side of the axis, inside a ring of dummy units and with a column of symmetric dummies on the axis. The Am2 units of each half have equal first moments about the axis, so both Am2 halves share one centroid. Cref2, the sense unit and the refresh unit have one unit a side, and the mirror image places the partner of each unit in the same row at the same distance on the other side of the axis. Their centroids therefore share a row but not a column:
+
+| Pair | Centroid distance |
+|---|---|
+| Am2 | 0 |
+| Cref2 | 19.6 um |
+| CMFB refresh units | 39.2 um |
+| CMFB sense units | 58.8 um |
+| OTA2 input pair (ABBA AABB AABB ABB in each half) | 0.00 um |
+
+OTA2's devices hang below the channel in three rows, with the CMFB loads alone on the axis. Each half holds 7 finger pairs of one input device and 8 of the other, so the pair's centroid distance depends on where the half stands. The pattern and the start of the hanging rows, 12.2 um from the axis, were chosen to bring it to zero. Five pairs cross over in a 15 um zone about the axis. Clocks run in the channel's lowest band, and the summing nodes and the CMFB sense node run on quiet tracks.
+
+signoff/integrator2.toml checks the block: DRC in KLayout and in Magic, LVS against cells/integrator2.spice, a capacitance-only extraction, a planted LVS fault (tests/faults/int2_am2_gate_wrong_output.patch) and the symmetry row, which reads 1.12 fF against its 5 fF limit. `make extract` folds Magic's 261 devices into 109 instances. The schematic carries no wire loads and no well junctions. Its extraction carries Magic's 8.4 fF a unit, and int2_wells_drawn in benches/int1_wells.inc adds the rest of the kit's 25 fF a unit on the summing nodes, the Cref2 channels and the CMFB's sense and refresh channels. It is placed by benches/int1_fixture.inc and benches/loop.sp. signoff/orpine.toml and signoff/integrator1.toml simulate the merged extraction.
+
+![integrator2 layout](doc/integrator2_layout.png)
 
 signoff/integrator1.toml checks the block: DRC in KLayout and in Magic, LVS against cells/integrator1.spice, and a capacitance-only extraction. The drawn block's schematic carries no wire loads and no well junctions, because LVS refuses ideal capacitors. Magic's extraction carries the p-well to deep n-well junction of each island by its area, 8.4 fF a unit (519 fF on each summing node). The kit's diode gives 25 fF a unit at the 1.6 V reverse bias, so the benches that use the drawn block add the rest outside the cell (int1_wells_drawn in benches/int1_wells.inc), and the benches that build OTA1's load from the array cells add the whole 25 fF a unit (int1_wells).
 
