@@ -221,3 +221,13 @@ Fix: none in this round. A clip at the rails takes the arrays' gate-to-channel v
 Symptom: the clean-clone `.ci/run` of commit 990c1e8 on a machine of 8 cores at 2.0 GHz took 98 minutes (5,876 s) and 410 CPU-minutes, against 98 CPU-minutes for the same run on the machine of the commit 669bead run. Alone on this machine, `make loop` took 27 minutes where it had taken 7.9. Scaled from the 2-core run of commit 669bead by that factor of 3.4, `.ci/run` on 2 cores of this machine would take about 170 minutes, beyond CI's 120.
 Cause: the simulations cost 3.4 times as long a thread on this machine, and most of CI's time is spent in three decks of the whole first integrator with its clock drivers and second integrator: the loop (three corners), the offset bench (30 samples of 9 frames) and the charge-gain deck (run by the chargegain bench, by integrator1.toml and by the model's and the loop's block simulations). `.ci/run` also ran `make loop` before `signoff run`, which runs the same bench again.
 Fix: `.ci/run` leaves the loop at tt to `signoff run`. The offset bench reads one pair of frames (4, 5) after the pair that carries the reset injection, and calibrates Am1 in frame 6 against frame 4, in 7 frames where it ran 9: three samples at tt read -0.2125% to -0.0964% against -0.2176% to -0.0948% over two pairs, a bound of -0.348% against -0.357%, in 36% less CPU time. The offset and charge-gain decks run at a 40 ns step ceiling in place of 10 ns: the charge gain read 0.445% at tt as before with a third fewer time points and 22% less time, and three offset samples moved by at most 0.001 points. A loop run at tt with a 100 ns ceiling in place of 40 ns saved only 5% of its Newton iterations and changed its bit pattern, so the loop deck keeps 40 ns.
+
+## No stub place below the second integrator's array
+Symptom: the first run of layout/integrator2.py stopped with "no free stub position for vbp in (-14.08, -8.50)", the CMFB tail at the inner end of its hanging row.
+Cause: the hanging rows started at the edge of the 15 um crossing zone, 8.2 um from the axis, right below the main array's first column. That column's seven tracks are fixed places on the stub grid and, with their mirror images, left the narrow tail no place of its own.
+Fix: the hanging rows start 12.2 um from the axis, where the wider input pair and OTA tail lie under the first column.
+
+## Input pair centroids apart in the second integrator
+Symptom: with the first integrator's pattern (AABB AABB AABB ABB in each half), OTA2's input pair printed 1.78 um between its two centroids, against 0.14 um in the first integrator.
+Cause: each half holds 7 finger pairs of one device and 8 of the other, and the mirror image supplies the rest. The distance therefore moves by 0.13 um for each micrometre that the half stands nearer the axis, and OTA2's hanging rows start 12 um nearer than OTA1's.
+Fix: the pattern is a parameter of the shared OTA cells. OTA2 takes ABBA AABB AABB ABB, which gives 0.33 um at 14.7 um from the axis and 0.00 um at 12.2 um, where its rows now start.
