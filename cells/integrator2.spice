@@ -30,5 +30,4 @@ xsrop vcmo outp rst rst_b vddd vss tgate
 xsron vcmo outn rst rst_b vddd vss tgate
 xsrsp vcmi sump rst rst_b vddd vss tgate
 xsrsn vcmi sumn rst rst_b vddd vss tgate
-
 .ends integrator2
