@@ -12,8 +12,8 @@ PAIRS = [("sump", "sumn"), ("outp", "outn"), ("refgp", "refgn"), ("refcp", "refc
          ("crgp", "crgn"), ("crcp", "crcn"), ("d2h", "d2l"), ("d2h_b", "d2l_b")]
 
 # half widths of the crossing zone, which holds the five crossings, and of the middle column, which holds the
-# cmfb loads alone; the hanging rows start near the main array's second column, since the tracks of the first
-# take most places on the stub grid, at the place that brings the input pair's centroids together
+# cmfb loads alone. The hanging rows start 12.2 um from the axis, since the tracks of the main array's first
+# column take most places on the stub grid nearer to it, and this start brings the input pair's centroids together
 ZONE = 7.5
 MIDDLE = 6.0
 INNER = 12.2
@@ -61,7 +61,7 @@ single_offsets = {name: 2 * abs(moment[letter]) * COLUMN for letter, name in SIN
 
 
 # floorplan as in integrator1: the bus channel runs along y = 0 to the lift, the amplifier hangs below it in
-# rows, the arrays and the switches stand on it
+# rows, the array and the switches stand on it
 
 half = layout.create_cell("integrator2_half")
 upper_half = layout.create_cell("integrator2_upper_half")
