@@ -75,7 +75,7 @@ The main array holds Am2, Cref2 and the CMFB's sense and refresh units of both h
 
 OTA2's devices hang below the channel in three rows, with the CMFB loads alone on the axis. Each half holds 7 finger pairs of one input device and 8 of the other, so the pair's centroid distance depends on where the half stands. The pattern and the start of the hanging rows, 12.2 um from the axis, were chosen to bring it to zero. Five pairs cross over in a 15 um zone about the axis. Clocks run in the channel's lowest band, and the summing nodes and the CMFB sense node run on quiet tracks.
 
-signoff/integrator2.toml checks the block: DRC in KLayout and in Magic, LVS against cells/integrator2.spice, a capacitance-only extraction, a planted LVS fault (tests/faults/int2_am2_gate_wrong_output.patch) and the symmetry row, which reads 1.12 fF against its 5 fF limit. `make extract` folds Magic's 261 devices into 109 instances. The schematic carries no wire loads and no well junctions. Its extraction carries Magic's 8.4 fF a unit, and int2_wells_drawn in benches/int1_wells.inc adds the rest of the kit's 25 fF a unit on the summing nodes, the Cref2 channels and the CMFB's sense and refresh channels. It is placed by benches/int1_fixture.inc and benches/loop.sp. signoff/orpine.toml and signoff/integrator1.toml simulate the merged extraction.
+signoff/integrator2.toml checks the block: DRC in KLayout and in Magic, LVS against cells/integrator2.spice, a capacitance-only extraction, a planted LVS fault (tests/faults/int2_am2_gate_wrong_output.patch) and the symmetry row, which reads 1.12 fF against its 5 fF limit. `make extract` folds Magic's 261 devices into 109 instances. The schematic carries no wire loads and no well junctions. Its extraction carries Magic's 8.4 fF a unit, and int2_wells_drawn in benches/int1_wells.inc adds the rest of the kit's 25 fF a unit on the summing nodes, the Cref2 channels and the CMFB's sense and refresh channels. It is placed by benches/int1_fixture.inc and benches/loop.sp. signoff/orpine.toml and signoff/integrator1.toml simulate the merged extraction. With the drawn block as the first integrator's load, the charge-gain bench of signoff/integrator1.toml read 0.421% at tt (`signoff sim signoff/integrator1.toml chargegain --corner tt`). Its other corners, the offset bench and the loop were not rerun on it.
 
 ![integrator2 layout](doc/integrator2_layout.png)
 
