@@ -68,7 +68,7 @@ vqoutn aon sum2n 0
 
 xint1 mass out1p out1n aop aon vcmi vcmo vforce mcm mcm_b mp mp_b mn mn_b r1i r1i_b r1c r1c_b d1h d1h_b d1l d1l_b
 + aosc aosc_b aosg aosg_b aotc aotc_b aotg aotg_b rst rst_b cm1 cm1_b cm2 cm2_b vbp vbpc vbnc vbn vdda vddd 0 integrator1
-xwells1 xint1.sump xint1.sumn xint1.refcp xint1.refcn xint1.aocp xint1.aocn vdda int1_wells_drawn
+xwells1 xint1.sump xint1.sumn xint1.refcp xint1.refcn xint1.aocp xint1.aocn xint1.sense xint1.crcp xint1.crcn vdda int1_wells_drawn
 xint2 sum2p sum2n out2p out2n vcmi vcmo vforce r2i r2i_b r2c r2c_b d2h d2h_b d2l d2l_b rst2s rst2s_b
 + cm1 cm1_b cm2 cm2_b vbp vbpc vbnc vbn vdda vddd 0 integrator2
 xwells2 sum2p sum2n xint2.refcp xint2.refcn xint2.sense xint2.crcp xint2.crcn vdda int2_wells_drawn

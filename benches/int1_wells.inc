@@ -10,14 +10,18 @@ cjaocn aocn dnw 175f
 .ends int1_wells
 
 * the same junctions on the drawn block: its extraction carries Magic's area term, 8.4 fF a unit
-* (519 fF on each summing node), so only the rest of the 25 fF is added here
-.subckt int1_wells_drawn sump sumn refcp refcn aocp aocn dnw
+* (519 fF on each summing node), so only the rest of the 25 fF is added here; the cmfb's sense node
+* has two units and each of its refresh channels one
+.subckt int1_wells_drawn sump sumn refcp refcn aocp aocn sense crcp crcn dnw
 cjsump sump dnw 1031f
 cjsumn sumn dnw 1031f
 cjrefcp refcp dnw 66f
 cjrefcn refcn dnw 66f
 cjaocp aocp dnw 115f
 cjaocn aocn dnw 115f
+cjsense sense dnw 33f
+cjcrcp crcp dnw 17f
+cjcrcn crcn dnw 17f
 .ends int1_wells_drawn
 
 * the second integrator's junctions on its drawn block, 25 fF a unit less the 8.4 fF of Magic's area

@@ -41,7 +41,7 @@ vrst rst_src 0 pwl(0 0 0.3u 0 0.302u {vddd})
 rrst rst_src rst_n 1k
 
 xdut clk rst_n ibias vcmi vcmo vforce e1 e3 mass bit vdda vddd 0 orpine
-xwells1 xdut.xint1.sump xdut.xint1.sumn xdut.xint1.refcp xdut.xint1.refcn xdut.xint1.aocp xdut.xint1.aocn vdda int1_wells_drawn
+xwells1 xdut.xint1.sump xdut.xint1.sumn xdut.xint1.refcp xdut.xint1.refcn xdut.xint1.aocp xdut.xint1.aocn xdut.xint1.sense xdut.xint1.crcp xdut.xint1.crcn vdda int1_wells_drawn
 xwells2 xdut.sum2p xdut.sum2n xdut.xint2.refcp xdut.xint2.refcn xdut.xint2.sense xdut.xint2.crcp xdut.xint2.crcn vdda int2_wells_drawn
 xgate least xdut.out1n xdut.xint1.sump xdut.out1p xdut.xint1.sumn xdut.xint1.refgp xdut.xint1.refcp
 + xdut.xint1.refgn xdut.xint1.refcn xdut.xint1.aogp xdut.xint1.aocp xdut.xint1.aogn xdut.xint1.aocn

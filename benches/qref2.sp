@@ -3,6 +3,7 @@ orpine second integrator reference charge
 .options method=gear klu
 .include sensor_params.spice
 .include drivers.inc
+.include int1_wells.inc
 .include ../cells/gatecap.spice
 .include ../cells/tgate.spice
 .include ../cells/am2_array.spice
@@ -70,6 +71,9 @@ cd2lb d2l_b 0 20f
 
 xint2 sump sumn outp outn vcmi vcmo vforce r2i r2i_b r2c r2c_b d2h d2h_b d2l d2l_b rst rst_b
 + cm1 cm1_b cm2 cm2_b vbp vbpc vbnc vbn vdda vddd 0 integrator2
+
+* the well junctions that the drawn block's extraction lacks
+xwells2 sump sumn xint2.refcp xint2.refcn xint2.sense xint2.crcp xint2.crcn vdda int2_wells_drawn
 
 * summing nodes held at vcmi through ammeters
 vqp vcmi sump 0
