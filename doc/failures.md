@@ -231,3 +231,8 @@ Fix: the hanging rows start 12.2 um from the axis, where the wider input pair an
 Symptom: with the first integrator's pattern (AABB AABB AABB ABB in each half), OTA2's input pair printed 1.78 um between its two centroids, against 0.14 um in the first integrator.
 Cause: each half holds 7 finger pairs of one device and 8 of the other, and the mirror image supplies the rest. The distance therefore moves by 0.13 um for each micrometre that the half stands nearer the axis, and OTA2's hanging rows start 12 um nearer than OTA1's.
 Fix: the pattern is a parameter of the shared OTA cells. OTA2 takes ABBA AABB AABB ABB, which gives 0.33 um at 14.7 um from the axis and 0.00 um at 12.2 um, where its rows now start.
+
+## First integrator's cmfb junctions missing on the drawn block
+Symptom: the benches on the drawn first integrator carried the rest of the p-well junction on the summing nodes, the Cref1 channels and the Ao channels (int1_wells_drawn), but none on the CMFB's sense node and refresh channels, where the schematic's cmfb wrapper had carried 50 fF and 25 fF a side.
+Cause: the drawn block takes cmfb_core, whose units sit in their own islands like the array's, and the bench-side junction cell was written for the array nets alone.
+Fix: int1_wells_drawn adds 33 fF on the sense node and 17 fF on each refresh channel, 25 fF a unit less Magic's 8.4 fF, as int2_wells_drawn does for the second integrator. The charge gain at tt read 0.426% with it against 0.421% without, both with the drawn second integrator as the load.
