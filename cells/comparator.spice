@@ -14,8 +14,6 @@ Xpb y b mid vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.487 ad=0.487 ps=3.94 
 Xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 * same as xna
 Xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-* estimated wire load
-Cmid mid vss 1f
 .ends comparator_nor
 
 .subckt comparator inp inn clk outp outn vdd vss
@@ -25,10 +23,13 @@ Cmid mid vss 1f
 Xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * input pair
-* small gates keep the kickback into the integrator's 4 pf low
-Xin1 dp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* small gates keep the kickback into the integrator's 4 pf low. Each device is two fingers of w=1, one in
+* either half of the common-centroid layout, so the schematic uses the same model bin as the extraction
+Xin1a dp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.3 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Xin1b dp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.3 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * matched to xin1
-Xin2 dn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 as=0.58 ad=0.58 ps=4.58 pd=4.58
+Xin2a dn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.3 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Xin2b dn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.3 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * regenerative latch
 * latch nmos
@@ -59,12 +60,4 @@ xbn on setn vdd vss comparator_inv
 xsp setn outn outp vdd vss comparator_nor
 xsn setp outp outn vdd vss comparator_nor
 
-* estimated wire load
-Ctail tail vss 2f
-Cdp dp vss 1f
-Cdn dn vss 1f
-Cop op vss 2f
-Con on vss 2f
-Csetp setp vss 2f
-Csetn setn vss 2f
 .ends comparator
