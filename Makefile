@@ -28,18 +28,25 @@ synth: $(RTL) tools/synth.tcl | build/synth
 	$(YOSYS) -q -l build/synth/yosys.log -c tools/synth.tcl
 	@grep -E "cells|sky130_fd_sc_hd__" build/synth/stat.txt
 
-# drawn first integrator; klayout.db comes with $(PYTHON_EXE)
-layout: build/gds/integrator1.gds
+# drawn blocks; klayout.db comes with $(PYTHON_EXE)
+layout: build/gds/integrator1.gds build/gds/comparator.gds
 
 build/gds/integrator1.gds: layout/integrator1.py layout/shared.py cells/integrator1.spice | build/gds
 	$(PYTHON_EXE) layout/integrator1.py $@
 
-# Magic's netlist of the drawn block, then one instance for each set of parallel devices
-extract: build/extracted/integrator1_merged.spice
+build/gds/comparator.gds: layout/comparator.py layout/shared.py cells/comparator.spice | build/gds
+	$(PYTHON_EXE) layout/comparator.py $@
+
+# Magic's netlist of each drawn block, then one instance for each set of parallel devices
+extract: build/extracted/integrator1_merged.spice build/extracted/comparator_merged.spice
 
 build/extracted/integrator1_merged.spice: build/gds/integrator1.gds tools/merge_parallel.py layout/extract.toml
 	signoff extract layout/extract.toml integrator1
 	python3 tools/merge_parallel.py build/extracted/integrator1.spice $@
+
+build/extracted/comparator_merged.spice: build/gds/comparator.gds tools/merge_parallel.py layout/extract.toml
+	signoff extract layout/extract.toml comparator
+	python3 tools/merge_parallel.py build/extracted/comparator.spice $@
 
 # the phase generator through OpenROAD-flow-scripts; flow/run.sh starts from an empty build/flow
 FLOW_SOURCES = flow/run.sh flow/config.mk flow/constraint.sdc flow/post_cts.tcl flow/corner_report.tcl
