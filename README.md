@@ -36,7 +36,7 @@ Two commands do the set-up on a fresh machine:
 | Folder | Contents |
 |---|---|
 | cells/ | one block a file: ota and cmfb (each a core cell of devices and a wrapper with wire loads), bias, tgate, gatecap, one array cell for each of Am1, Ao, Cref1, Am2 and Cref2, cmhold, integrator1, integrator2, comparator, clockdrv, electrode, and the top level orpine |
-| layout/ | integrator1.py, the klayout.db script of the drawn first integrator, and plot.py, which draws doc/integrator1_layout.png |
+| layout/ | shared.py, the layout primitives, integrator1.py and comparator.py, the klayout.db scripts of the drawn first integrator and comparator, and plot.py, which draws doc/integrator1_layout.png |
 | rtl/ | phasegen.sv, the phase generator |
 | benches/ | ngspice decks, the sensor model (sensor.inc) and its constants (sensor_params.spice), the d_cosim wrapper of the phase generator |
 | tools/ | measurement scripts that the benches run after ngspice, symmetry.py (the pair imbalance of the extraction), merge_parallel.py (one instance for each set of parallel devices of the extraction), the Yosys script, the logic bench wrapper, plots.py (the datasheet's curves) |
@@ -45,7 +45,7 @@ Two commands do the set-up on a fresh machine:
 | records/ | orpine.toml, the records too long for CI that `make linearity`, `make spectrum` and `make overload` run (doc/records.md) |
 | tests/ | pytest cases of the measurement scripts, symmetry.py and merge_parallel.py (inputs in tests/cases/), the phase generator testbench, and the planted faults in tests/faults/ |
 | crossings/ | orpine.toml, the crossing corners that `make crossings` runs outside CI (doc/crossings.md) |
-| signoff/ | orpine.toml (the whole IP, kind models), integrator1.toml (the drawn first integrator, kind analog), crossings.toml (the OTA rows at the two crossings where their benches once stopped), the locked limits and the pending list |
+| signoff/ | orpine.toml (the whole IP, kind models), integrator1.toml and comparator.toml (the drawn first integrator and comparator, kind analog), crossings.toml (the OTA rows at the two crossings where their benches once stopped), the locked limits and the pending list |
 
 ## Drawn first integrator
 
@@ -66,6 +66,23 @@ signoff/orpine.toml simulates the loop and every row that uses integrator1 on th
 The symmetry bench (tools/symmetry.py, a command bench of signoff/integrator1.toml) reads the extracted capacitances, compares every coupling of a net of a differential pair with the coupling of its mirror image, and prints the largest difference, which a project row holds to 5 fF.
 
 The planted layout fault (tests/faults/int1_am1_gate_wrong_output.patch) takes the gate of the Am1 units of the sump half from the outp track, so that half of each Am1 array sits on the wrong output. LVS refuses it. A slip in the drawn half is mirrored into the other half, so a fault that moves a single unit would keep both arrays at 56 units and pass LVS.
+
+## Drawn comparator
+
+The comparator is drawn by layout/comparator.py, which `make layout` runs with $PYTHON_EXE. It writes build/gds/comparator.gds, 58.4 x 45.3 um, with an area of 2,646 um² as signoff reports it. The StrongARM latch is resolved by a charge difference of a few tenths of a femtofarad, so the layout is built for mirror symmetry first. The script places each cell of the left half and its mirror image about the block's vertical axis, and every net of a pair (op and on, dp and dn, inp and inn, setp and setn, outp and outn) is exchanged for its partner in the right half. The tail alone stands on the axis.
+
+The input pair is a cross-coupled quad of single fingers of w=1, so cells/comparator.spice gives each input device as two fingers (xin1a and xin1b, xin2a and xin2b). Each finger has a dummy at either end whose gate and sides share one net, which LVS drops. The latch, precharge, buffer and NOR devices keep the schematic's single fingers, and every strip has a body tap at either end. Two nmos rows lie below a met3 channel and the pmos row above it, under one n-well.
+
+Each half has its own channel tracks, reflected with the nets exchanged. The two nets of each pair that serves both halves (inp and inn, dp and dn, op and on, outp and outn) lie on neighbouring tracks and change places at the axis, one on a met2 jog and its partner over it on met4. The crossings stand three empty tracks apart, and every stub but the tail's stays 1.5 um clear of them. The clock's stubs stand farthest from the axis, because next to the crossings they coupled unequally into the two nets of each pair. The total extracted capacitance of each net of a pair is within 0.03 fF of its partner's, and a scan of the bench's input level put the offset between 0.2 mV and 0.5 mV at tt, ss_cold and ff_hot.
+
+signoff/comparator.toml checks the block: DRC in KLayout and in Magic, LVS against cells/comparator.spice, and the two comparator rows at tt, ss_cold and ff_hot on the merged extraction (`make extract`, 33 devices as 26 instances). The schematic no longer carries estimated wire loads. signoff judges both rows on the extraction, with no schematic item, and notes "decks with kit devices that are in no layout: comparator (4)". The run (`signoff run signoff/comparator.toml -j 2`) ended SIGNOFF PASS:
+
+| Row | Limit | Schematic, tt | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| Wrong bits at +1 mV and -1 mV | 0 | 0 | 0 | 0 | 0 |
+| Decision time | 500 ns | 0.70 ns | 2.44 ns | 4.75 ns | 1.82 ns |
+
+The schematic figure is that of `signoff sim signoff/orpine.toml comparator --corner tt` with the schematic's earlier wire loads. The extracted latch nodes carry about 25 fF of wiring, against the 2 fF estimated, which slows the decision. signoff/orpine.toml still simulates the comparator's schematic.
 
 ## Loop model
 

@@ -221,3 +221,13 @@ Fix: none in this round. A clip at the rails takes the arrays' gate-to-channel v
 Symptom: the clean-clone `.ci/run` of commit 990c1e8 on a machine of 8 cores at 2.0 GHz took 98 minutes (5,876 s) and 410 CPU-minutes, against 98 CPU-minutes for the same run on the machine of the commit 669bead run. Alone on this machine, `make loop` took 27 minutes where it had taken 7.9. Scaled from the 2-core run of commit 669bead by that factor of 3.4, `.ci/run` on 2 cores of this machine would take about 170 minutes, beyond CI's 120.
 Cause: the simulations cost 3.4 times as long a thread on this machine, and most of CI's time is spent in three decks of the whole first integrator with its clock drivers and second integrator: the loop (three corners), the offset bench (30 samples of 9 frames) and the charge-gain deck (run by the chargegain bench, by integrator1.toml and by the model's and the loop's block simulations). `.ci/run` also ran `make loop` before `signoff run`, which runs the same bench again.
 Fix: `.ci/run` leaves the loop at tt to `signoff run`. The offset bench reads one pair of frames (4, 5) after the pair that carries the reset injection, and calibrates Am1 in frame 6 against frame 4, in 7 frames where it ran 9: three samples at tt read -0.2125% to -0.0964% against -0.2176% to -0.0948% over two pairs, a bound of -0.348% against -0.357%, in 36% less CPU time. The offset and charge-gain decks run at a 40 ns step ceiling in place of 10 ns: the charge gain read 0.445% at tt as before with a third fewer time points and 22% less time, and three offset samples moved by at most 0.001 points. A loop run at tt with a 100 ns ceiling in place of 40 ns saved only 5% of its Newton iterations and changed its bit pattern, so the loop deck keeps 40 ns.
+
+## Drawn comparator decided every bit as a one
+Symptom: on the first extraction of the drawn comparator the bench read bit 1 in every frame at tt, and the decision flipped only beyond about 6 mV of differential input.
+Cause: the halves were mirror images, but every net had one met3 track across the whole block, and the input pair was reflected without exchanging its nets. The latch nodes and the input pair's drains then differed by 0.9 fF and 1.3 fF of wiring, and a StrongARM whose latch nodes carry about 25 fF resolves 1 mV against roughly 0.1 fF of imbalance.
+Fix: each half has its own tracks, reflected with each pair's nets exchanged, and the two nets of each pair that serves both halves change places at the axis. The input pair is a cross-coupled quad of single fingers, so it also mirrors with its nets exchanged. The totals of op and on and of dp and dn then agreed within 0.03 fF.
+
+## Clock stub beside the crossings
+Symptom: with the mirrored tracks the drawn comparator still read 0 in every frame at tt, an offset between 1 mV and 2 mV, and the decision came back when the clock's couplings alone were averaged with their mirror images in the netlist.
+Cause: the pmos row's clock stubs stood next to the crossings at the axis, where the met2 jog of each pair's lower net lies on one side only. The clock coupled 0.05 fF more into inp, dp, op and outp than into their partners.
+Fix: the clock stubs take the place farthest from the axis, every other stub keeps 1.5 um clear of the crossings, and the crossings stand three empty tracks apart. The totals of each pair agree within 0.03 fF, and the offset at tt lies between 0.2 mV and 0.5 mV.
