@@ -223,8 +223,8 @@ Cause: the simulations cost 3.4 times as long a thread on this machine, and most
 Fix: `.ci/run` leaves the loop at tt to `signoff run`. The offset bench reads one pair of frames (4, 5) after the pair that carries the reset injection, and calibrates Am1 in frame 6 against frame 4, in 7 frames where it ran 9: three samples at tt read -0.2125% to -0.0964% against -0.2176% to -0.0948% over two pairs, a bound of -0.348% against -0.357%, in 36% less CPU time. The offset and charge-gain decks run at a 40 ns step ceiling in place of 10 ns: the charge gain read 0.445% at tt as before with a third fewer time points and 22% less time, and three offset samples moved by at most 0.001 points. A loop run at tt with a 100 ns ceiling in place of 40 ns saved only 5% of its Newton iterations and changed its bit pattern, so the loop deck keeps 40 ns.
 
 ## Drawn comparator decided every bit as a one
-Symptom: on the first extraction of the drawn comparator the bench read bit 1 in every frame at tt, and the decision flipped only beyond about 6 mV of differential input.
-Cause: the halves were mirror images, but every net had one met3 track across the whole block, and the input pair was reflected without exchanging its nets. The latch nodes and the input pair's drains then differed by 0.9 fF and 1.3 fF of wiring, and a StrongARM whose latch nodes carry about 25 fF resolves 1 mV against roughly 0.1 fF of imbalance.
+Symptom: on the first extraction of the drawn comparator the bench read bit 1 in every frame at tt. Scaled inputs put the offset between 6 mV and 12 mV.
+Cause: the halves were mirror images, but every net had one met3 track across the whole block, and the input pair was reflected without exchanging its nets. The latch nodes and the input pair's drains then differed by 0.9 fF and 1.3 fF of wiring, which on these figures is about 5 mV of offset for each femtofarad.
 Fix: each half has its own tracks, reflected with each pair's nets exchanged, and the two nets of each pair that serves both halves change places at the axis. The input pair is a cross-coupled quad of single fingers, so it also mirrors with its nets exchanged. The totals of op and on and of dp and dn then agreed within 0.03 fF.
 
 ## Clock stub beside the crossings
