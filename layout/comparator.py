@@ -18,6 +18,8 @@ def partner(net):
     return PARTNER.get(net, net)
 
 
+# strips and taps
+
 def ptap(width):
     return {"kind": "ptap", "net": "vss", "w": width}
 
@@ -114,9 +116,8 @@ rect(top, "nwell", min(box.left for box in wells), min(box.bottom for box in wel
      max(box.top for box in wells))
 
 
-# stubs: one met2 stub a net and cell from its farthest strap to its track, with a via on each strap of the
-# net it passes. Every left stub has its mirror image, on the partner net, at the same height. A place is
-# shared only by stubs whose spans stay apart
+# stubs: one a net and cell, from its farthest strap to its track with a via on each strap of the net, and
+# its mirror image on the partner net. A place is shared only by stubs whose spans stay apart
 
 occupied = {}
 
@@ -214,9 +215,11 @@ def cross(lower, upper):
         rect(top, "via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
 
 
+# crossings at the axis
 for index in CROSSING:
     cross(BASE + (index - 1) * TRACK, BASE + index * TRACK)
 
+# ports on their tracks
 with open(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "cells", "comparator.spice")) as schematic:
     PORTS = next(line for line in schematic if line.startswith(".subckt comparator ")).split()[2:]
 for port in PORTS:
