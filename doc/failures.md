@@ -236,3 +236,13 @@ Fix: the pattern is a parameter of the shared OTA cells. OTA2 takes ABBA AABB AA
 Symptom: the benches on the drawn first integrator carried the rest of the p-well junction on the summing nodes, the Cref1 channels and the Ao channels (int1_wells_drawn), but none on the CMFB's sense node and refresh channels, where the schematic's cmfb wrapper had carried 50 fF and 25 fF a side.
 Cause: the drawn block takes cmfb_core, whose units sit in their own islands like the array's, and the bench-side junction cell was written for the array nets alone.
 Fix: int1_wells_drawn adds 33 fF on the sense node and 17 fF on each refresh channel, 25 fF a unit less Magic's 8.4 fF, as int2_wells_drawn does for the second integrator. The charge gain at tt read 0.426% with it against 0.421% without, both with the drawn second integrator as the load.
+
+## Drawn comparator decided every bit as a one
+Symptom: on the first extraction of the drawn comparator the bench read bit 1 in every frame at tt. Scaled inputs put the offset between 6 mV and 12 mV.
+Cause: the halves were mirror images, but every net had one met3 track across the whole block, and the input pair was reflected without exchanging its nets. The latch nodes and the input pair's drains then differed by 0.9 fF and 1.3 fF of wiring, which on these figures is about 5 mV of offset for each femtofarad.
+Fix: each half has its own tracks, reflected with each pair's nets exchanged, and the two nets of each pair that serves both halves change places at the axis. The input pair is a cross-coupled quad of single fingers, so it also mirrors with its nets exchanged. The totals of op and on and of dp and dn then agreed within 0.03 fF.
+
+## Clock stub beside the crossings
+Symptom: with the mirrored tracks the drawn comparator still read 0 in every frame at tt, an offset between 1 mV and 2 mV, and the decision came back when the clock's couplings alone were averaged with their mirror images in the netlist.
+Cause: the pmos row's clock stubs stood next to the crossings at the axis, where the met2 jog of each pair's lower net lies on one side only. The clock coupled 0.05 fF more into inp, dp, op and outp than into their partners.
+Fix: the clock stubs take the place farthest from the axis, every other stub keeps 1.5 um clear of the crossings, and the crossings stand three empty tracks apart. The totals of each pair agree within 0.03 fF, and the offset at tt lies between 0.2 mV and 0.5 mV.
