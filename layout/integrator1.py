@@ -1,8 +1,8 @@
 import sys
 
-from shared import (CMFB_SWITCHES, COLUMN, NTAP, PITCH, PTAP, SENSE, SENSE_LEGEND, SENSE_TRACKS, TGATE, array, axis_column,
-                    centroid_offset, cmfb_parts, device, fingers, height, layout, mirror, moments, ota_parts, place, rect,
-                    switch_row, write)
+from shared import (CMFB_SWITCHES, COLUMN, NTAP, PITCH, PTAP, SENSE, SENSE_LEGEND, SENSE_TRACKS, TGATE, array,
+                    axis_column, centroid_offset, cmfb_parts, device, fingers, fold_quad, hanging_rows, height, layout,
+                    mirror, moments, ota_parts, place, rect, switch_row, switch_rows, write)
 
 OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/integrator1.gds"
 
@@ -153,26 +153,14 @@ rows = [
      AXIS_PARTS["hold_store"]),
     ([], REST),
 ]
-edge, row_edges, inner = 0.0, [], []
-for left_parts, axis_part in rows:
-    place(top, axis_part, -axis_part["width"] / 2, edge - axis_part["top"], {}, True, axis_terminals)
-    x = -max(ZONE + 0.7, axis_part["width"] / 2 + 3.0)
-    for part, nets in left_parts:
-        x -= part["width"]
-        place(half, part, x, edge - part["top"], nets, True, left_terminals)
-        x -= 1.5
-    row_edges.append(edge)
-    inner.append(x)
-    edge -= max([height(part) for part, _ in left_parts] + [height(axis_part)]) + 2.0
+edge, row_edges, inner = hanging_rows(top, half, rows, lambda axis: -max(ZONE + 0.7, axis["width"] / 2 + 3.0), left_terminals,
+                                     axis_terminals)
 
 # the switches whose nets map to themselves hang in a last row about the axis, where their stubs cross only the
 # self-mapped parts above
 switch_row(top, AXIS_SWITCHES, -(len(AXIS_SWITCHES) * (TGATE["width"] + 1.5) - 1.5) / 2, edge - TGATE["top"], True, axis_terminals)
 
-sink = OTA["fold_sink"]
-fold_x = min(inner[1], inner[2]) - sink["width"]
-for index, net in ((1, "foldp"), (2, "foldn")):
-    place(half, sink, fold_x, row_edges[index] - sink["top"], {"fold": net}, True, left_terminals)
+fold_quad(half, OTA["fold_sink"], row_edges, inner, left_terminals)
 
 
 # upper region of the left half: the main array against the axis, the sense array and the switches outside it
@@ -190,11 +178,7 @@ left_terminals.extend(one | {"upper": True} for one in ends)
 
 # switches of one phase side by side, so that they share straps, in two rows that end 8 um from the sense array's
 # deep n-well, which needs 4.5 um to their n-wells
-switches = sorted(HALF_SWITCHES, key=lambda one: (one[4], one[2], one[0]))
-middle = (len(switches) + 1) // 2
-pitch = TGATE["width"] + 1.5
-for group, right, y in ((switches[:middle], sense_well[0] - 8.0, 1.0), (switches[middle:], sense_well[0] - 8.0 - pitch / 2, 3.0 + height(TGATE))):
-    switch_row(upper_half, group, right - len(group) * pitch + 1.5, y - TGATE["bottom"], False, left_terminals)
+switch_rows(upper_half, HALF_SWITCHES, sense_well[0] - 8.0, left_terminals)
 
 
 # stubs, channel and ports. Clocks run in the lowest band; the summing nodes, the mass and the nodes that only a

@@ -1,7 +1,7 @@
 import sys
 
-from shared import (CMFB_SWITCHES, COLUMN, TGATE, array, axis_column, centroid_offset, cmfb_parts, height, layout, mirror, moments,
-                    ota_parts, place, switch_row, write)
+from shared import (CMFB_SWITCHES, COLUMN, array, axis_column, centroid_offset, cmfb_parts, fold_quad, hanging_rows,
+                    height, layout, mirror, moments, ota_parts, place, switch_rows, write)
 
 OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/integrator2.gds"
 
@@ -76,23 +76,9 @@ rows = [
     ([(CMFB["tail"], {}), (CMFB["pair"], {}), (OTA["ncascode"], {"s": "foldp", "d": "outp", "g": "vbnc"}),
       (OTA["pcascode"], {"s": "topp", "d": "outp", "g": "vbpc"}), (OTA["cm_sink"], {})], None),
 ]
-edge, row_edges, inner = 0.0, [], []
-for left_parts, axis_part in rows:
-    x = -INNER
-    if axis_part:
-        place(top, axis_part, -axis_part["width"] / 2, edge - axis_part["top"], {}, True, axis_terminals)
-    for part, nets in left_parts:
-        x -= part["width"]
-        place(half, part, x, edge - part["top"], nets, True, left_terminals)
-        x -= 1.5
-    row_edges.append(edge)
-    inner.append(x)
-    edge -= max(height(part) for part, _ in left_parts + ([(axis_part, {})] if axis_part else [])) + 2.0
+edge, row_edges, inner = hanging_rows(top, half, rows, lambda axis: -INNER, left_terminals, axis_terminals)
 
-sink = OTA["fold_sink"]
-fold_x = min(inner[1], inner[2]) - sink["width"]
-for index, net in ((1, "foldp"), (2, "foldn")):
-    place(half, sink, fold_x, row_edges[index] - sink["top"], {"fold": net}, True, left_terminals)
+fold_quad(half, OTA["fold_sink"], row_edges, inner, left_terminals)
 
 
 # upper region of the left half: the main array against the axis, the switches outside it
@@ -104,11 +90,7 @@ ends, main_well = array(upper_half, main_x0, ARRAY_Y, MAIN, MAIN_LEGEND, MAIN_TR
 left_terminals.extend(one | {"upper": True} for one in ends)
 
 # switches of one phase side by side, in two rows that end 8 um from the array's deep n-well
-switches = sorted(HALF_SWITCHES, key=lambda one: (one[4], one[2], one[0]))
-middle = (len(switches) + 1) // 2
-pitch = TGATE["width"] + 1.5
-for group, right, y in ((switches[:middle], main_well[0] - 8.0, 1.0), (switches[middle:], main_well[0] - 8.0 - pitch / 2, 3.0 + height(TGATE))):
-    switch_row(upper_half, group, right - len(group) * pitch + 1.5, y - TGATE["bottom"], False, left_terminals)
+switch_rows(upper_half, HALF_SWITCHES, main_well[0] - 8.0, left_terminals)
 
 
 # stubs, channel and ports; clocks in the lowest band, quiet tracks for the summing nodes and the cmfb's sense node

@@ -357,6 +357,42 @@ def switch_row(target, switches, x, y, up, terminals):
         x += TGATE["width"] + 1.5
 
 
+def hanging_rows(top, half, rows, start, left_terminals, axis_terminals):
+    """rows below the channel: left parts from the inner edge that start(axis part) gives outwards, the axis part of
+    each row centred on the axis; returns the top edge and the outer end of each row"""
+    edge, row_edges, inner = 0.0, [], []
+    for left_parts, axis_part in rows:
+        x = start(axis_part)
+        if axis_part:
+            place(top, axis_part, -axis_part["width"] / 2, edge - axis_part["top"], {}, True, axis_terminals)
+        for part, nets in left_parts:
+            x -= part["width"]
+            place(half, part, x, edge - part["top"], nets, True, left_terminals)
+            x -= 1.5
+        row_edges.append(edge)
+        inner.append(x)
+        edge -= max([height(part) for part, _ in left_parts] + ([height(axis_part)] if axis_part else [])) + 2.0
+    return edge, row_edges, inner
+
+
+def fold_quad(half, sink, row_edges, inner, terminals):
+    """one fold sink of each side a half in rows 2 and 3 at one x, so that with the mirror image the four make a
+    cross-coupled quad"""
+    x = min(inner[1], inner[2]) - sink["width"]
+    for index, net in ((1, "foldp"), (2, "foldn")):
+        place(half, sink, x, row_edges[index] - sink["top"], {"fold": net}, True, terminals)
+
+
+def switch_rows(target, switches, right, terminals):
+    """the switches sorted by supply and phase, so that one phase's stand side by side and share straps, in two rows
+    whose right ends stand at right"""
+    switches = sorted(switches, key=lambda one: (one[4], one[2], one[0]))
+    middle = (len(switches) + 1) // 2
+    pitch = TGATE["width"] + 1.5
+    for group, end, y in ((switches[:middle], right, 1.0), (switches[middle:], right - pitch / 2, 3.0 + height(TGATE))):
+        switch_row(target, group, end - len(group) * pitch + 1.5, y - TGATE["bottom"], False, terminals)
+
+
 def axis_column(target, y0, count, terminals):
     """dummies on the axis, tied to vss through a track on either side of it"""
     for r in range(count):
