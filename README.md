@@ -24,12 +24,12 @@ Two commands do the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make loop` | builds the phase generator for d_cosim, the layouts of both integrators and their extractions, and runs the whole loop at the typical corner from the model's state (`signoff sim signoff/orpine.toml loop --corner tt`) |
+| `make loop` | builds the phase generator for d_cosim, the layouts of the three drawn blocks and their extractions, and runs the whole loop at the typical corner from the model's state (`signoff sim signoff/orpine.toml loop --corner tt`) |
 | `make test` | installs the Python packages of requirements.txt, runs the tests of the measurement scripts, the model and the plot script (pytest) and the phase generator's self-checking testbench in Icarus |
 
 `make loop` passes when the loop has run and printed its figures. `signoff sim` also judges the loop's rows and exits non-zero on any that misses, and the verdicts are those of `signoff run`.
 
-`.ci/run` installs what it needs, builds everything (`make all`: the phase generator, its synthesis, the layouts of both integrators and their extractions, and the phase generator's layout through OpenROAD-flow-scripts), runs `make test`, runs `signoff run` on every configuration in signoff/ and prints signoff/pending. It does not run `make loop` on its own, since `signoff run` runs the same loop bench at every corner, the typical one among them.
+`.ci/run` installs what it needs, builds everything (`make all`: the phase generator, its synthesis, the layouts of the three drawn blocks and their extractions, and the phase generator's layout through OpenROAD-flow-scripts), runs `make test`, runs `signoff run` on every configuration in signoff/ and prints signoff/pending. It does not run `make loop` on its own, since `signoff run` runs the same loop bench at every corner, the typical one among them.
 
 ## Files
 
@@ -47,21 +47,47 @@ Two commands do the set-up on a fresh machine:
 | crossings/ | orpine.toml, the crossing corners that `make crossings` runs outside CI (doc/crossings.md) |
 | signoff/ | orpine.toml (the whole IP, kind models), integrator1.toml, integrator2.toml and comparator.toml (the drawn blocks, kind analog), crossings.toml (the OTA rows at the two crossings where their benches once stopped), the locked limits and the pending list |
 
-## Drawn first integrator
+## Drawn blocks
 
-The first integrator is drawn by layout/integrator1.py, one klayout.db script that `make layout` runs with $PYTHON_EXE. It writes build/gds/integrator1.gds, 480.0 x 291.7 um, with an area of 140,021 um² as signoff reports it. The script draws the left half and places its mirror image about the block's vertical axis, with each net of a differential pair exchanged for its partner (sump and sumn, outp and outn, and so on), so that every bus of a pair has the same neighbours, crossings and length as its partner.
+Three blocks are drawn, each by its own klayout.db script in layout/ that `make layout` runs with $PYTHON_EXE. The cells that more than one block places are drawn once in layout/shared.py: the drawing primitives, the gate-capacitor unit and its array with the dummy ring and the n-well ties, the transmission gate, the halves of the OTA core and the CMFB core, the switch rows, the hanging rows of devices, the axis column and the mirror-and-exchange step (stub grid, crossings, channel and port labels). Each script draws the left half of its block and places the mirror image about the block's vertical axis with each net of a differential pair exchanged for its partner. `make extract` extracts each block, capacitance only, with `signoff extract` and folds each set of parallel units or fingers of equal size into one instance with m and mult (tools/merge_parallel.py). Every bench that holds a drawn block simulates its merged extraction and reaches it through its ports and the nets at its own level.
+
+| Block | Script | Size | Area | Devices, extracted and merged | Configuration |
+|---|---|---|---|---|---|
+| integrator1 | layout/integrator1.py | 480.0 x 291.7 um | 140,021 um² | 589 into 178 | signoff/integrator1.toml |
+| integrator2 | layout/integrator2.py | 221.7 x 198.8 um | 44,076 um² | 261 into 109 | signoff/integrator2.toml |
+| comparator | layout/comparator.py | 58.4 x 45.3 um | 2,646 um² | 33 into 26 | signoff/comparator.toml |
+
+The areas are those that signoff reports. The pictures are drawn by layout/plot.py (`klayout -zz -r layout/plot.py -rd block=NAME`).
+
+![integrator1 layout](doc/integrator1_layout.png)
+
+![integrator2 layout](doc/integrator2_layout.png)
+
+![comparator layout](doc/comparator_layout.png)
+
+The clock drivers, the bias and the electrode drivers are not drawn yet, and the top level (cells/orpine.spice) keeps its estimated wire loads on the nets between blocks. The OTA and hold benches break their loops inside the OTA and CMFB cells, so they stay on the schematic cells (ota, cmfb and the arrays), and their figures are marked schematic.
+
+### First integrator
+
+The first integrator is drawn by layout/integrator1.py. It writes build/gds/integrator1.gds, 480.0 x 291.7 um, with an area of 140,021 um² as signoff reports it. The script draws the left half and places its mirror image about the block's vertical axis, with each net of a differential pair exchanged for its partner (sump and sumn, outp and outn, and so on), so that every bus of a pair has the same neighbours, crossings and length as its partner.
 
 The main array holds Am1, Ao, Cref1 and the hold units of both halves in 11 rows of 14 active columns, seven on either side of the axis. A ring of dummy units surrounds them, a dummy column stands on either side of the axis, and a column of symmetric dummy units stands on it. The units of each pair have equal first moments about the axis, so the pattern is mirror-symmetric and each pair of halves shares one centroid. The three columns next to the axis on either side hold Am1 units alone, which leaves room on the stub grid for the devices below them. Each plate net has its own p-well island in one deep n-well.
 
 Each matched device pair of OTA1 is split between the halves, one half of each device on either side. The input pair and the top sources are interdigitated within each half, the fold sinks form a cross-coupled quad over two rows, and the hold's sense pair lies in strips of eight fingers between body taps. The script prints the distance between the centroids of the two devices of each split gate pair over both halves: 0.14 um for the input pair (AABB AABB AABB ABB in each half) and zero for the hold's sense pair. The top sources and the fold sinks have one centroid by construction. The devices whose nets map to themselves are drawn as two mirrored halves where they can be split. The four that cannot (the CMFB loads, the hold's cascode and store, and its resistor chain) and the four switches whose nets map to themselves stand in a middle column of the hanging rows that holds nothing else.
 
-Nets run on straight met3 buses in one channel. Nets that map to themselves run through the axis, and each of the eight pairs whose two nets both appear in each half crosses over in a 28 um zone about the axis, one net on met2 and its partner on met4. Clocks run in the channel's lowest band. The summing nodes, the mass and the nodes held by capacitors alone (the CMFB sense node, the hold node and the hold's store) run on tracks with an empty track on either side. doc/integrator1_layout.png shows the drawn block (layout/plot.py, `klayout -zz -r layout/plot.py`).
+Nets run on straight met3 buses in one channel. Nets that map to themselves run through the axis, and each of the eight pairs whose two nets both appear in each half crosses over in a 28 um zone about the axis, one net on met2 and its partner on met4. Clocks run in the channel's lowest band. The summing nodes, the mass and the nodes held by capacitors alone (the CMFB sense node, the hold node and the hold's store) run on tracks with an empty track on either side.
 
-![integrator1 layout](doc/integrator1_layout.png)
+signoff/integrator1.toml checks the block: DRC in KLayout and in Magic, LVS against cells/integrator1.spice, and a capacitance-only extraction. The drawn block's schematic carries no wire loads and no well junctions, because LVS refuses ideal capacitors. Magic's extraction carries the p-well to deep n-well junction of each island by its area, 8.4 fF a unit (519 fF on each summing node). The kit's diode gives 25 fF a unit at the 1.6 V reverse bias, so the benches that use the drawn block add the rest outside the cell (int1_wells_drawn in benches/int1_wells.inc), and the benches that build OTA1's load from the array cells add the whole 25 fF a unit (int1_wells).
 
-## Drawn second integrator
+signoff/orpine.toml simulates the loop and every row that uses integrator1 on the extraction. `make extract` writes Magic's netlist with `signoff extract` and folds each set of parallel units or fingers of equal size into one instance with m and mult (589 devices into 178, tools/merge_parallel.py). On the layout before the mirror-image routing, five loop frames on the merged and the unmerged netlist kept the same bits, with u1 within 6 uV and u2 within 12 uV, and the merged netlist ran 30% faster. signoff/integrator1.toml simulates the same merged netlist. `make extract` runs `signoff extract` on layout/extract.toml, a configuration that lists the drawn block without the merged netlist, because signoff extract refuses a configuration whose extracted netlist does not exist yet; signoff/integrator1.toml includes it and adds the merged netlist.
 
-The second integrator is drawn by layout/integrator2.py in the same way as the first. The primitives, the halves of the OTA core and the CMFB core, the switch rows, the axis column and the mirror-and-exchange step (stub grid, crossings, channel and port labels) are in layout/shared.py, which both scripts import. integrator1.py was rewritten over it, and its GDS is the same as before (the XOR of every layer is empty). build/gds/integrator2.gds is 221.7 x 198.8 um, with an area of 44,076 um² as signoff reports it.
+The symmetry bench (tools/symmetry.py, a command bench of signoff/integrator1.toml) reads the extracted capacitances, compares every coupling of a net of a differential pair with the coupling of its mirror image, and prints the largest difference, which a project row holds to 5 fF.
+
+The planted layout fault (tests/faults/int1_am1_gate_wrong_output.patch) takes the gate of the Am1 units of the sump half from the outp track, so that half of each Am1 array sits on the wrong output. LVS refuses it. A slip in the drawn half is mirrored into the other half, so a fault that moves a single unit would keep both arrays at 56 units and pass LVS.
+
+### Second integrator
+
+The second integrator is drawn by layout/integrator2.py in the same way as the first, over the same cells and the same mirror-and-exchange step. build/gds/integrator2.gds is 221.7 x 198.8 um, with an area of 44,076 um² as signoff reports it.
 
 The main array holds Am2, Cref2 and the CMFB's sense and refresh units of both halves in 5 rows of 6 active columns, three on either side of the axis, inside a ring of dummy units and with a column of symmetric dummies on the axis. The Am2 units of each half have equal first moments about the axis, so both Am2 halves share one centroid. Cref2, the sense unit and the refresh unit have one unit a side, and the mirror image places the partner of each unit in the same row at the same distance on the other side of the axis. Their centroids therefore share a row but not a column:
 
@@ -77,19 +103,9 @@ OTA2's devices hang below the channel in three rows, with the CMFB loads alone o
 
 signoff/integrator2.toml checks the block: DRC in KLayout and in Magic, LVS against cells/integrator2.spice, a capacitance-only extraction, a planted LVS fault (tests/faults/int2_am2_gate_wrong_output.patch) and the symmetry row, which reads 1.12 fF against its 5 fF limit. `make extract` folds Magic's 261 devices into 109 instances. The schematic carries no wire loads and no well junctions. Its extraction carries Magic's 8.4 fF a unit, and int2_wells_drawn in benches/int1_wells.inc adds the rest of the kit's 25 fF a unit on the summing nodes, the Cref2 channels and the CMFB's sense and refresh channels. It is placed by benches/int1_fixture.inc and benches/loop.sp. signoff/orpine.toml and signoff/integrator1.toml simulate the merged extraction. With the drawn block as the first integrator's load, the charge-gain bench of signoff/integrator1.toml read 0.421% at tt (`signoff sim signoff/integrator1.toml chargegain --corner tt`). Its other corners, the offset bench and the loop were not rerun on it.
 
-![integrator2 layout](doc/integrator2_layout.png)
+### Comparator
 
-signoff/integrator1.toml checks the block: DRC in KLayout and in Magic, LVS against cells/integrator1.spice, and a capacitance-only extraction. The drawn block's schematic carries no wire loads and no well junctions, because LVS refuses ideal capacitors. Magic's extraction carries the p-well to deep n-well junction of each island by its area, 8.4 fF a unit (519 fF on each summing node). The kit's diode gives 25 fF a unit at the 1.6 V reverse bias, so the benches that use the drawn block add the rest outside the cell (int1_wells_drawn in benches/int1_wells.inc), and the benches that build OTA1's load from the array cells add the whole 25 fF a unit (int1_wells).
-
-signoff/orpine.toml simulates the loop and every row that uses integrator1 on the extraction. `make extract` writes Magic's netlist with `signoff extract` and folds each set of parallel units or fingers of equal size into one instance with m and mult (589 devices into 178, tools/merge_parallel.py). On the layout before the mirror-image routing, five loop frames on the merged and the unmerged netlist kept the same bits, with u1 within 6 uV and u2 within 12 uV, and the merged netlist ran 30% faster. signoff/integrator1.toml simulates the same merged netlist. `make extract` runs `signoff extract` on layout/extract.toml, a configuration that lists the drawn block without the merged netlist, because signoff extract refuses a configuration whose extracted netlist does not exist yet; signoff/integrator1.toml includes it and adds the merged netlist.
-
-The symmetry bench (tools/symmetry.py, a command bench of signoff/integrator1.toml) reads the extracted capacitances, compares every coupling of a net of a differential pair with the coupling of its mirror image, and prints the largest difference, which a project row holds to 5 fF.
-
-The planted layout fault (tests/faults/int1_am1_gate_wrong_output.patch) takes the gate of the Am1 units of the sump half from the outp track, so that half of each Am1 array sits on the wrong output. LVS refuses it. A slip in the drawn half is mirrored into the other half, so a fault that moves a single unit would keep both arrays at 56 units and pass LVS.
-
-## Drawn comparator
-
-The comparator is drawn by layout/comparator.py, which `make layout` runs with $PYTHON_EXE. It writes build/gds/comparator.gds, 58.4 x 45.3 um, with an area of 2,646 um² as signoff reports it. The StrongARM latch is resolved by a charge difference of a few tenths of a femtofarad, so the layout is built for mirror symmetry first. The script places each cell of the left half and its mirror image about the block's vertical axis, and every net of a pair (op and on, dp and dn, inp and inn, setp and setn, outp and outn) is exchanged for its partner in the right half. The tail alone stands on the axis.
+The comparator is drawn by layout/comparator.py. It writes build/gds/comparator.gds, 58.4 x 45.3 um, with an area of 2,646 um² as signoff reports it. The StrongARM latch is resolved by a charge difference of a few tenths of a femtofarad, so the layout is built for mirror symmetry first. The script places each cell of the left half and its mirror image about the block's vertical axis, and every net of a pair (op and on, dp and dn, inp and inn, setp and setn, outp and outn) is exchanged for its partner in the right half. The tail alone stands on the axis.
 
 The input pair is a cross-coupled quad of single fingers of w=1, so cells/comparator.spice gives each input device as two fingers (xin1a and xin1b, xin2a and xin2b). Each finger has a dummy at either end whose gate and sides share one net, which LVS drops. The latch, precharge, buffer and NOR devices keep the schematic's single fingers, and every strip has a body tap at either end. Two nmos rows lie below a met3 channel and the pmos row above it, under one n-well.
 
@@ -102,7 +118,7 @@ signoff/comparator.toml checks the block: DRC in KLayout and in Magic, LVS again
 | Wrong bits at +1 mV and -1 mV | 0 | 0 | 0 | 0 | 0 |
 | Decision time | 500 ns | 0.70 ns | 2.44 ns | 4.75 ns | 1.82 ns |
 
-The schematic figure is that of `signoff sim signoff/orpine.toml comparator --corner tt` with the schematic's earlier wire loads. The extracted latch nodes carry about 25 fF of wiring, against the 2 fF estimated, which slows the decision. signoff/orpine.toml still simulates the comparator's schematic.
+The schematic figure is that of `signoff sim signoff/orpine.toml comparator --corner tt` with the schematic's earlier wire loads. The extracted latch nodes carry about 25 fF of wiring, against the 2 fF estimated, which slows the decision. signoff/orpine.toml and signoff/integrator1.toml simulate the same merged extraction in every bench that holds the comparator.
 
 ## Loop model
 
