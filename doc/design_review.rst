@@ -122,3 +122,43 @@ The plan was checked by hand calculation against the specification before any ci
      - low
      - None within the specification, which draws only the first integrator. Drawing the blocks that its bench holds would clear it.
      - The item charge_gain/schematic of the same run simulates the merged extraction and gates CI.
+   * - R23
+     - The model clips each integrator where its OTA's incremental gain has halved (0.49 V differential at tt), while the transistors go on integrating to the output rails. In the recorded 1.2 FS overload the second integrator reached 1.72 V and the first 0.59 V, and the transistors recovered in 74 frames against the model's 37, so the model's overload and settling figures describe a loop that does not exist.
+     - medium
+     - The model clips at the OTA outputs' rails, with each array's C(V) fitted down to 0 V gate to channel.
+     - Not built yet. The overload record is to be run again, with model and transistors within 20% of each other's recovery frames, and model_overload and model_settle printed again.
+   * - R24
+     - The OTA noise term is the input-referred noise integrated from 1 Hz to 1 kHz only. The OTA's wideband thermal noise is sampled at the end of each transfer, so it is white at the frame rate and folds into band. At tt the first OTA's differential output noise from 1 Hz to 1 GHz is 82 uV rms in the ota1 bench's integration-slot configuration, which by hand estimate is of the order of the mass's kT/C charge a frame.
+     - low
+     - The model adds each OTA's sampled wideband noise from .noise over its whole band, labelled an estimate, beside the in-band term.
+     - Not built yet. The model bench is to print the new term in dBFS at every corner, and the SNDR rows again with it.
+   * - R25
+     - Once clockdrv has its layout key, signoff simulates its flat extraction, which defines only the clockdrv subcircuit. The fixture of the charge-gain and offset benches, the clockdrv, comparator and electrode benches and the model's comparator deck called its inner cells (clk_early, clk_late, clockdrv_inv, clockdrv_invout, clockdrv_invmid), which then no longer exist.
+     - high
+     - The bench-side driver stages are copies under names of their own in one bench include, and the clockdrv bench drives the clockdrv cell through its ports.
+     - benches/drivers.inc holds the benches' own copies (tb_early, tb_late, tb_inv and the rest), which the fixture of the charge-gain and offset benches, the comparator, electrode and Qref2 benches and the model's comparator deck use. The clockdrv bench drives the clockdrv cell through its ports. At tt on the schematic the comparator, electrode, charge-gain and nominal offset benches and the model's comparator offset read the same figures before and after. The clockdrv bench read 2.35 ns and 4.09 ns against 2.31 ns and 3.94 ns, because it now loads each line with the switches that it drives and reads d1l through the cell's own inverter, and the planted delay-cell fault still fails clock_break_before_make. Every bench of RUNNAME runs with the three drawn blocks from their extractions.
+   * - R26
+     - The gate-bias probes of the charge-gain, offset and loop benches named xint2.xcmfb.sense and its four neighbours. A flat extraction renames x1/n to x1_n, so those names would become floating nodes that only the probe reads, with least_vgc_v near 0 V.
+     - high
+     - integrator2 is built from ota_core and cmfb_core with its CMFB nets at its own level, as integrator1 is, and the probes name xint2.sense and its neighbours. The OTA benches, which break their loops inside the cells, stay on the schematic cells.
+     - The charge-gain, offset and loop benches print least_vgc_v on the drawn second integrator at every corner (rows gate_bias_span, gate_bias_offset and gate_bias_loop, RUNNAME): R26FIG.
+   * - R27
+     - The clean-clone run already took 223 CPU-minutes on the slower machine of the earlier runs, about 115 minutes on 2 cores against CI's 120, and each drawn block adds DRC in two tools, LVS, extraction and larger netlists in every bench.
+     - high
+     - CI uses no more CPU-minutes than the main before the drawn blocks on the same machine. A block's rows move to its own configuration instead of running twice, and savings come from work that measures nothing.
+     - Two clean-clone runs of .ci/run, one after the other on one machine (README, Simulation time): R27FIG.
+   * - R28
+     - +1 FS at 2^19 does not fit a 20-bit two's complement word, whose largest value is 524,287. The 1.2 FS overload runs 1000 frames of ones, longer than the filter's history, so the word wraps to -524,288, and a Python copy that wraps the same way passes a bit-exact bench.
+     - high
+     - The decimation filter saturates at +-(2^19 - 1) in the RTL and in its Python copy.
+     - Not built yet. An all-ones case and the overload bitstream in the logic bench, every valid word positive and at least 0.99 times 2^19.
+   * - R29
+     - The phase generator holds its bit at 0 (-1 FS) for the 256-frame reset hold and exports neither a frame strobe nor its running state. A valid strobe counted from reset would rise near frame 340 with 256 hold frames in the filter's history, so the first words would read far below the input.
+     - high
+     - The phase generator exports a frame strobe and its running state, and valid rises a whole filter history after the loop starts. The Python copy takes the applied bits with the same hold.
+     - Not built yet. The logic bench's reset test at holds of 256, 4 and 0 frames with a constant 0.25 FS, the first valid word within 1e-3 FS of 0.25 and equal to the Python word.
+   * - R30
+     - A power budget of 20 uW is too small for the decimation filter. The phase generator's flow report gives about 80 nW a register at 1 MHz, and the filter needs about 500 registers, 36 to 47 uW.
+     - medium
+     - The filter's budget is 50 uW from the flow's power report.
+     - Not built yet. The flow bench is to print the filter's power.

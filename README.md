@@ -126,7 +126,7 @@ model/ holds a frame-by-frame model of the loop in Python and NumPy (doc/model.m
 
 The model bench (`python3 -m model.bench`, a command bench of signoff/orpine.toml) prints the SNDR at -6 dBFS, the same figure with linear capacitors, the largest pole of the linearised fourth-order loop against R, and the frames to settle from reset and to recover from an overload. The loop bench (`python3 -m model.loop_bench`) runs the model to 200 frames after the reset hold at 0.25 FS, starts the transistor loop's proof mass and both integrators there, and compares the two window means.
 
-The planted circuit fault for the model (tests/faults/am2_array_six_units.patch) leaves Am2 with six units a side. The model's fitted Am2 halves, the second integrator swings twice as far at -6 dBFS, and the model's gate-bias row fails.
+The planted circuit fault for the model (tests/faults/am2_array_six_units.patch) leaves Am2 with six units a side, in the schematic and in the drawn array alike, and the fault's build draws and extracts the blocks again (`make layout extract`), since signoff refuses an extraction that does not match its schematic. The model's fitted Am2 halves, the second integrator swings twice as far at -6 dBFS, and the model's gate-bias row fails.
 
 ## Phase generator layout
 

@@ -1,6 +1,6 @@
 # orpine-force datasheet
 
-orpine-force is a force-balance readout for a MEMS capacitive accelerometer on SKY130. It closes a second-order switched-capacitor delta-sigma loop around the sensor's proof mass, keeps the mass centred with duty-coded electrostatic force, and returns the acceleration as a bitstream at 250 kHz whose mean is the acceleration in units of full scale (FS). Every sampling, reference and integrating capacitor is a floating nfet_01v8_lvt gate capacitor in deep n-well, biased at 0.75 V or more gate to channel, so the integrators pass charge and their transfer rests on the area ratio Ao/Am1. No MIM capacitor is used. The first integrator is drawn and extracted, and the phase generator is taken through Yosys and OpenROAD.
+orpine-force is a force-balance readout for a MEMS capacitive accelerometer on SKY130. It closes a second-order switched-capacitor delta-sigma loop around the sensor's proof mass, keeps the mass centred with duty-coded electrostatic force, and returns the acceleration as a bitstream at 250 kHz whose mean is the acceleration in units of full scale (FS). Every sampling, reference and integrating capacitor is a floating nfet_01v8_lvt gate capacitor in deep n-well, biased at 0.75 V or more gate to channel, so the integrators pass charge and their transfer rests on the area ratio Ao/Am1. No MIM capacitor is used. The two integrators and the comparator are drawn and extracted, and the phase generator is taken through Yosys and OpenROAD.
 
 ## Pins
 
@@ -33,20 +33,36 @@ orpine-force is a force-balance readout for a MEMS capacitive accelerometer on S
 
 After rst_n rises the phase generator holds both integrators in reset for 256 frames while the electrodes alternate bit-1 and bit-0 frames, and the loop then starts with a bit of 0. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low).
 
+## Drawn blocks
+
+| Block | Size | Area | Devices, extracted and merged | Own rows |
+|---|---|---|---|---|
+| integrator1 | 480.0 x 291.7 um | 140,021 um² | 589 into 178 | charge gain, pair imbalance |
+| integrator2 | 221.7 x 198.8 um | 44,076 um² | 261 into 109 | pair imbalance, Qref2 |
+| comparator | 58.4 x 45.3 um | 2,646 um² | 33 into 26 | wrong bits at +-1 mV, decision time |
+
+Each block is extracted capacitance only, with the part of the p-well to deep n-well junction that Magic does not carry (the kit's 25 fF a unit less Magic's 8.4 fF) added beside the cell by the benches. The clock drivers, the bias and the electrode drivers are schematics, and the top level carries estimated wire loads on the nets between blocks.
+
+![integrator1 layout](integrator1_layout.png)
+
+![integrator2 layout](integrator2_layout.png)
+
+![comparator layout](comparator_layout.png)
+
 ## Performance
 
-All figures in this table were printed by the clean-clone `.ci/run` of commit 914ecba on 8 cores, whose `signoff run` ended SIGNOFF OPEN for signoff/orpine.toml and signoff/integrator1.toml, every miss listed in signoff/pending, and SIGNOFF PASS for signoff/crossings.toml. "Extracted" marks a figure of a bench that simulates the drawn first integrator from its extraction (Magic, capacitance only, parallel devices merged), with the other blocks as schematics. "Model" marks a figure of the loop model at that corner, whose parameters come from block simulations of the same run (doc/model.md). The rows marked "project" are the project's own, and the others are the specification's.
+All figures in this table were printed by the clean-clone `.ci/run` of commit 69e3fd2 on 8 cores, whose `signoff run` ended SIGNOFF PASS for signoff/comparator.toml, signoff/integrator2.toml and signoff/crossings.toml, and SIGNOFF OPEN for signoff/orpine.toml and signoff/integrator1.toml, every miss listed in signoff/pending. The source column says how signoff judged each row. "Extracted" marks a row that signoff judged on the layout, because every block of its bench is drawn. "Schematic, drawn blocks extracted" marks a row whose bench also holds blocks that are not drawn yet (the clock drivers, the bias and the electrode drivers), so that signoff holds it to its schematic item, while the bench simulates the first integrator, the second integrator and the comparator from their merged extractions. "Schematic" marks a bench of schematic cells alone: the OTA and hold benches break their loops inside the OTA and CMFB cells and so stay on the schematic cells. "Model" marks a figure of the loop model at that corner, whose parameters come from block simulations of the same run (doc/model.md), the drawn blocks among them from their extractions. The rows marked "project" are the project's own, and the others are the specification's.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| Bitstream mean at 0.25 FS, 100 frames after 25, error | 0.04 at tt, 0.05 | 0.01 (mean 0.24) | 0.01 (0.24) | 0.01 (0.24) | extracted | met |
-| Model against transistors, bitstream mean at 0.25 FS | 0.04 | 0.02 (model 0.26) | 0.02 (0.26) | 0.02 (0.26) | model and extracted | met |
-| Supply power, vdda, vddd and vforce | 0.6 mW at tt | 0.4325 mW | 0.388 mW | 0.483 mW | extracted | met |
-| Model SNDR in 1 kHz, -6 dBFS sine, noise estimated | at least 74 dB | 86.92 dB | 88.41 dB | 88.02 dB | model | met |
-| Model SNDR, stretch | at least 80 dB | 86.92 dB | 88.41 dB | 88.02 dB | model | met |
+| Bitstream mean at 0.25 FS, 100 frames after 25, error | 0.04 at tt, 0.05 | 0.01 (mean 0.26) | 0.01 (0.26) | 0.03 (0.22) | schematic, drawn blocks extracted | met |
+| Model against transistors, bitstream mean at 0.25 FS | 0.04 | 0.00 (model 0.26) | 0.02 (0.24) | 0.04 (0.26) | model and schematic, drawn blocks extracted | met |
+| Supply power, vdda, vddd and vforce | 0.6 mW at tt | 0.4338 mW | 0.389 mW | 0.485 mW | schematic, drawn blocks extracted | met |
+| Model SNDR in 1 kHz, -6 dBFS sine, noise estimated | at least 74 dB | 88.75 dB | 88.15 dB | 87.21 dB | model | met |
+| Model SNDR, stretch | at least 80 dB | 88.75 dB | 88.15 dB | 87.21 dB | model | met |
 | Model SNDR lost to C(V) against linear capacitors, stretch | at most 3 dB | 0.00 dB | 0.00 dB | 0.00 dB | model | met |
-| First integrator charge gain against Ao/Am1 over a 0.4 V span | 3% | 0.445% | 0.726% | 1.27% | extracted | met (the row of signoff/integrator1.toml is pending with a 'tool:' reason, see below) |
-| First integrator charge error at zero input, mean and 3 sigma of 30 samples | +-1.5% at tt | -0.42% / +0.34% | | | extracted | met |
+| First integrator charge gain against Ao/Am1 over a 0.4 V span | 3% | 0.426% | 0.741% | 1.263% | schematic, drawn blocks extracted | met (pending with a 'tool:' reason in signoff/integrator1.toml, see below) |
+| First integrator charge error at zero input, mean and 3 sigma of 30 samples | +-1.5% at tt | 3 sigma bound 0.339% | | | schematic, drawn blocks extracted | met |
 | OTA1 DC gain, loaded | at least 60 dB | 80.44 dB | 78.49 dB | 80.44 dB | schematic | met |
 | OTA1 phase margin, differential and common mode | at least 60 deg | 85.3 / 107.6 | 85.1 / 107.0 | 85.3 / 106.7 | schematic | met |
 | OTA2 DC gain, loaded | at least 60 dB | 80.44 dB | 78.49 dB | 80.41 dB | schematic | met |
@@ -55,44 +71,49 @@ All figures in this table were printed by the clean-clone `.ci/run` of commit 91
 | Phase generator testbench failures | 0 | 0 | | | RTL | met |
 | Phase generator worst setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 298.35 / 0.1865 ns | | | OpenROAD | met |
 | Phase generator routing and DRC violations | 0 | 0 | | | OpenROAD | met |
-| Model: least gate-to-channel voltage of Am1, Ao and Am2 at -6 dBFS (project) | at least 0.75 V | 0.778 V | 0.778 V | 0.778 V | model | met |
+| Model: least gate-to-channel voltage of Am1, Ao and Am2 at -6 dBFS (project) | at least 0.75 V | 0.777 V | 0.779 V | 0.777 V | model | met |
 | Model: frames to settle from reset at 0.25 FS (project) | at most 50 | 54 | 51 | 46 | model | unmet, pending |
 | Model: frames to recover from 1000 frames at 1.2 FS (project) | at most 50 | 36 | 62 | 69 | model | unmet, pending |
-| Least end-of-slot gate-to-channel voltage, loop (project) | at least 0.75 V | 0.768 V | 0.782 V | 0.770 V | extracted | met |
-| Least end-of-slot gate-to-channel voltage, charge-gain bench (project) | at least 0.75 V | 0.763 V | 0.758 V | 0.758 V | extracted | met |
-| Least end-of-slot gate-to-channel voltage, offset bench, 30 samples (project) | at least 0.75 V | 0.782 V | | | extracted | met |
-| Largest coupling imbalance between a net of a pair and its mirror image (project) | at most 5 fF | 2.10 fF | | | extracted | met |
+| Least end-of-slot gate-to-channel voltage, loop (project) | at least 0.75 V | 0.780 V | 0.779 V | 0.776 V | schematic, drawn blocks extracted | met |
+| Least end-of-slot gate-to-channel voltage, charge-gain bench (project) | at least 0.75 V | 0.764 V | 0.758 V | 0.759 V | schematic, drawn blocks extracted | met |
+| Least end-of-slot gate-to-channel voltage, offset bench, 30 samples (project) | at least 0.75 V | 0.782 V | | | schematic, drawn blocks extracted | met |
+| First integrator: largest coupling imbalance between a net of a pair and its mirror image (project) | at most 5 fF | 2.10 fF | | | extracted | met |
+| Second integrator: largest coupling imbalance between a net of a pair and its mirror image (project) | at most 5 fF | 1.12 fF | | | extracted | met |
+| Qref2, charge of Cref2 a frame through the second integrator's ports (project) | 0.285 to 0.315 pC | 0.3030 pC | 0.3043 pC | 0.3020 pC | extracted | met |
+| Comparator, wrong bits at +-1 mV (project) | 0 | 0 | 0 | 0 | extracted | met |
+| Comparator decision time from the phase generator's edge (project) | at most 500 ns | 2.44 ns | 4.75 ns | 1.82 ns | extracted | met |
 | OTA1 settling to 1e-4 with the hold in place (project) | at most 450 ns | 345.7 ns | 280.6 ns | 390.4 ns | schematic | met |
 | Hold loop phase margin (project) | at least 60 deg | 107.2 | 106.3 | 105.6 | schematic | met |
 | Qref, charge of Cref1 a frame (project) | 1.14 to 1.26 pC | 1.205 pC | 1.210 pC | 1.201 pC | schematic | met |
 | Switch on-resistance at vcmo (project) | at most 3 kohm | 1.16 | 1.58 | 0.76 | schematic | met |
-| Clock drivers, break-before-make gap and plate order (project) | at least 1 ns | 2.31 / 3.94 ns | 3.05 / 5.71 ns | 1.94 / 3.16 ns | schematic | met |
-| Comparator, wrong bits at +-1 mV and decision time (project) | 0, 500 ns | 0, 0.70 ns | 0, 1.26 ns | 0, 0.52 ns | schematic | met |
+| Clock drivers, break-before-make gap and plate order (project) | at least 1 ns | 2.34 / 4.09 ns | 3.09 / 5.86 ns | 1.98 / 3.32 ns | schematic | met |
 | Electrode drivers, settling and low-level error (project) | 50 ns, 0.15 mV | 15.3 ns, 1.4e-6 mV | 19.3 ns, 2.9e-6 mV | 14.3 ns, 2.4e-5 mV | schematic | met |
 | OTA2 at ff, 85 C, 1.62 V: gain and margins (project) | 60 dB, 60 deg | | | 71.3 dB, 81.6 / 67.1 | schematic | met |
 | OTA1 and OTA2 rows at ss 85 C 1.98 V and at ss_cold with passives low (signoff/crossings.toml, project) | 60 dB, 60 deg, 450 ns | OTA1 82.0 / 78.5 dB, OTA2 82.0 / 78.5 dB, all margins 65.2 deg or more, settling 391 / 281 ns | | | schematic | met |
 
-The charge-gain row of signoff/integrator1.toml reads the same figures on the same extraction, but signoff judges a row as drawn only when every block of its bench is drawn, and the bench also holds the clock drivers, the bias, the second integrator and the comparator as schematics, so that row stands in signoff/pending with a 'tool:' reason. The settling and overload rows are unmet after three recorded attempts (doc/failures.md), and the transistor overload record recovers slower than the model (doc/records.md).
+The charge-gain row of signoff/integrator1.toml reads the same figures, but signoff judges a row as drawn only when every block of its bench is drawn, and the bench also holds the clock drivers and the bias as schematics, so that row stands in signoff/pending with a 'tool:' reason until they are drawn. The settling and overload rows are unmet after three recorded attempts (doc/failures.md), and the transistor overload record recovers slower than the model (doc/records.md). The model's agreement at ff_hot meets its limit with no margin: the transistor loop's window holds one bit fewer of 1 than at the other corners (0.22 against 0.24 in the run before the second integrator and the comparator were drawn), and a window of 100 bits moves its mean in steps of 0.02.
 
-The offset bench reads the charge error over whole pairs of frames as the loop runs at zero input. It reads the pair of frames 4 and 5, after the pair that carries the reset injection. Over its 30 samples the pair mean was -0.042% with a sigma of 0.127%. The part of the error that follows the bit scales the reference charge, so it is a gain term and not offset, and the bench prints it apart: 1.94% with a sigma of 0.73%, together with the deviation of Qref from its design value. The gate-to-channel voltage of the arrays dips below its end-of-slot value for the first tens of nanoseconds after each electrode and DAC edge, before the OTAs settle (0.745 V at the lowest in the loop at tt). These dips are printed and not judged, because an integrator's charge is set at the end of each slot, where the rows read it.
+The offset bench reads the charge error over whole pairs of frames as the loop runs at zero input. It reads the pair of frames 4 and 5, after the pair that carries the reset injection. Over its 30 samples the pair mean was -0.042% with a sigma of 0.127%, which bounds the row at -0.42% and +0.34%. The part of the error that follows the bit scales the reference charge, so it is a gain term and not offset, and the bench prints it apart: 1.97% with a sigma of 0.76%, together with the deviation of Qref from its design value. The gate-to-channel voltage of the arrays dips below its end-of-slot value for the first tens of nanoseconds after each electrode and DAC edge, before the OTAs settle (0.758 V at the lowest in the loop at tt). These dips are printed and not judged, because an integrator's charge is set at the end of each slot, where the rows read it.
 
 Other figures of the same run:
 
 | Figure | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
-| Power by supply, vdda / vddd / vforce | 0.422 / 0.0061 / 0.0048 mW | 0.379 / 0.0047 / 0.0047 mW | 0.464 / 0.0143 / 0.0051 mW | extracted |
-| u1 and u2 peaks at the end of integration, 0.25 FS | 0.139 / 0.112 V | 0.124 / 0.102 V | 0.135 / 0.100 V | extracted |
-| Hold node range over the loop run | 0.917 to 1.476 V | 0.887 to 1.407 V | 0.929 to 1.224 V | extracted |
-| Model start state: frame after the hold, position, u1, u2 | 201, -0.1189, 6.6 mV, -17.2 mV | 201, -0.1213, -2.9 mV, -12.8 mV | 200, -0.1177, -71.5 mV, -83.4 mV | model |
-| Model u1 and u2 peaks at -6 dBFS | 0.184 / 0.163 V | 0.184 / 0.161 V | 0.185 / 0.161 V | model |
-| Model SNDR without noise at -6 dBFS | 88.50 dB | 88.00 dB | 88.20 dB | model |
+| Power by supply, vdda / vddd / vforce | 0.4215 / 0.0074 / 0.0049 mW | 0.378 / 0.0057 / 0.0048 mW | 0.464 / 0.0159 / 0.0051 mW | schematic, drawn blocks extracted |
+| u1 and u2 peaks at the end of integration, 0.25 FS | 0.131 / 0.095 V | 0.136 / 0.103 V | 0.130 / 0.101 V | schematic, drawn blocks extracted |
+| Hold node range over the loop run | 0.913 to 1.488 V | 0.894 to 1.428 V | 0.912 to 1.236 V | schematic, drawn blocks extracted |
+| Model start state: frame after the hold, position, u1, u2 | 201, -0.1189, 6.5 mV, -19.9 mV | 201, -0.1213, -2.9 mV, -11.9 mV | 200, -0.1174, -71.6 mV, -87.6 mV | model |
+| Model u1 and u2 peaks at -6 dBFS | 0.186 / 0.165 V | 0.182 / 0.158 V | 0.186 / 0.163 V | model |
+| Model SNDR without noise at -6 dBFS | 88.92 dB | 87.93 dB | 87.24 dB | model |
 | In-band noise, estimate: mass kT/C, Cref1 kT/C, OTA1, total first input | -99.1, -99.4, -96.0, -93.1 dBFS | -100.3, -100.5, -97.2, -94.3 dBFS | -98.4, -98.6, -95.5, -92.5 dBFS | model (.noise and kT/C) |
 | OTA1 and OTA2 in-band input noise, 1 Hz to 1 kHz, estimate | 4.04 uV | 3.54 uV | 4.31 uV | schematic (.noise) |
 | Largest pole of the linearised loop at R = 0.934, and the R at which it leaves the unit circle | 0.917, 19.4 | 0.917, 19.4 | 0.917, 19.4 | model |
 | Clip level of OTA1 and OTA2, differential, where the incremental gain has halved | 0.494 / 0.495 V | 0.315 / 0.316 V | 0.708 / 0.711 V | schematic |
-| Qref2, g0 (Ao/Am1 charge gain) | 0.3013 pC, 0.12493 | 0.3026 pC, 0.12497 | 0.3003 pC, 0.12492 | schematic, extracted |
+| Qref2 of the model's deck, g0 (Ao/Am1 charge gain about the rest point) | 0.3013 pC, 0.12476 | 0.3026 pC, 0.12500 | 0.3003 pC, 0.12462 | schematic; schematic, drawn blocks extracted |
 | Unit capacitance at 0.87 V gate to channel (Am1 / 56) | 313.9 fF | 315.5 fF | 312.8 fF | schematic |
-| Comparator offset, nominal | below 0.05 mV | below 0.05 mV | below 0.05 mV | schematic |
+| Comparator offset, nominal, from the model's input ramps | -0.30 mV | -0.25 mV | -0.30 mV | extracted comparator |
+
+The model's g0 is read from two input frames of the charge-gain deck, one step each way about the rest point. The charge-gain bench's mean gain over its whole span read 0.12492 at tt in the same run, 0.13% higher.
 
 ## Curves
 
@@ -121,10 +142,6 @@ The transistor loop started from the model's state at 0.25 FS, with the model's 
 Settling from reset and recovery from an overload in the model, with the steady envelope that settle_frames and overload_frames use.
 
 ![Settling from reset](settling.png)
-
-The drawn first integrator (layout/plot.py from build/gds/integrator1.gds).
-
-![integrator1 layout](integrator1_layout.png)
 
 ## Records
 

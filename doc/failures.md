@@ -246,3 +246,8 @@ Fix: each half has its own tracks, reflected with each pair's nets exchanged, an
 Symptom: with the mirrored tracks the drawn comparator still read 0 in every frame at tt, an offset between 1 mV and 2 mV, and the decision came back when the clock's couplings alone were averaged with their mirror images in the netlist.
 Cause: the pmos row's clock stubs stood next to the crossings at the axis, where the met2 jog of each pair's lower net lies on one side only. The clock coupled 0.05 fF more into inp, dp, op and outp than into their partners.
 Fix: the clock stubs take the place farthest from the axis, every other stub keeps 1.5 um clear of the crossings, and the crossings stand three empty tracks apart. The totals of each pair agree within 0.03 fF, and the offset at tt lies between 0.2 mV and 0.5 mV.
+
+## Model fault refused once the second integrator was drawn
+Symptom: the clean-clone CI run of commit 69e3fd2 failed on the planted fault am2_six_units: "no item of spec:model_gate_bias went from pass to fail", because every run gave no value ("build/extracted/integrator2_merged.spice is not an extraction of this cell: xamp/x0/xcap is nfet_01v8_lvt W=39 L=6.5 in the schematic and W=78 L=6.5 in the layout").
+Cause: the patch cut Am2 to six units a side in cells/am2_array.spice alone. With integrator2 drawn, signoff checks its extraction against the schematic and refuses the copy before any simulation, so the fault crashed instead of moving the model's figure.
+Fix: the patch cuts the drawn array too (two rows of Am2 units become dummies, which keeps both halves on one centroid), and the fault's build runs `make layout extract`. In a copy with the patch applied the model bench read 0.704 V against the 0.75 V floor at tt.
