@@ -65,7 +65,9 @@ caoscb aosc_b 0 20f
 caosg aosg 0 20f
 caosgb aosg_b 0 20f
 
-.tran 10p 400n
+* a 50 ps step ceiling read every gap within 2 ps of the 10 ps ceiling at tt, ss_cold and ff_hot
+* in a quarter of the time; the last edge measured comes near 312 ns at ss_cold
+.tran 10p 340n 0 50p
 
 * a switch is taken as off once the later of its two gates has crossed mid-supply, and as
 * on once the earlier of them has; every gap below is (on) - (off) in ns

@@ -36,7 +36,7 @@ Two commands do the set-up on a fresh machine:
 | Folder | Contents |
 |---|---|
 | cells/ | one block a file: ota and cmfb (each a core cell of devices and a wrapper with wire loads), bias, tgate, gatecap, one array cell for each of Am1, Ao, Cref1, Am2 and Cref2, cmhold, integrator1, integrator2, comparator, clockdrv, electrode, and the top level orpine |
-| layout/ | integrator1.py, integrator2.py and comparator.py, the klayout.db scripts of the drawn blocks, shared.py, the cells and the mirrored routing that they place, and plot.py, which draws the layout pictures in doc/ |
+| layout/ | integrator1.py, integrator2.py and comparator.py, the klayout.db scripts of the drawn blocks, shared.py, the cells and the mirrored routing that they place, plot.py, which draws the layout pictures in doc/, extract.toml, the configuration that `make extract` hands to `signoff extract`, and corners.toml, the corners of the drawn blocks' own configurations |
 | rtl/ | phasegen.sv, the phase generator |
 | benches/ | ngspice decks, the sensor model (sensor.inc) and its constants (sensor_params.spice), the d_cosim wrapper of the phase generator, and the benches' own copies of the clock drivers' stages (drivers.inc) for decks that drive a phase without the clockdrv cell |
 | tools/ | measurement scripts that the benches run after ngspice, symmetry.py (the pair imbalance of the extraction), merge_parallel.py (one instance for each set of parallel devices of the extraction), the Yosys script, the logic bench wrapper, plots.py (the datasheet's curves) |
@@ -77,7 +77,7 @@ Each matched device pair of OTA1 is split between the halves, one half of each d
 
 Nets run on straight met3 buses in one channel. Nets that map to themselves run through the axis, and each of the eight pairs whose two nets both appear in each half crosses over in a 28 um zone about the axis, one net on met2 and its partner on met4. Clocks run in the channel's lowest band. The summing nodes, the mass and the nodes held by capacitors alone (the CMFB sense node, the hold node and the hold's store) run on tracks with an empty track on either side.
 
-signoff/integrator1.toml checks the block: DRC in KLayout and in Magic, LVS against cells/integrator1.spice, and a capacitance-only extraction. The drawn block's schematic carries no wire loads and no well junctions, because LVS refuses ideal capacitors. Magic's extraction carries the p-well to deep n-well junction of each island by its area, 8.4 fF a unit (519 fF on each summing node). The kit's diode gives 25 fF a unit at the 1.6 V reverse bias, so the benches that use the drawn block add the rest outside the cell (int1_wells_drawn in benches/int1_wells.inc), and the benches that build OTA1's load from the array cells add the whole 25 fF a unit (int1_wells).
+signoff/integrator1.toml checks the block: DRC in KLayout and in Magic, LVS against cells/integrator1.spice, and a capacitance-only extraction. It lists the second integrator and the comparator with their layouts too, so it checks them in the same way and simulates their merged extractions as the first integrator's load. The drawn block's schematic carries no wire loads and no well junctions, because LVS refuses ideal capacitors. Magic's extraction carries the p-well to deep n-well junction of each island by its area, 8.4 fF a unit (519 fF on each summing node). The kit's diode gives 25 fF a unit at the 1.6 V reverse bias, so the benches that use the drawn block add the rest outside the cell (int1_wells_drawn in benches/int1_wells.inc, on the summing nodes, the Cref1 and Ao channels and the CMFB's sense node and refresh channels), and the benches that build OTA1's load from the array cells add the whole 25 fF a unit (int1_wells).
 
 signoff/orpine.toml simulates the loop and every row that uses integrator1 on the extraction. `make extract` writes Magic's netlist with `signoff extract` and folds each set of parallel units or fingers of equal size into one instance with m and mult (589 devices into 178, tools/merge_parallel.py). On the layout before the mirror-image routing, five loop frames on the merged and the unmerged netlist kept the same bits, with u1 within 6 uV and u2 within 12 uV, and the merged netlist ran 30% faster. signoff/integrator1.toml simulates the same merged netlist. `make extract` runs `signoff extract` on layout/extract.toml, a configuration that lists the drawn block without the merged netlist, because signoff extract refuses a configuration whose extracted netlist does not exist yet; signoff/integrator1.toml includes it and adds the merged netlist.
 
@@ -101,7 +101,7 @@ The main array holds Am2, Cref2 and the CMFB's sense and refresh units of both h
 
 OTA2's devices hang below the channel in three rows, with the CMFB loads alone on the axis. Each half holds 7 finger pairs of one input device and 8 of the other, so the pair's centroid distance depends on where the half stands. The pattern and the start of the hanging rows, 12.2 um from the axis, were chosen to bring it to zero. Five pairs cross over in a 15 um zone about the axis. Clocks run in the channel's lowest band, and the summing nodes and the CMFB sense node run on quiet tracks.
 
-signoff/integrator2.toml checks the block: DRC in KLayout and in Magic, LVS against cells/integrator2.spice, a capacitance-only extraction, a planted LVS fault (tests/faults/int2_am2_gate_wrong_output.patch) and the symmetry row, which reads 1.12 fF against its 5 fF limit. `make extract` folds Magic's 261 devices into 109 instances. The schematic carries no wire loads and no well junctions. Its extraction carries Magic's 8.4 fF a unit, and int2_wells_drawn in benches/int1_wells.inc adds the rest of the kit's 25 fF a unit on the summing nodes, the Cref2 channels and the CMFB's sense and refresh channels. It is placed by benches/int1_fixture.inc and benches/loop.sp. signoff/orpine.toml and signoff/integrator1.toml simulate the merged extraction. With the drawn block as the first integrator's load, the charge-gain bench of signoff/integrator1.toml read 0.421% at tt (`signoff sim signoff/integrator1.toml chargegain --corner tt`). Its other corners, the offset bench and the loop were not rerun on it.
+signoff/integrator2.toml checks the block: DRC in KLayout and in Magic, LVS against cells/integrator2.spice, a capacitance-only extraction, a planted LVS fault (tests/faults/int2_am2_gate_wrong_output.patch) and the symmetry row, which reads 1.12 fF against its 5 fF limit. `make extract` folds Magic's 261 devices into 109 instances. The schematic carries no wire loads and no well junctions. Its extraction carries Magic's 8.4 fF a unit, and int2_wells_drawn in benches/int1_wells.inc adds the rest of the kit's 25 fF a unit on the summing nodes, the Cref2 channels and the CMFB's sense and refresh channels. It is placed by benches/int1_fixture.inc and benches/loop.sp. signoff/orpine.toml and signoff/integrator1.toml simulate the merged extraction. The Qref2 row (benches/qref2.sp) drives the block through its ports alone: the summing nodes are held at vcmi by ammeters, the reset switches hold both outputs at vcmo so that Am2 carries no charge, OTA2 and its CMFB are held off through their bias ports, and the clocks come through the benches' own driver stages. It reads 0.303, 0.304 and 0.302 pC at tt, ss_cold and ff_hot against the design value of 0.30 pC (2 Ao/Am1 Qref1) and its 5% row.
 
 ### Comparator
 
@@ -134,27 +134,43 @@ flow/run.sh takes rtl/phasegen.sv through the stock OpenROAD-flow-scripts flow f
 
 ## Results
 
-doc/datasheet.md gives every row at each corner, marked model, schematic or extracted, with the curves. The main rows, from the clean-clone `.ci/run` of commit 914ecba on 8 cores, whose `signoff run` ended SIGNOFF OPEN for signoff/orpine.toml and signoff/integrator1.toml, every miss listed in signoff/pending, and SIGNOFF PASS for signoff/crossings.toml:
+doc/datasheet.md gives every row at each corner with the curves, each marked as signoff judged it. The main rows, from the clean-clone `.ci/run` of commit 20fdf11 on 8 cores, whose `signoff run` ended SIGNOFF PASS for signoff/comparator.toml, signoff/integrator2.toml and signoff/crossings.toml, and SIGNOFF OPEN for signoff/orpine.toml and signoff/integrator1.toml, every miss listed in signoff/pending:
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| Bitstream mean at 0.25 FS, error | 0.04 at tt, 0.05 | 0.01 | 0.01 | 0.01 | extracted | met |
-| Model against transistors, mean at 0.25 FS | 0.04 | 0.02 | 0.02 | 0.02 | model and extracted | met |
-| Supply power | 0.6 mW at tt | 0.433 mW | 0.388 mW | 0.483 mW | extracted | met |
-| Model SNDR, 1 kHz, -6 dBFS (stretch 80 dB) | 74 dB | 86.9 dB | 88.4 dB | 88.0 dB | model | met |
+| Bitstream mean at 0.25 FS, error | 0.04 at tt, 0.05 | 0.01 | 0.01 | 0.03 | schematic, drawn blocks extracted | met |
+| Model against transistors, mean at 0.25 FS | 0.04 | 0.00 | 0.02 | 0.04 | model and schematic, drawn blocks extracted | met, no margin at ff_hot |
+| Supply power | 0.6 mW at tt | 0.434 mW | 0.389 mW | 0.485 mW | schematic, drawn blocks extracted | met |
+| Model SNDR, 1 kHz, -6 dBFS (stretch 80 dB) | 74 dB | 88.8 dB | 88.2 dB | 87.2 dB | model | met |
 | Model C(V) penalty (stretch) | 3 dB | 0.0 dB | 0.0 dB | 0.0 dB | model | met |
-| First integrator charge gain against Ao/Am1 | 3% | 0.445% | 0.726% | 1.27% | extracted | met; the row of signoff/integrator1.toml pending with a 'tool:' reason |
-| First integrator charge error at zero input, 3 sigma of 30 samples | 1.5% | -0.42% / +0.34% | | | extracted | met |
-| OTA1 and OTA2 loaded gain, phase margins | 60 dB, 60 deg | 80.4 dB, 81.3 deg or more | 78.5 dB, 66.2 deg or more | 80.4 dB, 65.6 deg or more | schematic | met |
+| First integrator charge gain against Ao/Am1 | 3% | 0.426% | 0.741% | 1.263% | schematic, drawn blocks extracted | met; the row of signoff/integrator1.toml pending with a 'tool:' reason |
+| First integrator charge error at zero input, 3 sigma of 30 samples | 1.5% | -0.42% / +0.34% | | | schematic, drawn blocks extracted | met |
+| OTA1 and OTA2 loaded gain, phase margins | 60 dB, 60 deg | 80.4 dB, 65.5 deg or more | 78.5 dB, 66.2 deg or more | 80.4 dB, 65.6 deg or more | schematic | met |
+| Pair imbalance of the extraction, integrator1 and integrator2 (project) | 5 fF | 2.10 / 1.12 fF | | | extracted | met |
+| Qref2 through the second integrator's ports (project) | 0.285 to 0.315 pC | 0.303 pC | 0.304 pC | 0.302 pC | extracted | met |
+| Comparator, wrong bits at +-1 mV and decision time (project) | 0, 500 ns | 0, 2.44 ns | 0, 4.75 ns | 0, 1.82 ns | extracted | met |
 | Phase generator slack, setup and hold, slow and fast corners with a 5% derate; violations | 0 ns; 0 | 298.35 / 0.19 ns; 0 | | | OpenROAD | met |
 | Model: frames to settle from reset, to recover from overload (project) | 50 | 54, 36 | 51, 62 | 46, 69 | model | unmet, pending after three attempts |
 
+"Extracted" marks a row that signoff judged on the layout, because every block of its bench is drawn. "Schematic, drawn blocks extracted" marks a row that signoff holds to its schematic item, because its bench also holds the clock drivers, the bias or the electrode drivers, which are not drawn yet, while the bench simulates the three drawn blocks from their merged extractions. At ff_hot the transistor loop's window differs by one bit from the run before the second integrator and the comparator were drawn (mean 0.22 against 0.24), which puts the model's agreement at its limit, since one bit moves the mean of a 100-bit window by 0.02.
+
 ## Simulation time
 
-The clean-clone `.ci/run` of commit 914ecba ran on a machine of 8 cores at 2.0 GHz (`signoff run -j 8`) and took 47 minutes (2,801 s) and 223 CPU-minutes (user and system time of the run and its children), with SIGNOFF PASS for signoff/crossings.toml and SIGNOFF OPEN, on the rows of signoff/pending alone, for signoff/integrator1.toml and signoff/orpine.toml. Of that, signoff/integrator1.toml's rows took 4 minutes (236 s), signoff/orpine.toml's rows 28 minutes (1,672 s) and its three planted faults 10 minutes (614 s). This machine runs a simulation 3.4 times as long as the machine of the earlier runs: `make loop` took 27 minutes alone on it against 7.9, and the clean-clone `.ci/run` of commit 990c1e8, before the changes of doc/failures.md ("CI beyond 120 minutes on a slower machine"), took 98 minutes and 410 CPU-minutes on it. On 2 cores of this machine the 223 CPU-minutes of commit 914ecba would take at most about 115 minutes (half of them, and the few serial minutes of `make all` and `make test` whole), and less where a run on 8 busy cores took longer a thread than it would on 2, within CI's 120 minutes but with little margin. On the machine of the earlier runs, the clean-clone `.ci/run` of commit 669bead, which also ran `make loop`, took 51 minutes (3,082 s) and 88 CPU-minutes held to 2 cores (`taskset -c 0,1`).
+The clean-clone `.ci/run` of commit 20fdf11 and that of commit 2e287e8, the main before the second integrator and the comparator were drawn, ran one after the other on this session's machine of 8 cores (`signoff run -j 8`), each alone on it:
 
-The loop's cost does not depend on the machine: it accepts about 400 time points a frame (398.7, 403.5 and 400.7 at tt, ss_cold and ff_hot) and takes 1,619, 1,627 and 1,643 Newton iterations a frame, over 125.5 frames a run. The minutes do. The same loop deck took 14.5 to 15.6 minutes a corner in the project's clean-clone run of commit 4639b05, also held to 2 cores, so the minutes vary by about a factor of two between machines. The machine of the run of commit 914ecba took 3.4 times as long again: there the loop bench took 26.9, 27.7 and 26.5 minutes at tt, ss_cold and ff_hot, the model bench 5.5 minutes at tt and one offset sample 2.5 minutes.
+| Run | Wall time | CPU-minutes | make all and make test | comparator | crossings | integrator1 | integrator2 | orpine |
+|---|---|---|---|---|---|---|---|---|
+| commit 2e287e8 | 26.8 minutes (1,606 s) | 125.8 | 2.0 min | | 0.4 min | 3.0 min | | 21.4 min |
+| commit 20fdf11 | WALLNEW | CPUNEW | MAKENEW | CMPNEW | CRSNEW | INT1NEW | INT2NEW | ORPNEW |
 
-The loop runs 125 frames with about 710 devices, the drawn first integrator's 178 merged instances among them, and the phase generator in Icarus through d_cosim. It runs at reltol 1e-3 and trtol 50, with breakpoints every 100 ps over the 2 ns in which the comparator's clock rises and its latch resolves: without them, gear steps of half a nanosecond held the latch at its metastable point and kept the previous decision (doc/failures.md). Over 30 frames at tt, ss_cold and ff_hot this kept the same bits as reltol 1e-4 and trtol 7, with u1 within 0.26 mV, u2 within 2.3 mV, power within 0.3 uW and the least gate-to-channel voltage within 1.2 mV, in a quarter of that setting's time. The merged extraction saves 30% of the loop's time against Magic's netlist.
+CPU-minutes are the user and system time of the whole run and its children (/usr/bin/time), and the columns of the configurations are the wall minutes of each `signoff run`. CONFIGCPU An earlier run of commit 2e287e8 on the same machine, made while other simulations shared it, took 158.7 CPU-minutes and 31.9 minutes, so CPU-minutes measured on a busy machine run high.
+
+The change pays for its new checks (DRC in KLayout and Magic, LVS and extraction of two more blocks, in their own configurations and in signoff/integrator1.toml, the planted LVS fault of the second integrator, the Qref2 and symmetry rows) and for the larger netlists in every bench with two savings. The comparator's rows moved from signoff/orpine.toml to signoff/comparator.toml, so its bench runs once a corner. The model's block simulations, which the model bench, the loop bench and the model's planted fault run at every corner, read g0 from two input frames of the charge-gain deck about the rest point instead of the bench's twelve frames across the span (43 s against 126 s at tt alone), and the charge-gain bench still walks the span for its rows.
+
+On 2 cores the run would take about half its CPU-minutes, RUNTWO minutes, beside the serial minutes of `make all`. The machine of the runs of commit 914ecba ran the same work 1.8 times as long (223 CPU-minutes for that commit, whose work equals that of commit 2e287e8), which would make about SLOWTWO minutes on 2 cores of it, within CI's 120.
+
+The loop's cost by count stays within a few percent of the schematic second integrator's: it accepts 399.1, 406.6 and 399.0 time points a frame at tt, ss_cold and ff_hot (398.7, 403.5 and 400.7 before) and takes 1,592, 1,628 and 1,585 Newton iterations a frame (1,619, 1,627 and 1,643 before), over 125.5 frames a run. The loop bench took LOOPMIN minutes a corner in the run of commit 20fdf11.
+
+The loop runs 125 frames with about 700 device instances, the drawn blocks' merged extractions among them (178, 109 and 26 instances), and the phase generator in Icarus through d_cosim. It runs at reltol 1e-3 and trtol 50, with breakpoints every 100 ps over the 2 ns in which the comparator's clock rises and its latch resolves: without them, gear steps of half a nanosecond held the latch at its metastable point and kept the previous decision (doc/failures.md). Over 30 frames at tt, ss_cold and ff_hot this kept the same bits as reltol 1e-4 and trtol 7, with u1 within 0.26 mV, u2 within 2.3 mV, power within 0.3 uW and the least gate-to-channel voltage within 1.2 mV, in a quarter of that setting's time. The merged extraction saved 30% of the loop's time against Magic's netlist on the first integrator.
 
 Each block bench runs at the project's reltol of 1e-4, except where a deck says otherwise and gives its check. The charge-gain and offset benches run at reltol 1e-3, which read 0.613% against 0.610% and moved three offset samples by at most 0.02 points. The charge-gain, offset, start-up, clock-driver and Qref benches use the KLU solver, which read the same figures as the sparse solver at tt (0.609% against 0.613% for the charge gain, the others equal to within their last printed digit); the OTA and hold benches keep the sparse solver, because KLU breaks .noise.

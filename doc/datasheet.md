@@ -51,7 +51,7 @@ Each block is extracted capacitance only, with the part of the p-well to deep n-
 
 ## Performance
 
-All figures in this table were printed by the clean-clone `.ci/run` of commit 69e3fd2 on 8 cores, whose `signoff run` ended SIGNOFF PASS for signoff/comparator.toml, signoff/integrator2.toml and signoff/crossings.toml, and SIGNOFF OPEN for signoff/orpine.toml and signoff/integrator1.toml, every miss listed in signoff/pending. The source column says how signoff judged each row. "Extracted" marks a row that signoff judged on the layout, because every block of its bench is drawn. "Schematic, drawn blocks extracted" marks a row whose bench also holds blocks that are not drawn yet (the clock drivers, the bias and the electrode drivers), so that signoff holds it to its schematic item, while the bench simulates the first integrator, the second integrator and the comparator from their merged extractions. "Schematic" marks a bench of schematic cells alone: the OTA and hold benches break their loops inside the OTA and CMFB cells and so stay on the schematic cells. "Model" marks a figure of the loop model at that corner, whose parameters come from block simulations of the same run (doc/model.md), the drawn blocks among them from their extractions. The rows marked "project" are the project's own, and the others are the specification's.
+All figures in this table were printed by the clean-clone `.ci/run` of commit 20fdf11 on 8 cores, whose `signoff run` ended SIGNOFF PASS for signoff/comparator.toml, signoff/integrator2.toml and signoff/crossings.toml, and SIGNOFF OPEN for signoff/orpine.toml and signoff/integrator1.toml, every miss listed in signoff/pending. The source column says how signoff judged each row. "Extracted" marks a row that signoff judged on the layout, because every block of its bench is drawn. "Schematic, drawn blocks extracted" marks a row whose bench also holds blocks that are not drawn yet (the clock drivers, the bias and the electrode drivers), so that signoff holds it to its schematic item, while the bench simulates the first integrator, the second integrator and the comparator from their merged extractions. "Schematic" marks a bench of schematic cells alone: the OTA and hold benches break their loops inside the OTA and CMFB cells and so stay on the schematic cells. "Model" marks a figure of the loop model at that corner, whose parameters come from block simulations of the same run (doc/model.md), the drawn blocks among them from their extractions. The rows marked "project" are the project's own, and the others are the specification's.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
@@ -91,7 +91,7 @@ All figures in this table were printed by the clean-clone `.ci/run` of commit 69
 | OTA2 at ff, 85 C, 1.62 V: gain and margins (project) | 60 dB, 60 deg | | | 71.3 dB, 81.6 / 67.1 | schematic | met |
 | OTA1 and OTA2 rows at ss 85 C 1.98 V and at ss_cold with passives low (signoff/crossings.toml, project) | 60 dB, 60 deg, 450 ns | OTA1 82.0 / 78.5 dB, OTA2 82.0 / 78.5 dB, all margins 65.2 deg or more, settling 391 / 281 ns | | | schematic | met |
 
-The charge-gain row of signoff/integrator1.toml reads the same figures, but signoff judges a row as drawn only when every block of its bench is drawn, and the bench also holds the clock drivers and the bias as schematics, so that row stands in signoff/pending with a 'tool:' reason until they are drawn. The settling and overload rows are unmet after three recorded attempts (doc/failures.md), and the transistor overload record recovers slower than the model (doc/records.md). The model's agreement at ff_hot meets its limit with no margin: the transistor loop's window holds one bit fewer of 1 than at the other corners (0.22 against 0.24 in the run before the second integrator and the comparator were drawn), and a window of 100 bits moves its mean in steps of 0.02.
+The charge-gain row of signoff/integrator1.toml reads the same figures, but signoff judges a row as drawn only when every block of its bench is drawn, and the bench also holds the clock drivers and the bias as schematics, so that row stands in signoff/pending with a 'tool:' reason until they are drawn. The settling and overload rows are unmet after three recorded attempts (doc/failures.md), and the transistor overload record recovers slower than the model (doc/records.md). The model's agreement at ff_hot meets its limit with no margin: the transistor loop's window there differs by one bit from the run before the second integrator and the comparator were drawn (mean 0.22 against 0.24), and one bit moves the mean of a 100-bit window by 0.02.
 
 The offset bench reads the charge error over whole pairs of frames as the loop runs at zero input. It reads the pair of frames 4 and 5, after the pair that carries the reset injection. Over its 30 samples the pair mean was -0.042% with a sigma of 0.127%, which bounds the row at -0.42% and +0.34%. The part of the error that follows the bit scales the reference charge, so it is a gain term and not offset, and the bench prints it apart: 1.97% with a sigma of 0.76%, together with the deviation of Qref from its design value. The gate-to-channel voltage of the arrays dips below its end-of-slot value for the first tens of nanoseconds after each electrode and DAC edge, before the OTAs settle (0.758 V at the lowest in the loop at tt). These dips are printed and not judged, because an integrator's charge is set at the end of each slot, where the rows read it.
 

@@ -251,3 +251,8 @@ Fix: the clock stubs take the place farthest from the axis, every other stub kee
 Symptom: the clean-clone CI run of commit 69e3fd2 failed on the planted fault am2_six_units: "no item of spec:model_gate_bias went from pass to fail", because every run gave no value ("build/extracted/integrator2_merged.spice is not an extraction of this cell: xamp/x0/xcap is nfet_01v8_lvt W=39 L=6.5 in the schematic and W=78 L=6.5 in the layout").
 Cause: the patch cut Am2 to six units a side in cells/am2_array.spice alone. With integrator2 drawn, signoff checks its extraction against the schematic and refuses the copy before any simulation, so the fault crashed instead of moving the model's figure.
 Fix: the patch cuts the drawn array too (two rows of Am2 units become dummies, which keeps both halves on one centroid), and the fault's build runs `make layout extract`. In a copy with the patch applied the model bench read 0.704 V against the 0.75 V floor at tt.
+
+## Clock-driver bench four times slower through the cell's ports
+Symptom: once the clockdrv bench drove the whole clockdrv cell through its ports, each run took about 85 s at tt against about 20 s, and the bench runs six times in CI (three corners and the planted delay-cell fault).
+Cause: the deck kept the old bench's `.tran 10p 400n`, whose 10 ps print step is also ngspice's default step ceiling, over all 24 driver chains of the cell and 400 ns, while the last edge measured comes near 312 ns.
+Fix: `.tran 10p 340n 0 50p`. Every gap read within 2 ps of the 10 ps ceiling at tt, ss_cold and ff_hot (2.3438 against 2.3447 ns and 4.0898 against 4.0918 ns at tt) in 19 s at tt, and the planted fault still reads -0.149 ns.

@@ -22,7 +22,7 @@ q1 and q2 are the differential charges on Am1 and Am2, and v1 and v2 the differe
 | Av of OTA1 and OTA2 | benches/ota1.sp and ota2.sp | gain_db |
 | clip level of each integrator | the same decks, equal and opposite currents into the summing nodes, outputs ramped through both polarities | output at which d(vout)/d(verror) falls to half its value at zero, the smaller side |
 | Qref1, Qref2 | benches/qref.sp, model/decks/qref2.sp | differential charge of one DAC step |
-| g0 | benches/chargegain.sp on the extracted first integrator | mean charge gain Ao/Am1 |
+| g0 | benches/chargegain.sp on the extracted first integrator, cut to its first two input frames (one step each way about the rest point) | mean charge gain Ao/Am1 of those two frames |
 | Vos | model/decks/comparator_offset.sp, the input ramped up and down about vcmo at one decision a microsecond | mean of the two flip levels |
 | OTA noise | benches/ota1.sp and ota2.sp, .noise from 1 Hz to 1 kHz | input-referred rms, an estimate |
 
