@@ -136,17 +136,17 @@ The plan was checked by hand calculation against the specification before any ci
      - Once clockdrv has its layout key, signoff simulates its flat extraction, which defines only the clockdrv subcircuit. The fixture of the charge-gain and offset benches, the clockdrv, comparator and electrode benches and the model's comparator deck called its inner cells (clk_early, clk_late, clockdrv_inv, clockdrv_invout, clockdrv_invmid), which then no longer exist.
      - high
      - The bench-side driver stages are copies under names of their own in one bench include, and the clockdrv bench drives the clockdrv cell through its ports.
-     - benches/drivers.inc holds the benches' own copies (tb_early, tb_late, tb_inv and the rest), which the fixture of the charge-gain and offset benches, the comparator, electrode and Qref2 benches and the model's comparator deck use. The clockdrv bench drives the clockdrv cell through its ports. At tt on the schematic the comparator, electrode, charge-gain and nominal offset benches and the model's comparator offset read the same figures before and after. The clockdrv bench read 2.35 ns and 4.09 ns against 2.31 ns and 3.94 ns, because it now loads each line with the switches that it drives and reads d1l through the cell's own inverter, and the planted delay-cell fault still fails clock_break_before_make. Every bench of the clean-clone CI run of commit 20fdf11 runs with the three drawn blocks from their extractions.
+     - benches/drivers.inc holds the benches' own copies (tb_early, tb_late, tb_inv and the rest), which the fixture of the charge-gain and offset benches, the comparator, electrode and Qref2 benches and the model's comparator deck use. The clockdrv bench drives the clockdrv cell through its ports. At tt on the schematic the comparator, electrode, charge-gain and nominal offset benches and the model's comparator offset read the same figures before and after. The clockdrv bench read 2.34 ns and 4.09 ns against 2.31 ns and 3.94 ns, because it now loads each line with the switches that it drives and reads d1l through the cell's own inverter, and the planted delay-cell fault still fails clock_break_before_make. Every bench of the clean-clone CI run of commit df0ef4c runs with the three drawn blocks from their extractions.
    * - R26
      - The gate-bias probes of the charge-gain, offset and loop benches named xint2.xcmfb.sense and its four neighbours. A flat extraction renames x1/n to x1_n, so those names would become floating nodes that only the probe reads, with least_vgc_v near 0 V.
      - high
      - integrator2 is built from ota_core and cmfb_core with its CMFB nets at its own level, as integrator1 is, and the probes name xint2.sense and its neighbours. The OTA benches, which break their loops inside the cells, stay on the schematic cells.
-     - The charge-gain, offset and loop benches print least_vgc_v on the drawn second integrator at every corner (rows gate_bias_span, gate_bias_offset and gate_bias_loop, the clean-clone CI run of commit 20fdf11): gate_bias_span 0.764, 0.758 and 0.759 V and gate_bias_loop 0.780, 0.779 and 0.776 V at tt, ss_cold and ff_hot, and gate_bias_offset 0.782 V or more over the 30 samples at tt.
+     - The charge-gain, offset and loop benches print least_vgc_v on the drawn second integrator at every corner (rows gate_bias_span, gate_bias_offset and gate_bias_loop, the clean-clone CI run of commit df0ef4c): gate_bias_span 0.764, 0.758 and 0.759 V and gate_bias_loop 0.780, 0.779 and 0.776 V at tt, ss_cold and ff_hot, and gate_bias_offset 0.782 V or more over the 30 samples at tt.
    * - R27
      - The clean-clone run already took 223 CPU-minutes on the slower machine of the earlier runs, about 115 minutes on 2 cores against CI's 120, and each drawn block adds DRC in two tools, LVS, extraction and larger netlists in every bench.
      - high
      - CI uses no more CPU-minutes than the main before the drawn blocks on the same machine. A block's rows move to its own configuration instead of running twice, and savings come from work that measures nothing.
-     - Two clean-clone runs of .ci/run, one after the other on one machine (README, Simulation time): R27FIG.
+     - Two clean-clone runs of .ci/run, one after the other on one machine (README, Simulation time): commit 2e287e8 took 125.8 and 106.8 CPU-minutes in two runs and this change (commit df0ef4c) 113.6, below the mean of the two and within this machine's spread of about 15% between runs of the same work. The savings: g0 from two frames of the charge-gain deck in the model's block simulations, the clock-driver bench at a 50 ps step ceiling, and the comparator's rows in their own configuration.
    * - R28
      - +1 FS at 2^19 does not fit a 20-bit two's complement word, whose largest value is 524,287. The 1.2 FS overload runs 1000 frames of ones, longer than the filter's history, so the word wraps to -524,288, and a Python copy that wraps the same way passes a bit-exact bench.
      - high

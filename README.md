@@ -134,7 +134,7 @@ flow/run.sh takes rtl/phasegen.sv through the stock OpenROAD-flow-scripts flow f
 
 ## Results
 
-doc/datasheet.md gives every row at each corner with the curves, each marked as signoff judged it. The main rows, from the clean-clone `.ci/run` of commit 20fdf11 on 8 cores, whose `signoff run` ended SIGNOFF PASS for signoff/comparator.toml, signoff/integrator2.toml and signoff/crossings.toml, and SIGNOFF OPEN for signoff/orpine.toml and signoff/integrator1.toml, every miss listed in signoff/pending:
+doc/datasheet.md gives every row at each corner with the curves, each marked as signoff judged it. The main rows, from the clean-clone `.ci/run` of commit df0ef4c on 8 cores, whose `signoff run` ended SIGNOFF PASS for signoff/comparator.toml, signoff/integrator2.toml and signoff/crossings.toml, and SIGNOFF OPEN for signoff/orpine.toml and signoff/integrator1.toml, every miss listed in signoff/pending:
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
@@ -156,20 +156,25 @@ doc/datasheet.md gives every row at each corner with the curves, each marked as 
 
 ## Simulation time
 
-The clean-clone `.ci/run` of commit 20fdf11 and that of commit 2e287e8, the main before the second integrator and the comparator were drawn, ran one after the other on this session's machine of 8 cores (`signoff run -j 8`), each alone on it:
+The clean-clone `.ci/run` of commit 2e287e8, the main before the second integrator and the comparator were drawn, and that of this change ran on this session's machine of 8 cores (`signoff run -j 8`), each alone on it, in the order of the table:
 
-| Run | Wall time | CPU-minutes | make all and make test | comparator | crossings | integrator1 | integrator2 | orpine |
-|---|---|---|---|---|---|---|---|---|
-| commit 2e287e8 | 26.8 minutes (1,606 s) | 125.8 | 2.0 min | | 0.4 min | 3.0 min | | 21.4 min |
-| commit 20fdf11 | WALLNEW | CPUNEW | MAKENEW | CMPNEW | CRSNEW | INT1NEW | INT2NEW | ORPNEW |
+| Run | Wall time | CPU-minutes | make all, make test and crossings | comparator | integrator1 | integrator2 | orpine |
+|---|---|---|---|---|---|---|---|
+| commit 2e287e8 | 26.8 minutes (1,606 s) | 125.8 | 2.4 min | | 3.0 min | | 21.4 min |
+| commit 20fdf11 | 24.2 minutes (1,454 s) | 130.4 | 2.2 min | 0.2 min | 2.9 min | 0.3 min | 18.6 min |
+| commit 2e287e8 | 22.0 minutes (1,321 s) | 106.8 | 2.0 min | | 2.3 min | | 17.8 min |
+| commit df0ef4c | 22.4 minutes (1,344 s) | 113.6 | 1.8 min | 0.1 min | 2.6 min | 0.3 min | 17.5 min |
 
-CPU-minutes are the user and system time of the whole run and its children (/usr/bin/time), and the columns of the configurations are the wall minutes of each `signoff run`. CONFIGCPU An earlier run of commit 2e287e8 on the same machine, made while other simulations shared it, took 158.7 CPU-minutes and 31.9 minutes, so CPU-minutes measured on a busy machine run high.
+CPU-minutes are the user and system time of the whole run and its children (/usr/bin/time), and the other columns are wall minutes. In the run of commit df0ef4c the configurations took 0.4 (comparator), 0.5 (crossings), 7.3 (integrator1), 0.7 (integrator2) and 102.7 (orpine) CPU-minutes. Commit df0ef4c differs from commit 20fdf11 only in the clock-driver bench's step ceiling (below). The two runs of commit 2e287e8 did the same work and differ by 19 CPU-minutes, and so do their offset benches (2,514 s against 2,101 s for the 30 samples) and loop benches (2,651 s against 2,236 s), so this machine's speed moves by about 15% from one run to the next. The run of commit df0ef4c lies below the first run of the main and 6.8 CPU-minutes above the second, and 2.7 below their mean of 116.3. An earlier run of commit 2e287e8, made while other simulations shared the machine, took 158.7 CPU-minutes. A whole comparison within the spread would need more runs of each than were made here.
 
-The change pays for its new checks (DRC in KLayout and Magic, LVS and extraction of two more blocks, in their own configurations and in signoff/integrator1.toml, the planted LVS fault of the second integrator, the Qref2 and symmetry rows) and for the larger netlists in every bench with two savings. The comparator's rows moved from signoff/orpine.toml to signoff/comparator.toml, so its bench runs once a corner. The model's block simulations, which the model bench, the loop bench and the model's planted fault run at every corner, read g0 from two input frames of the charge-gain deck about the rest point instead of the bench's twelve frames across the span (43 s against 126 s at tt alone), and the charge-gain bench still walks the span for its rows.
+The change pays for its new checks (DRC in KLayout and Magic, LVS and extraction of two more blocks, in their own configurations and in signoff/integrator1.toml, the planted LVS fault of the second integrator, the rebuild in the model's planted fault, the Qref2 and symmetry rows) and for the larger netlists in every bench with three savings:
+- The model's block simulations, which the model bench, the loop bench and the model's planted fault run at every corner, read g0 from two input frames of the charge-gain deck about the rest point instead of the bench's twelve frames across the span (43 s against 126 s at tt alone), and the charge-gain bench still walks the span for its rows.
+- The clock-driver bench, which now simulates the whole clockdrv cell through its ports and runs six times (three corners and the planted delay-cell fault), stops at 340 ns with a 50 ps step ceiling, 20 s a run against 85 s with the 10 ps ceiling it had inherited.
+- The comparator's rows moved from signoff/orpine.toml to signoff/comparator.toml, so its bench runs once a corner.
 
-On 2 cores the run would take about half its CPU-minutes, RUNTWO minutes, beside the serial minutes of `make all`. The machine of the runs of commit 914ecba ran the same work 1.8 times as long (223 CPU-minutes for that commit, whose work equals that of commit 2e287e8), which would make about SLOWTWO minutes on 2 cores of it, within CI's 120.
+On 2 cores the run of commit df0ef4c would take about half its CPU-minutes, 57 minutes, beside the serial minutes of `make all`. The machine of the run of commit 914ecba ran the work of commit 2e287e8 in 223 CPU-minutes, 1.8 to 2.1 times as long as this one, which would make about 100 to 120 minutes on 2 cores of it for this change, as for the main before it.
 
-The loop's cost by count stays within a few percent of the schematic second integrator's: it accepts 399.1, 406.6 and 399.0 time points a frame at tt, ss_cold and ff_hot (398.7, 403.5 and 400.7 before) and takes 1,592, 1,628 and 1,585 Newton iterations a frame (1,619, 1,627 and 1,643 before), over 125.5 frames a run. The loop bench took LOOPMIN minutes a corner in the run of commit 20fdf11.
+The loop's cost by count stays within a few percent of the schematic second integrator's: it accepts 399.1, 406.6 and 399.0 time points a frame at tt, ss_cold and ff_hot (398.7, 403.5 and 400.7 before) and takes 1,592, 1,628 and 1,585 Newton iterations a frame (1,619, 1,627 and 1,643 before), over 125.5 frames a run. The loop bench took 13.2, 14.2 and 12.6 minutes at tt, ss_cold and ff_hot in the run of commit df0ef4c.
 
 The loop runs 125 frames with about 700 device instances, the drawn blocks' merged extractions among them (178, 109 and 26 instances), and the phase generator in Icarus through d_cosim. It runs at reltol 1e-3 and trtol 50, with breakpoints every 100 ps over the 2 ns in which the comparator's clock rises and its latch resolves: without them, gear steps of half a nanosecond held the latch at its metastable point and kept the previous decision (doc/failures.md). Over 30 frames at tt, ss_cold and ff_hot this kept the same bits as reltol 1e-4 and trtol 7, with u1 within 0.26 mV, u2 within 2.3 mV, power within 0.3 uW and the least gate-to-channel voltage within 1.2 mV, in a quarter of that setting's time. The merged extraction saved 30% of the loop's time against Magic's netlist on the first integrator.
 

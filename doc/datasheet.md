@@ -51,7 +51,7 @@ Each block is extracted capacitance only, with the part of the p-well to deep n-
 
 ## Performance
 
-All figures in this table were printed by the clean-clone `.ci/run` of commit 20fdf11 on 8 cores, whose `signoff run` ended SIGNOFF PASS for signoff/comparator.toml, signoff/integrator2.toml and signoff/crossings.toml, and SIGNOFF OPEN for signoff/orpine.toml and signoff/integrator1.toml, every miss listed in signoff/pending. The source column says how signoff judged each row. "Extracted" marks a row that signoff judged on the layout, because every block of its bench is drawn. "Schematic, drawn blocks extracted" marks a row whose bench also holds blocks that are not drawn yet (the clock drivers, the bias and the electrode drivers), so that signoff holds it to its schematic item, while the bench simulates the first integrator, the second integrator and the comparator from their merged extractions. "Schematic" marks a bench of schematic cells alone: the OTA and hold benches break their loops inside the OTA and CMFB cells and so stay on the schematic cells. "Model" marks a figure of the loop model at that corner, whose parameters come from block simulations of the same run (doc/model.md), the drawn blocks among them from their extractions. The rows marked "project" are the project's own, and the others are the specification's.
+All figures in this table were printed by the clean-clone `.ci/run` of commit df0ef4c on 8 cores, whose `signoff run` ended SIGNOFF PASS for signoff/comparator.toml, signoff/integrator2.toml and signoff/crossings.toml, and SIGNOFF OPEN for signoff/orpine.toml and signoff/integrator1.toml, every miss listed in signoff/pending. The source column says how signoff judged each row. "Extracted" marks a row that signoff judged on the layout, because every block of its bench is drawn. "Schematic, drawn blocks extracted" marks a row whose bench also holds blocks that are not drawn yet (the clock drivers, the bias and the electrode drivers), so that signoff holds it to its schematic item, while the bench simulates the first integrator, the second integrator and the comparator from their merged extractions. "Schematic" marks a bench of schematic cells alone: the OTA and hold benches break their loops inside the OTA and CMFB cells and so stay on the schematic cells. "Model" marks a figure of the loop model at that corner, whose parameters come from block simulations of the same run (doc/model.md), the drawn blocks among them from their extractions. The rows marked "project" are the project's own, and the others are the specification's.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
@@ -86,7 +86,7 @@ All figures in this table were printed by the clean-clone `.ci/run` of commit 20
 | Hold loop phase margin (project) | at least 60 deg | 107.2 | 106.3 | 105.6 | schematic | met |
 | Qref, charge of Cref1 a frame (project) | 1.14 to 1.26 pC | 1.205 pC | 1.210 pC | 1.201 pC | schematic | met |
 | Switch on-resistance at vcmo (project) | at most 3 kohm | 1.16 | 1.58 | 0.76 | schematic | met |
-| Clock drivers, break-before-make gap and plate order (project) | at least 1 ns | 2.34 / 4.09 ns | 3.09 / 5.86 ns | 1.98 / 3.32 ns | schematic | met |
+| Clock drivers, break-before-make gap and plate order (project) | at least 1 ns | 2.34 / 4.09 ns | 3.09 / 5.86 ns | 1.98 / 3.31 ns | schematic | met |
 | Electrode drivers, settling and low-level error (project) | 50 ns, 0.15 mV | 15.3 ns, 1.4e-6 mV | 19.3 ns, 2.9e-6 mV | 14.3 ns, 2.4e-5 mV | schematic | met |
 | OTA2 at ff, 85 C, 1.62 V: gain and margins (project) | 60 dB, 60 deg | | | 71.3 dB, 81.6 / 67.1 | schematic | met |
 | OTA1 and OTA2 rows at ss 85 C 1.98 V and at ss_cold with passives low (signoff/crossings.toml, project) | 60 dB, 60 deg, 450 ns | OTA1 82.0 / 78.5 dB, OTA2 82.0 / 78.5 dB, all margins 65.2 deg or more, settling 391 / 281 ns | | | schematic | met |
