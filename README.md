@@ -167,10 +167,10 @@ The clean-clone `.ci/run` of commit 2e287e8, the main before the second integrat
 
 CPU-minutes are the user and system time of the whole run and its children (/usr/bin/time), and the other columns are wall minutes. In the run of commit df0ef4c the configurations took 0.4 (comparator), 0.5 (crossings), 7.3 (integrator1), 0.7 (integrator2) and 102.7 (orpine) CPU-minutes. Commit df0ef4c differs from commit 20fdf11 only in the clock-driver bench's step ceiling (below). The two runs of commit 2e287e8 did the same work and differ by 19 CPU-minutes, and so do their offset benches (2,514 s against 2,101 s for the 30 samples) and loop benches (2,651 s against 2,236 s), so this machine's speed moves by about 15% from one run to the next. The run of commit df0ef4c lies below the first run of the main and 6.8 CPU-minutes above the second, and 2.7 below their mean of 116.3. An earlier run of commit 2e287e8, made while other simulations shared the machine, took 158.7 CPU-minutes. A whole comparison within the spread would need more runs of each than were made here.
 
-The change pays for its new checks (DRC in KLayout and Magic, LVS and extraction of two more blocks, in their own configurations and in signoff/integrator1.toml, the planted LVS fault of the second integrator, the rebuild in the model's planted fault, the Qref2 and symmetry rows) and for the larger netlists in every bench with three savings:
+The change pays for its new checks (DRC in KLayout and Magic, LVS and extraction of two more blocks, in their own configurations and in signoff/integrator1.toml, the planted LVS fault of the second integrator, the rebuild in the model's planted fault, the Qref2 and symmetry rows) and for the larger netlists in every bench. One saving is new, and two measures keep the change from adding work:
 - The model's block simulations, which the model bench, the loop bench and the model's planted fault run at every corner, read g0 from two input frames of the charge-gain deck about the rest point instead of the bench's twelve frames across the span (43 s against 126 s at tt alone), and the charge-gain bench still walks the span for its rows.
-- The clock-driver bench, which now simulates the whole clockdrv cell through its ports and runs six times (three corners and the planted delay-cell fault), stops at 340 ns with a 50 ps step ceiling, 20 s a run against 85 s with the 10 ps ceiling it had inherited.
-- The comparator's rows moved from signoff/orpine.toml to signoff/comparator.toml, so its bench runs once a corner.
+- The clock-driver bench, which now simulates the whole clockdrv cell through its ports and runs six times (three corners and the planted delay-cell fault), stops at 340 ns with a 50 ps step ceiling. It takes 20 s a run, as the old bench of four driver chains did, against 85 s with the 10 ps ceiling that it had inherited.
+- The comparator's rows moved from signoff/orpine.toml to signoff/comparator.toml, so its bench runs once a corner and not in two configurations.
 
 On 2 cores the run of commit df0ef4c would take about half its CPU-minutes, 57 minutes, beside the serial minutes of `make all`. The machine of the run of commit 914ecba ran the work of commit 2e287e8 in 223 CPU-minutes, 1.8 to 2.1 times as long as this one, which would make about 100 to 120 minutes on 2 cores of it for this change, as for the main before it.
 
