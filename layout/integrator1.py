@@ -1,7 +1,7 @@
 import sys
 
 from shared import (CMFB_SWITCHES, COLUMN, NTAP, PITCH, PTAP, SENSE, SENSE_LEGEND, SENSE_TRACKS, TGATE, array,
-                    axis_column, centroid_offset, cmfb_parts, device, fingers, fold_quad, hanging_rows, height, layout,
+                    centroid_offset, cmfb_parts, device, fingers, fold_quad, hanging_rows, height, layout, main_array,
                     mirror, moments, ota_parts, place, rect, switch_row, switch_rows, write)
 
 OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/integrator1.gds"
@@ -165,11 +165,7 @@ fold_quad(half, OTA["fold_sink"], row_edges, inner, left_terminals)
 
 # upper region of the left half: the main array against the axis, the sense array and the switches outside it
 
-ARRAY_Y = 4.0
-main_x0 = -COLUMN / 2 - len(MAIN[0]) * COLUMN
-axis_holes = axis_column(upper_axis, ARRAY_Y, len(MAIN), axis_terminals)
-ends, main_well = array(upper_half, main_x0, ARRAY_Y, MAIN, MAIN_LEGEND, MAIN_TRACKS, axis_holes)
-left_terminals.extend(one | {"upper": True} for one in ends)
+main_well = main_array(upper_half, upper_axis, 4.0, MAIN, MAIN_LEGEND, MAIN_TRACKS, left_terminals, axis_terminals)
 
 sense_x = round((main_well[0] - 10.0 - len(SENSE[0]) * COLUMN - 1.9) / PITCH) * PITCH
 ends, sense_well = array(upper_half, sense_x, 2 * height(TGATE) + 10.0, SENSE, SENSE_LEGEND, SENSE_TRACKS)

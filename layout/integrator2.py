@@ -1,7 +1,7 @@
 import sys
 
-from shared import (CMFB_SWITCHES, COLUMN, array, axis_column, centroid_offset, cmfb_parts, fold_quad, hanging_rows,
-                    height, layout, mirror, moments, ota_parts, place, switch_rows, write)
+from shared import (CMFB_SWITCHES, COLUMN, array, centroid_offset, cmfb_parts, fold_quad, hanging_rows, height, layout,
+                    main_array, mirror, moments, ota_parts, place, switch_rows, write)
 
 OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/integrator2.gds"
 
@@ -83,11 +83,7 @@ fold_quad(half, OTA["fold_sink"], row_edges, inner, left_terminals)
 
 # upper region of the left half: the main array against the axis, the switches outside it
 
-ARRAY_Y = 4.0
-main_x0 = -COLUMN / 2 - len(MAIN[0]) * COLUMN
-axis_holes = axis_column(upper_axis, ARRAY_Y, len(MAIN), axis_terminals)
-ends, main_well = array(upper_half, main_x0, ARRAY_Y, MAIN, MAIN_LEGEND, MAIN_TRACKS, axis_holes)
-left_terminals.extend(one | {"upper": True} for one in ends)
+main_well = main_array(upper_half, upper_axis, 4.0, MAIN, MAIN_LEGEND, MAIN_TRACKS, left_terminals, axis_terminals)
 
 # switches of one phase side by side, in two rows that end 8 um from the array's deep n-well
 switch_rows(upper_half, HALF_SWITCHES, main_well[0] - 8.0, left_terminals)

@@ -407,6 +407,14 @@ def axis_column(target, y0, count, terminals):
             for r in range(count)]
 
 
+def main_array(upper_half, upper_axis, y0, rows, legend, tracks, left_terminals, axis_terminals):
+    """the left half's main array against the axis, above the axis column of dummies; returns its deep n-well"""
+    holes = axis_column(upper_axis, y0, len(rows), axis_terminals)
+    ends, well = array(upper_half, -COLUMN / 2 - len(rows[0]) * COLUMN, y0, rows, legend, tracks, holes)
+    left_terminals.extend(one | {"upper": True} for one in ends)
+    return well
+
+
 def schematic_ports(cell_name):
     with open(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "cells", f"{cell_name}.spice")) as schematic:
         return schematic.read().replace("\n+", " ").split("\n")[0].split()[2:]
