@@ -21,8 +21,9 @@ cosim: build/phasegen.vvp build/phasegen_loop.vvp
 build/phasegen.vvp: $(RTL) | build
 	$(IVERILOG) -g2012 -o $@ $(RTL)
 
-build/phasegen_loop.vvp: $(RTL) | build
-	$(IVERILOG) -g2012 -P phasegen.HOLD_FRAMES=0 -o $@ $(RTL)
+# the loop deck's copy starts running from a state that the wrapper sets
+build/phasegen_loop.vvp: $(RTL) benches/phasegen_start.sv | build
+	$(IVERILOG) -g2012 -s phasegen_start -o $@ benches/phasegen_start.sv $(RTL)
 
 synth: $(RTL) tools/synth.tcl | build/synth
 	$(YOSYS) -q -l build/synth/yosys.log -c tools/synth.tcl

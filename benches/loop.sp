@@ -34,10 +34,11 @@ ibias vdda ibias_src 10u
 rbiasout vdda ibias_src 100meg
 rbias ibias_src ibias 1k
 
-* clock and reset, 2 ns edges through 100 ohm
+* clock, 2 ns edges through 100 ohm; rst_n stays high, since the phase generator's copy starts
+* running in h7 and the integrators start at the model's state
 vclk clk_src 0 pulse(0 {vddd} 0.5u 2n 2n 498n 1u)
 rclk clk_src clk 100
-vrst rst_src 0 pwl(0 0 0.3u 0 0.302u {vddd})
+vrst rst_src 0 {vddd}
 rrst rst_src rst_n 1k
 
 xdut clk rst_n ibias vcmi vcmo vforce e1 e3 mass bit vdda vddd 0 orpine
@@ -56,10 +57,28 @@ cbit bit 0 100f
 .ic v(xdut.out1p)={vcmo+u1start/2} v(xdut.out1n)={vcmo-u1start/2} v(xdut.out2p)={vcmo+u2start/2} v(xdut.out2n)={vcmo-u2start/2}
 .ic v(xdut.xint1.sump)={vcmi} v(xdut.xint1.sumn)={vcmi} v(xdut.sum2p)={vcmi} v(xdut.sum2n)={vcmi}
 
-* Breakpoints every 100 ps from 2.0038 us to 2.0058 us of each frame (comparator clock edge 2.0040
-* to 2.0043 us over the corners, latch resolved by 2.0048 us): gear steps of 0.5 ns, which the loose
-* tolerances below allow, hold the comparator's latch at its metastable point and keep the last
-* decision. These sources drive nothing but their own resistors.
+* The operating point sees every phase low, since the cosimulated logic drives its outputs only
+* once the transient starts, so every plate that a switch holds in h7 starts at that level (Ao
+* sampling out1, both references preset for a bit-1 frame), each cmfb's sense node and refresh
+* capacitors as the outputs' common mode sits at vcmo, and the input common-mode hold at its rest
+* tap, vcmo plus a third of vforce - vcmo
+.ic v(xdut.xint1.aogp)={vcmo-u1start/2} v(xdut.xint1.aogn)={vcmo+u1start/2} v(xdut.xint1.aocp)={vcmi} v(xdut.xint1.aocn)={vcmi}
+.ic v(xdut.xint1.refgp)={vcmo} v(xdut.xint1.refgn)={vforce} v(xdut.xint1.refcp)={vcmi} v(xdut.xint1.refcn)={vcmi}
+.ic v(xdut.xint2.refgp)={vcmo} v(xdut.xint2.refgn)={vforce} v(xdut.xint2.refcp)={vcmi} v(xdut.xint2.refcn)={vcmi}
+.ic v(xdut.xint1.sense)={vcmi} v(xdut.xint1.crcp)={vcmi} v(xdut.xint1.crcn)={vcmi}
++ v(xdut.xint1.crgp)={vcmo+u1start/2} v(xdut.xint1.crgn)={vcmo-u1start/2}
+.ic v(xdut.xint2.sense)={vcmi} v(xdut.xint2.crcp)={vcmi} v(xdut.xint2.crcn)={vcmi}
++ v(xdut.xint2.crgp)={vcmo+u2start/2} v(xdut.xint2.crgn)={vcmo-u2start/2}
+.ic v(xdut.xint1.hold)={vcmo+(vforce-vcmo)/3}
+
+* Breakpoints every 100 ps from 2.0038 us to 2.0058 us of each frame, over the comparator's clock
+* edge and the start of its latch's regeneration: gear steps of 0.5 ns, which the loose tolerances
+* below allow, hold the latch at its metastable point and keep the last decision. On the drawn
+* comparator at ss_cold the clock crosses half vddd 4.4 ns after the half-slot edge, and over the
+* loop's 125 frames every latch's nodes stood at least 43 mV apart by the window's end and 0.9 vddd
+* apart by 9.1 ns at the latest. Breakpoints on to 2.0078 us (every 100 ps) or to 2.0098 us (every
+* 400 ps past 2.0058 us) kept every bit, with 23% and 11% more time points. These sources drive
+* nothing but their own resistors.
 vstep0 step0 0 pulse(0 1 2.0038u 100p 100p 100p 4u)
 rstep0 step0 0 1meg
 vstep1 step1 0 pulse(0 1 2.0042u 100p 100p 100p 4u)
@@ -80,10 +99,10 @@ rstep4 step4 0 1meg
 * reltol 1e-4 and trtol 7, with u1 within 0.26 mV, u2 within 2.3 mV, power within 0.3 uW and the
 * least gate-to-channel voltage within 1.2 mV, in a quarter of that run's time
 set xtrtol=50
-save v(bit) i(vdda) i(vddd) i(vforce) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n) v(xsensor.pos) v(least) v(xdut.xint1.hold)
+save v(bit) i(vdda) i(vddd) i(vforce) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n) v(xsensor.pos) v(least) v(xdut.xint1.hold) v(xdut.comp_clk)
 run
 * the solver counts go to a file, because rusage prints "label = value" lines that the log would turn into figures
 rusage accept traniter rejected > loop_cost.txt
-wrdata loop.dat v(bit) i(vdda) i(vddd) i(vforce) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n) v(xsensor.pos) v(least) v(xdut.xint1.hold)
+wrdata loop.dat v(bit) i(vdda) i(vddd) i(vforce) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n) v(xsensor.pos) v(least) v(xdut.xint1.hold) v(xdut.comp_clk)
 .endc
 .end

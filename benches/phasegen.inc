@@ -1,6 +1,8 @@
-* phase generator logic in Icarus Verilog through d_cosim, loop copy with no hold-off
+* phase generator logic in Icarus Verilog through d_cosim, loop copy started running
 
-.model phasegen_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/phasegen_loop.vvp"]
+* ngspice lowercases this line, so the vvp is reached by a lowercase name in the run folder, where
+* the loop bench copies it; a path with capitals would leave the logic dead with only a warning
+.model phasegen_logic d_cosim simulation="ivlng" sim_args=["phasegen_loop.vvp"]
 .model phasegen_in adc_bridge in_low={vddd/2} in_high={vddd/2}
 .model phasegen_out dac_bridge out_low=0 out_high={vddd} t_rise=1n t_fall=1n
 

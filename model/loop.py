@@ -11,7 +11,7 @@ from dataclasses import dataclass, field, replace
 
 import numpy as np
 
-from model.sensor import Mass, Sensor
+from model.sensor import SLOTS, Mass, Sensor
 
 HOLD_FRAMES = 256
 
@@ -99,10 +99,11 @@ class Loop:
             _, mass = self.sensor.frame(mass, 1 if index % 2 == 0 else -1, acceleration)
         return State(mass, 0.0, 0.0, -1)
 
-    def lead_in(self, state, duration, acceleration):
-        """The reset electrodes held for a time before the first frame, as the transistor deck's
-        start-up does."""
-        mass = self.sensor.hold(state.mass, -2 * self.parameters.kdelta, acceleration, duration)
+    def lead_in(self, state, duration, acceleration, previous=1):
+        """The h7 that the transistor deck runs before its first frame: the electrodes stay in the
+        majority pattern of the previous frame's bit for a time, and the integrators hold."""
+        majority = self.sensor.slot_forces(previous)[SLOTS - 1]
+        mass = self.sensor.hold(state.mass, majority, acceleration, duration)
         return replace(state, mass=mass)
 
     def run(self, acceleration, state):

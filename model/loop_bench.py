@@ -1,13 +1,14 @@
 """The loop bench: the transistor loop at 0.25 FS, started from the model's state.
 
 The model runs from reset at this corner's block parameters to START_FRAMES frames after the hold,
-then on to the first frame that runs with bit 0, because the transistor deck's phase generator
-leaves reset with b = 0. The proof mass and both integrators of the deck start there (.ic), and
-the model runs on from the same state, through the deck's own 0.5 us of reset electrodes, for the
-same window."""
+then on to the first frame that runs with bit 0 after a frame with bit 1, since the deck's copy of
+the phase generator starts in the last half-slot of such a frame. The proof mass and both
+integrators of the deck start there (.ic), with no reset, and the model runs on from the same state,
+through the deck's own 0.5 us of that half-slot, for the same window."""
 
 import os
 import re
+import shutil
 import subprocess
 import sys
 
@@ -25,6 +26,9 @@ INPUT = 0.25
 LEAD_IN = 0.5e-6
 DISCARD, COUNT = 25, 100
 DECK = os.path.join(ROOT, "benches", "loop.sp")
+# ngspice lowercases the d_cosim line, so the deck names its logic by a lowercase file in the run folder
+LOGIC = os.path.join(ROOT, "build", "phasegen_loop.vvp")
+LOGIC_NAME = "phasegen_loop.vvp"
 START_LINE = re.compile(r"^\.param position0=.*$", re.MULTILINE)
 TRAN_LINE = re.compile(r"^\.tran .*$", re.MULTILINE)
 
@@ -32,9 +36,10 @@ TRAN_LINE = re.compile(r"^\.tran .*$", re.MULTILINE)
 def start_state(loop, acceleration):
     trace = loop.run([acceleration] * (START_FRAMES + 64), loop.reset(acceleration))
     for frame in range(START_FRAMES, len(trace.applied)):
-        if trace.applied[frame] < 0:
+        if trace.applied[frame] < 0 < trace.applied[frame - 1]:
             return frame, trace.states[frame]
-    raise MeasureError(f"no bit-0 frame in the {len(trace.applied) - START_FRAMES} frames after frame {START_FRAMES}")
+    raise MeasureError(f"no bit-0 frame after a bit-1 frame in the {len(trace.applied) - START_FRAMES} frames "
+                       f"after frame {START_FRAMES}")
 
 
 def transistor_run(loop, state, header, netlist, workdir, params=None, frames=None):
@@ -54,7 +59,16 @@ def transistor_run(loop, state, header, netlist, workdir, params=None, frames=No
         deck, found = TRAN_LINE.subn(f".tran 40n {LEAD_IN + frames * FRAME:.9g}", deck)
         if found != 1:
             raise SpiceError(f"{DECK}: expected one .tran line, found {found}")
+    place_logic(workdir)
     return run(deck, workdir, "loop")
+
+
+def place_logic(workdir):
+    """the cosimulated phase generator under the lowercase name that benches/phasegen.inc gives"""
+    os.makedirs(workdir, exist_ok=True)
+    if not os.path.isfile(LOGIC):
+        raise SpiceError(f"{LOGIC} is missing: make cosim builds it")
+    shutil.copyfile(LOGIC, os.path.join(workdir, LOGIC_NAME))
 
 
 def main():
@@ -75,13 +89,17 @@ def main():
         model_mean = model.mean(DISCARD, COUNT)
         np.savez_compressed(os.path.join(workdir, "model_start.npz"), position=model.position, v1=model.v1,
                             v2=model.v2, bits=model.applied)
+        model_bits = os.path.join(workdir, "model_bits.txt")
+        with open(model_bits, "w") as out:
+            out.write("".join(f"{int(bit)}\n" for bit in model.applied))
 
         transistor_run(loop, state, header, netlist, workdir)
     except (SpiceError, MeasureError, KeyError, ValueError, ArithmeticError) as error:
         print(f"error: {error}")
         return 1
 
-    post = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "loop_post.py"), "--first-frame", str(LEAD_IN)],
+    post = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "loop_post.py"), "--first-frame", str(LEAD_IN),
+                           "--model-u1", f"{v1:.9g}", "--model-u2", f"{v2:.9g}", "--model-bits", model_bits],
                           cwd=ROOT, stdout=subprocess.PIPE, text=True, env={**os.environ, "SIGNOFF_DIR": workdir})
     print(post.stdout, end="")
     means = re.findall(r"^mean = (\S+)$", post.stdout, re.MULTILINE)

@@ -169,7 +169,7 @@ def run(deck, folder, name):
     write_spiceinit(folder)
     (folder / f"{name}.sp").write_text(deck)
     start = time.monotonic()
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=subprocess.PIPE,
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
                           stderr=subprocess.STDOUT, text=True, errors="replace")
     seconds = time.monotonic() - start
     log = folder / f"{name}.log"

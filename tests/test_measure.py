@@ -53,6 +53,25 @@ def test_bit_off_grid_fails():
         measure.frame_bits(times, values, FIRST + FRAME / 2, FRAME, 125, 1.8)
 
 
+def test_logic_start_before_the_first_frame_is_not_read():
+    bits = ([1, -1, 1, 1] * 40)[:130]
+    times, values = bitstream(bits)
+    # the cosimulated logic drives its bit high 2 ns after the start, 0.5 us ahead of the first frame
+    times = [0.0, 2e-9, 0.1e-6] + times[1:]
+    values = [0.0, 1.8, 1.8] + values[1:]
+    assert measure.frame_bits(times, values, FIRST, FRAME, 125, 1.8) == bits[:125]
+
+
+def test_bit_off_grid_after_the_first_frame_fails():
+    bits = [1, -1] * 70
+    times, values = bitstream(bits)
+    # a change 1 us into frame 3
+    index = next(i for i, time in enumerate(times) if time > FIRST + 3.25 * FRAME)
+    values = values[:index] + [1.8 - value for value in values[index:]]
+    with pytest.raises(measure.MeasureError, match="off the frame grid"):
+        measure.frame_bits(times, values, FIRST, FRAME, 125, 1.8)
+
+
 def test_too_few_frames_fails():
     with pytest.raises(measure.MeasureError):
         measure.window_mean([1] * 120, 25, 100)

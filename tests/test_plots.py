@@ -166,7 +166,7 @@ def test_loop_folder_read(tmp_path):
 
 def test_loop_wrong_column_count_fails(tmp_path):
     write_start(tmp_path, [1, -1])
-    with pytest.raises(plots.MeasureError, match="expected 22 finite columns, found 20"):
+    with pytest.raises(plots.MeasureError, match="expected 24 finite columns, found 20"):
         plots.load_loop(wrdata_folder(tmp_path, "loop_columns.txt", "loop.dat"))
 
 

@@ -51,12 +51,15 @@ def value_at(times, values, when):
 def frame_bits(times, bit, first_frame, frame, count, high):
     """The bit of each frame, as +1 or -1, read in the middle of the frame.
 
-    The bit may change only at a frame's start, so every crossing of half the logic level must fall
-    within a tenth of a frame of a frame boundary; a bitstream on another grid is an error."""
+    The bit may change only at a frame's start, so every crossing of half the logic level from the
+    first frame on must fall within a tenth of a frame of a frame boundary; a bitstream on another grid
+    is an error. What the bit does before the first frame (the logic's start) is not read."""
     for earlier, later, value_before, value_after in zip(times, times[1:], bit, bit[1:]):
         if (value_before - high / 2) * (value_after - high / 2) < 0:
             crossing = earlier + (high / 2 - value_before) / (value_after - value_before) * (later - earlier)
             offset = (crossing - first_frame) / frame
+            if offset < -0.1:
+                continue
             if abs(offset - round(offset)) > 0.1:
                 raise MeasureError(f"the bit changes at {crossing * 1e6:.3f} us, off the frame grid")
     bits = []
