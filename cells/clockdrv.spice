@@ -28,8 +28,6 @@ Xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.
 Xna y a mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * same as xna
 Xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* estimated wire load
-Cmid mid vss 1f
 .ends clockdrv_nand
 
 .subckt clockdrv_delay a y vdd vss
@@ -42,8 +40,6 @@ Xn1 n1 a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1
 Xp2 y n1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=2 as=0.24 ad=0.24 ps=2.26 pd=2.26
 * same as xn1
 Xn2 y n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42
-* estimated wire load
-C1 n1 vss 2f
 .ends clockdrv_delay
 
 * en from one stage and en_b from two, taking the active-low enable
@@ -51,8 +47,6 @@ C1 n1 vss 2f
 xen enl en vdd vss clockdrv_invout
 xmid enl mid vdd vss clockdrv_invmid
 xenb mid enb vdd vss clockdrv_invout
-* estimated wire load
-Cmid mid vss 2f
 .ends clockdrv_pair
 
 .subckt clk_early in en enb vdd vss
@@ -61,11 +55,6 @@ xbuf inb a vdd vss clockdrv_inv
 xdelay a ad vdd vss clockdrv_delay
 xgate a ad enl vdd vss clockdrv_nand
 xout enl en enb vdd vss clockdrv_pair
-* estimated wire load
-Cinb inb vss 2f
-Ca a vss 2f
-Cad ad vss 2f
-Cenl enl vss 2f
 .ends clk_early
 
 .subckt clk_late in en enb vdd vss
@@ -75,12 +64,6 @@ xdelay1 a a1 vdd vss clockdrv_delay
 xdelay2 a1 a2 vdd vss clockdrv_delay
 xgate a1 a2 enl vdd vss clockdrv_nand
 xout enl en enb vdd vss clockdrv_pair
-* estimated wire load
-Cinb inb vss 2f
-Ca a vss 2f
-Ca1 a1 vss 2f
-Ca2 a2 vss 2f
-Cenl enl vss 2f
 .ends clk_late
 
 .subckt clockdrv mass_cm mass_p mass_n ref1_int ref1_cm dac1 ao_s ao_t ref2_int ref2_cm dac2 int_rst comp_clk elec cm_ph
@@ -121,12 +104,4 @@ xs1in elec elec_b vddd vss clockdrv_inv
 xs1 elec_b s1 vddd vss clockdrv_invout
 xs1mid elec_b s1mid vddd vss clockdrv_invmid
 xs1b s1mid s1b vddd vss clockdrv_invout
-
-* estimated wire load
-Ccm cm_ph_b vss 2f
-Cd1 dac1_b vss 2f
-Cd2 dac2_b vss 2f
-Ccclk cclk_b vss 2f
-Celec elec_b vss 3f
-Cs1 s1mid vss 2f
 .ends clockdrv
