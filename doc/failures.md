@@ -256,3 +256,23 @@ Fix: the patch cuts the drawn array too (two rows of Am2 units become dummies, w
 Symptom: once the clockdrv bench drove the whole clockdrv cell through its ports, each run took about 85 s at tt against about 20 s, and the bench runs six times in CI (three corners and the planted delay-cell fault).
 Cause: the deck kept the old bench's `.tran 10p 400n`, whose 10 ps print step is also ngspice's default step ceiling, over all 24 driver chains of the cell and 400 ns, while the last edge measured comes near 312 ns.
 Fix: `.tran 10p 340n 0 50p`. Every gap read within 2 ps of the 10 ps ceiling at tt, ss_cold and ff_hot (2.3438 against 2.3447 ns and 4.0898 against 4.0918 ns at tt) in 19 s at tt, and the planted fault still reads -0.149 ns.
+
+## Delay cell's inner node split in two on the drawn clock drivers
+Symptom: the first `signoff extract layout/extract.toml clockdrv` refused the layout: "224 nets in the layout, 200 in the schematic", with nets of one nfet and one pfet gate unmatched in every chain.
+Cause: shared.py's device() gives a net that is both a gate and a source or drain two met1 straps, one above the diffusion and one below it, and leaves them to the block's stubs to join. The delay cell's inner node n1 drives the second stage's gates and has no stub, since no other cell reaches it, so its two straps stayed apart in each of the 24 delay cells.
+Fix: layout/clockdrv.py joins the two straps of every such inner net by a met2 jumper with a via at each strap, in the middle of the leaf. LVS then matched 366 devices and 56 ports.
+
+## N-well slivers beside the clock drivers' narrow pmos
+Symptom: KLayout found 63 and Magic 126 violations of nwell.1 (n-well width under 0.84 um) in the first clean-LVS layout of the clock drivers, in the output inverters and the delay cells.
+Cause: every leaf had n-taps 1 um tall beside pmos strips 0.84 um wide, so the tap's n-well, 0.81 um wide, stood 0.16 um out of the strip's n-well.
+Fix: each leaf's n-tap is as tall as its pmos; the p-tap stays 1 um tall, so the supply straps still lie at one height in every leaf and join as rails through each row.
+
+## Clock-driver rows held to the schematic by the bench's switch loads
+Symptom: with the clock drivers drawn, `signoff run signoff/clockdrv.toml --only spec` failed both rows: "tgate has no layout yet; met on the schematic", while clock_break_before_make/schematic and clock_plate_order/schematic passed on the extraction (2.91 ns and 4.47 ns at ff_hot).
+Cause: benches/clockdrv.sp loads each clock line with tgate subcircuits, and signoff judges a row as drawn only when every cell that its bench holds has a layout; the transmission gate is drawn only as a part of the integrators.
+Fix: layout/tgate.py writes shared.py's transmission gate alone to build/gds/tgate.gds with its ports labelled on their met1 straps, and signoff/clockdrv.toml lists it with that layout, so it gets DRC, LVS and its own extraction and the rows are judged on drawn cells. The bench is unchanged.
+
+## Listing the clock drivers for make extract gave integrator1's configuration their layout
+Symptom: once layout/extract.toml listed clockdrv as a [[cell]] with its layout, `signoff run signoff/integrator1.toml --only lvs` checked four blocks, clockdrv among them, and that configuration's charge-gain bench would have simulated signoff's own unmerged extraction of the clock drivers.
+Cause: signoff/integrator1.toml included layout/extract.toml for its limits, cell list and drawn blocks, so every block listed for make extract became one that it checks and simulates.
+Fix: signoff/integrator1.toml includes its locked limits and lists its library and its three drawn blocks itself, with the same cells, layouts and merged extractions as before; its LVS run lists integrator1, integrator2 and the comparator again. layout/extract.toml serves make extract alone.
