@@ -63,8 +63,8 @@ def row(x0, parts, left=(), right=(), equal=(), left_x=None):
     nets), a row cell last. Every net of a leaf that nets names gets one met2 stub from its strap down to its met3
     track in the channel below, inputs at the leaf's left and outputs at its right; a row cell's ports meet the
     tracks of the same level at its edges. The nets in left reach left_x (default x0), those in right the row's
-    right end, and those of equal get tracks of one length. Returns the block: what it draws with its baseline at y = 0, its ports with their
-    levels and sides, and its extent"""
+    right end, and those of equal get tracks of one length. Returns the block: what it draws with its baseline at
+    y = 0, its ports with their levels and sides, and its extent"""
     x, spans, pinned, passed, stubs, spots = x0, {}, {}, {}, [], []
     shapes, instances = [], []
     for index, (kind, part, nets) in enumerate(parts):
@@ -203,10 +203,8 @@ ROWS = [
     (inverted(CLK_LATE, "dac1", "dac1_b", "d1l", "d1l_b"), "dac1"),
     (chain(CLK_LATE, "dac2", "d2h", "d2h_b"), "dac2"),
     (inverted(CLK_LATE, "dac2", "dac2_b", "d2l", "d2l_b"), "dac2"),
-    ([("leaf", INV, {"a": "comp_clk", "y": "cclk_b"}),
-      ("leaf", INVOUT, {"a": "cclk_b", "y": "cclk"})], "comp_clk"),
-    ([("leaf", INV, {"a": "elec", "y": "elec_b"}), ("cell", PAIR, {"enl": "elec_b", "en": "s1", "enb": "s1b"})],
-     "elec"),
+    ([("leaf", INV, {"a": "comp_clk", "y": "cclk_b"}), ("leaf", INVOUT, {"a": "cclk_b", "y": "cclk"})], "comp_clk"),
+    ([("leaf", INV, {"a": "elec", "y": "elec_b"}), ("cell", PAIR, {"enl": "elec_b", "en": "s1", "enb": "s1b"})], "elec"),
 ]
 
 # the input jogs stand at BUS, left of every row; rows follow each other upwards, each one's channel above the
