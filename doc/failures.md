@@ -274,5 +274,15 @@ Fix: layout/tgate.py writes shared.py's transmission gate alone to build/gds/tga
 
 ## Listing the clock drivers for make extract gave integrator1's configuration their layout
 Symptom: once layout/extract.toml listed clockdrv as a [[cell]] with its layout, `signoff run signoff/integrator1.toml --only lvs` checked four blocks, clockdrv among them, and that configuration's charge-gain bench would have simulated signoff's own unmerged extraction of the clock drivers.
-Cause: signoff/integrator1.toml included layout/extract.toml for its limits, cell list and drawn blocks, so every block listed for make extract became one that it checks and simulates.
-Fix: signoff/integrator1.toml includes its locked limits and lists its library and its three drawn blocks itself, with the same cells, layouts and merged extractions as before; its LVS run lists integrator1, integrator2 and the comparator again. layout/extract.toml serves make extract alone.
+Cause: signoff/integrator1.toml includes layout/extract.toml for its limits, cell list and drawn blocks, so every block listed for make extract becomes one that it checks and simulates, and it named the merged netlist of the first three blocks alone.
+Fix: signoff/integrator1.toml names the merged extraction of every block that layout/extract.toml lists, so the charge-gain bench simulates each drawn block from its merged netlist, and the row can be judged as drawn once every block of its bench is drawn.
+
+## Outputs' common mode fell to 0.13 V at the loop's start
+Symptom: with the phase generator's copy started running and no reset, the first cut of the loop deck started u1 and u2 at the model's values, but both outputs' common modes fell from 1.03 V to about 0.13 V within 1 us, each cmfb's sense node ran from 0.90 V to -0.04 V, and u1 moved by 3 mV before the first frame and by 23 mV more within it.
+Cause: the operating point is solved before the cosimulated logic drives its outputs, so it sees every phase low. The nodes that only capacitors hold in h7 (each cmfb's sense node and refresh plates, Ao's plates, the references' plates) took arbitrary levels, and when the switches closed 2 ns later their charge was shared onto the outputs.
+Fix: the deck sets each of those nodes by .ic to the level that h7 holds it at (sense and refresh channels at vcmi, refresh gates and Ao's gates at the outputs, the references preset for a bit-1 frame, the input common-mode hold at its rest tap). At tt the start errors are then 0.001 mV on u1, 0.045 mV on u2 and 2.9 mV on the common mode, and the least gate-to-channel voltage stays above 0.84 V through the lead-in.
+
+## Loop bit read as off the frame grid at 2 ns
+Symptom: the first loop run from the model's state at tt ended "error: the bit changes at 0.002 us, off the frame grid".
+Cause: the bit pin rises from the operating point's 0 V to the started copy's bit 1 within 2 ns, half a microsecond before the first frame, and tools/measure.py's frame_bits checked every crossing of the record against the frame grid.
+Fix: frame_bits reads crossings from a tenth of a frame before the first frame on; a test keeps a change 1 us into a frame failing.
