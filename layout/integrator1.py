@@ -2,7 +2,7 @@ import sys
 
 from shared import (CMFB_SWITCHES, COLUMN, NTAP, PITCH, PTAP, SENSE, SENSE_LEGEND, SENSE_TRACKS, TGATE, array,
                     centroid_offset, cmfb_parts, device, fingers, fold_quad, hanging_rows, height, layout, main_array,
-                    mirror, moments, ota_parts, place, rect, switch_row, switch_rows, write)
+                    mirror, moments, ota_parts, place, rect, resistor_chain, switch_row, switch_rows, write)
 
 OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/integrator1.gds"
 
@@ -33,42 +33,6 @@ AXIS_PARTS = {
     "hold_cascode": device("hold_cascode", [PTAP | {"w": 10}, fingers("n", 1, 10, ["hfold", "drive"], "vbnc"), PTAP | {"w": 10}], least=2 * MIDDLE),
     "hold_store": device("hold_store", [PTAP | {"w": 10}, fingers("n", 10, 10, ["vss", "vss"], "zero", lvt=True), PTAP | {"w": 10}], least=2 * MIDDLE),
 }
-
-
-def resistor_chain(name, length, nets):
-    """res_high_po, w = 0.35, in a serpentine of horizontal segments; the marker (66/13) is as long as the schematic's l,
-    since Magic reports the body between the terminals plus their 0.08 um reach into it"""
-    cell = layout.create_cell(name)
-    head, end = 2.3, 0.3
-    first, rest, mid, last = nets
-    rows = [(2.0, end), (1.0, end), (0.0, end + 4.0)]
-    terminals = []
-    for y, x in rows:
-        rect(cell, "poly", x, y - 0.175, x + 2 * head + length, y + 0.175)
-        rect(cell, "polyres", x + head, y - 0.175, x + head + length, y + 0.175)
-        for left in (x, x + head + length):
-            rect(cell, "licon", left + 0.2, y - 0.095, left + 2.2, y + 0.095)
-            rect(cell, "li", left, y - 0.175, left + head, y + 0.175)
-            terminals.append((left, y))
-    right = rows[2][1] + 2 * head + length
-    box = (-0.05, -0.375, right + 0.35, 2.375)
-    for implant in ("rpm", "psdm"):
-        rect(cell, implant, *box)
-    rect(cell, "npc", 0.15, -0.275, right + 0.15, 2.275)
-
-    # joins: segments 1 and 2 at the right, 2 and 3 at the left
-    width = right + 0.3
-    straps = [(first, 3.0), (rest, 3.7), (last, 4.4)]
-    for net, y in straps:
-        rect(cell, "met1", 0, y - 0.15, width, y + 0.15)
-    stems = [(terminals[0][0] + 1.0, 2.0, 3.0), (terminals[1][0] + 1.2, 1.0, 3.7), (terminals[5][0] + 1.2, 0.0, 4.4)]
-    for x, low, high in stems:
-        rect(cell, "li", x - 0.175, low - 0.175, x + 0.175, high + 0.15)
-        rect(cell, "mcon", x - 0.085, high - 0.085, x + 0.085, high + 0.085)
-    x = terminals[2][0] + 0.45
-    rect(cell, "li", x - 0.175, -0.175, x + 0.175, 1.175)
-    rect(cell, "li", x - 0.175, -0.175, terminals[4][0] + head, 0.175)
-    return {"cell": cell, "straps": straps, "width": width, "bottom": -0.5, "top": 4.8}
 
 
 # input common-mode hold; the sense and reference pairs in strips of eight fingers, so every diffusion is near a tap

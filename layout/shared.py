@@ -150,6 +150,71 @@ def fingers(kind, length, width, regions, gate, lvt=False):
     return {"kind": kind, "l": length, "w": width, "regions": regions, "gates": [gate] * (len(regions) - 1), "lvt": lvt}
 
 
+# poly resistors: res_high_po, w = 0.35, in horizontal segments with a contact head at either end. The marker
+# (66/13) is as long as the schematic's l, since Magic reports the body between the terminals plus their 0.08 um
+# reach into it
+
+HEAD = 2.3
+
+
+def resistor_body(cell, length, rows):
+    """segments at (y, x) and their implants; returns the left edge of each head, two a segment, and the right end"""
+    terminals = []
+    for y, x in rows:
+        rect(cell, "poly", x, y - 0.175, x + 2 * HEAD + length, y + 0.175)
+        rect(cell, "polyres", x + HEAD, y - 0.175, x + HEAD + length, y + 0.175)
+        for left in (x, x + HEAD + length):
+            rect(cell, "licon", left + 0.2, y - 0.095, left + 2.2, y + 0.095)
+            rect(cell, "li", left, y - 0.175, left + HEAD, y + 0.175)
+            terminals.append((left, y))
+    right = max(x for _, x in rows) + 2 * HEAD + length
+    top = max(y for y, _ in rows)
+    for implant in ("rpm", "psdm"):
+        rect(cell, implant, -0.05, -0.375, right + 0.35, top + 0.375)
+    rect(cell, "npc", 0.15, -0.275, right + 0.15, top + 0.275)
+    return terminals, right
+
+
+def stem(cell, x, low, high):
+    rect(cell, "li", x - 0.175, low - 0.175, x + 0.175, high + 0.15)
+    rect(cell, "mcon", x - 0.085, high - 0.085, x + 0.085, high + 0.085)
+
+
+def straps_across(cell, straps, width):
+    for net, y in straps:
+        rect(cell, "met1", 0, y - 0.15, width, y + 0.15)
+
+
+def resistor(name, length, ends):
+    """one segment between two nets, each on a strap across the cell"""
+    cell = layout.create_cell(name)
+    terminals, right = resistor_body(cell, length, [(0.0, 0.3)])
+    width = right + 0.3
+    straps = [(ends[0], 1.0), (ends[1], 1.7)]
+    straps_across(cell, straps, width)
+    stem(cell, terminals[0][0] + 1.0, 0.0, 1.0)
+    stem(cell, terminals[1][0] + 1.2, 0.0, 1.7)
+    return {"cell": cell, "straps": straps, "width": width, "bottom": -0.5, "top": 2.1}
+
+
+def resistor_chain(name, length, nets):
+    """three equal segments in a serpentine, joined at the right and then at the left; the last is set 4 um to the
+    right, so that its stem passes the ends of the others"""
+    cell = layout.create_cell(name)
+    first, rest, _, last = nets
+    terminals, right = resistor_body(cell, length, [(2.0, 0.3), (1.0, 0.3), (0.0, 4.3)])
+    width = right + 0.3
+    straps = [(first, 3.0), (rest, 3.7), (last, 4.4)]
+    straps_across(cell, straps, width)
+    stem(cell, terminals[0][0] + 1.0, 2.0, 3.0)
+    stem(cell, terminals[1][0] + 1.2, 1.0, 3.7)
+    stem(cell, terminals[5][0] + 1.2, 0.0, 4.4)
+    x = terminals[2][0] + 0.45
+    rect(cell, "li", x - 0.175, -0.175, x + 0.175, 1.175)
+    rect(cell, "li", x - 0.175, -0.175, terminals[4][0] + HEAD, 0.175)
+    return {"cell": cell, "straps": straps, "width": width, "bottom": -0.5, "top": 4.8}
+
+
 TGATE = device("tgate", [
     {"kind": "ptap", "net": "vss", "w": 1.0},
     fingers("n", 0.15, 1.0, ["a", "b"], "en", lvt=True),
