@@ -29,13 +29,14 @@ synth: $(RTL) tools/synth.tcl | build/synth
 	@grep -E "cells|sky130_fd_sc_hd__" build/synth/stat.txt
 
 # drawn blocks; klayout.db comes with $(PYTHON_EXE)
-layout: build/gds/integrator1.gds build/gds/integrator2.gds build/gds/comparator.gds
+layout: build/gds/integrator1.gds build/gds/integrator2.gds build/gds/comparator.gds build/gds/bias.gds
 
 build/gds/%.gds: layout/%.py layout/shared.py cells/%.spice | build/gds
 	$(PYTHON_EXE) layout/$*.py $@
 
 # Magic's netlist of each drawn block, then one instance for each set of parallel devices
-extract: build/extracted/integrator1_merged.spice build/extracted/integrator2_merged.spice build/extracted/comparator_merged.spice
+extract: build/extracted/integrator1_merged.spice build/extracted/integrator2_merged.spice build/extracted/comparator_merged.spice \
+         build/extracted/bias_merged.spice
 
 build/extracted/%_merged.spice: build/gds/%.gds tools/merge_parallel.py layout/extract.toml
 	signoff extract layout/extract.toml $*

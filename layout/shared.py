@@ -169,8 +169,10 @@ def resistor_body(cell, length, rows):
             terminals.append((left, y))
     right = max(x for _, x in rows) + 2 * HEAD + length
     top = max(y for y, _ in rows)
+    # the implants are at least 1.27 um tall (rpm.1a), which a single segment needs
+    margin = max(0.375, (1.27 - top) / 2)
     for implant in ("rpm", "psdm"):
-        rect(cell, implant, -0.05, -0.375, right + 0.35, top + 0.375)
+        rect(cell, implant, -0.05, -margin, right + 0.35, top + margin)
     rect(cell, "npc", 0.15, -0.275, right + 0.15, top + 0.275)
     return terminals, right
 
