@@ -195,6 +195,10 @@ alter ldcs = 1e5
 * step at some corners for every inductor tried (1 kH to 1 GH); the step is differential, so the
 * hold sees none of it and only its units' load counts
 alter lzero = 1e-6
+* the step takes an abstol of 100 pA, because with the bias mirrors in fingers its second time point found no
+* solution at ff_hot on currents far below a picoampere (vcmi, vshift). On the earlier bias it moved settle_ns
+* by under 0.4 ns at tt, ss_cold and ff_hot, and the slew not at all
+option abstol=1e-10
 tran 0.5n 3u
 let vod = v(outp) - v(outn)
 let slope = abs(deriv(vod))

@@ -256,3 +256,18 @@ Fix: the patch cuts the drawn array too (two rows of Am2 units become dummies, w
 Symptom: once the clockdrv bench drove the whole clockdrv cell through its ports, each run took about 85 s at tt against about 20 s, and the bench runs six times in CI (three corners and the planted delay-cell fault).
 Cause: the deck kept the old bench's `.tran 10p 400n`, whose 10 ps print step is also ngspice's default step ceiling, over all 24 driver chains of the cell and 400 ns, while the last edge measured comes near 312 ns.
 Fix: `.tran 10p 340n 0 50p`. Every gap read within 2 ps of the 10 ps ceiling at tt, ss_cold and ff_hot (2.3438 against 2.3447 ns and 4.0898 against 4.0918 ns at tt) in 19 s at tt, and the planted fault still reads -0.149 ns.
+
+## Single poly resistor segment too narrow for its implant
+Symptom: the first KLayout run on the drawn bias block reported rpm.1a (minimum rpm width 1.27 um) at the gate resistor.
+Cause: the resistor drawing came from the hold's chain of three segments, whose rpm and psdm boxes reach 0.375 um beyond the outer segments. Around a single segment that leaves a box 0.75 um tall.
+Fix: layout/shared.py draws the implants of any segment count at least 1.27 um tall. The chain's boxes are taller already, and integrator1's GDS is unchanged (XOR of every layer empty).
+
+## Amplifier figures moved by the bias mirrors' fingers
+Symptom: with the bias mirrors split into fingers for their common centroids, the ota1 bench at tt read 80.99 dB of gain against 80.44 dB and its output common mode 1.020 V against 1.028 V, and ota2's common-mode phase margin fell from 65.5 to 65.0 degrees. With xpdiode also split into two fingers of w=12 (and xpnc one finger of w=12 between them), ota2's unity-gain frequency fell 2.3% and its common-mode phase margin 1.7 degrees, and the hold's drive level rose by 77 mV.
+Cause: the kit's models carry a narrow-width dependence beyond their bins. At the bias levels, an nfet of l=6 or l=12 carries 2% less current in two fingers of w=6 than in one of w=12, a pfet of l=3 carries 2.8% more in two fingers of w=12 than in one of w=24, and 8% more in two of w=6 than in one of w=12. The vbn mirror in fingers of w=6 moves vbn by 2 mV and the fold sinks by 2%, and xpnc in fingers of w=6 raises vbnc by 20 mV.
+Fix: xpdiode keeps one finger of w=24, the width of a tail finger, so the tails and top sources keep their current, and the xpnc fingers of w=6 stand on either side of it. The vbn mirror has every finger at w=6, so xref and xnp keep their ratio and only the fold sinks move. The remaining shifts are within 0.6 dB of gain and 0.5 degrees of phase margin, and every OTA and hold row holds at tt.
+
+## OTA1 step stalled at ff_hot on the split bias
+Symptom: with the bias mirrors in fingers, the OTA1 bench's step transient stopped at 5 ps at ff_hot and at the crossing ff_hot_rc_high on the schematic ("trouble with node vcmi", and "off"), and at its first time point at ff_hot on the bias block's extraction (vshift#branch), so signoff voided every OTA1 row there. Either split alone, of the vbn mirror or of xpnc, ran.
+Cause: the bench's nodes held only through the plate paths' large inductors and gmin 1e-15 leave the step badly conditioned, and its Newton iterations failed the default abstol of 1 pA on branch currents far below it. Which corner stalls moves with any small change of the operating point.
+Fix: the step transient runs with abstol 1e-10. OTA1 then ran at tt, ss_cold, ff_hot and the five crossings of crossings/orpine.toml on the schematic and on the bias block's extraction, and on the earlier bias the setting moved settle_ns by under 0.4 ns and the slew not at all.
