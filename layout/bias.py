@@ -23,35 +23,36 @@ def strip(kind, length, width, regions, gates, lvt=False):
     return {"kind": kind, "l": length, "w": width, "regions": regions, "gates": gates, "lvt": lvt}
 
 
-# vbn mirror: xref (A), xnp (B) and xnpc (C) as single fingers of w=6 in the order ABCBA, each in its own strip
-# between body taps with its drain towards the middle, and a dummy at either end whose gate and sides are on vss.
-# The row is symmetric, so the three devices share one centroid
-N_FINGERS = {"A": ("xref", "ibias", 6), "B": ("xnp", "vbp", 12), "C": ("xnpc", "vbpc", 12)}
-N_PATTERN = "ABCBA"
-N_WIDTH = 6
+# the two mirrors: single fingers in a symmetric row, each between body taps with its drain towards the middle, and
+# the outer ones with a dummy at their outer end whose gate and sides are on the source net. The right half is the
+# left half reflected and every strip is centred on the row's height, so each mirror's devices share one centroid.
+# Each letter gives the device, its drain, l and w: xnp and xpdiode keep one finger of the schematic's width, since
+# narrower fingers carry a few percent more or less current a micrometre and would move every amplifier's currents
+VBN_MIRROR = {"A": ("xref", "ibias", 6, 6), "B": ("xnp", "vbp", 12, 12), "C": ("xnpc", "vbpc", 12, 3)}
+VBP_MIRROR = {"A": ("xpdiode", "vbp", 3, 24), "B": ("xpnc", "vbnc", 3, 6)}
 
 
-def vbn_row():
-    parts = [ptap(N_WIDTH)]
-    middle = len(N_PATTERN) // 2
-    for index, letter in enumerate(N_PATTERN):
-        _, drain, length = N_FINGERS[letter]
-        regions, gates = (["vss", drain] if index <= middle else [drain, "vss"]), ["vbn"]
-        if index == 0:
-            regions, gates = ["vss"] + regions, ["vss"] + gates
-        if index == len(N_PATTERN) - 1:
-            regions, gates = regions + ["vss"], gates + ["vss"]
-        parts += [strip("n", length, N_WIDTH, regions, gates), ptap(N_WIDTH)]
-    return device("bias_vbn_mirror", parts, ["vss", "ibias", "vbp", "vbpc", "vbn"])
+def mirror_row(kind, gate, letters, pattern):
+    """the row's cells from the left, as (part, letter, flipped)"""
+    source, tap = ("vss", ptap) if kind == "n" else ("vdda", ntap)
+    if pattern != pattern[::-1]:
+        raise SystemExit(f"{pattern} is not symmetric")
+    cells, row = {}, []
+    for index, letter in enumerate(pattern):
+        side = min(index, len(pattern) - 1 - index)
+        if side not in cells:
+            name, drain, length, width = letters[letter]
+            regions, gates = [source, drain], [gate]
+            if side == 0:
+                regions, gates = [source] + regions, [source] + gates
+            cells[side] = device(f"bias_{name}" + ("_end" if side == 0 else ""),
+                                 [tap(width), strip(kind, length, width, regions, gates), tap(width)])
+        row.append((cells[side], letter, index > len(pattern) // 2))
+    return row
 
 
-VBN = vbn_row()
-
-# vbp mirror: xpdiode as one finger of w=24, as wide as a tail finger, between the two fingers of xpnc (w=6), each
-# of which has a dummy at its outer end. The narrow strips are centred on the wide one's height
-P_WIDE, P_NARROW = 24, 6
-PNC = device("bias_pnc", [ntap(P_NARROW), strip("p", 3, P_NARROW, ["vdda", "vdda", "vbnc"], ["vdda", "vbp"]), ntap(P_NARROW)])
-PDIODE = device("bias_pdiode", [ntap(P_WIDE), strip("p", 3, P_WIDE, ["vdda", "vbp"], ["vbp"]), ntap(P_WIDE)])
+VBN = mirror_row("n", "vbn", VBN_MIRROR, "ACBCA")
+VBP = mirror_row("p", "vbp", VBP_MIRROR, "BAB")
 
 # cascode diodes and the gate resistor
 PCDIODE = device("bias_pcdiode", [ntap(1), strip("p", 3.2, 1, ["vdda", "vbpc"], ["vbpc"], lvt=True), ntap(1)])
@@ -83,21 +84,36 @@ def place(part, x, y, up, flipped=False):
     placed.append((part, x, y, flipped, up))
 
 
-place(VBN, 0.0, -VBN["top"], True)
+centres = {}
 
-# pmos row: the xpnc fingers mirrored about the xpdiode finger
-lift = (P_WIDE - P_NARROW) / 2
-upper_y = CHANNEL_TOP + 1.0 - min(PDIODE["bottom"], PNC["bottom"] + lift)
-diode_x = PNC["width"] + GAP
-place(PNC, 0.0, upper_y + lift, False)
-place(PDIODE, diode_x, upper_y, False)
-axis = diode_x + PDIODE["fingers"][0][1]
-place(PNC, 2 * axis - PNC["width"], upper_y + lift, False, flipped=True)
-pcdiode_x = 2 * axis + GAP
-place(PCDIODE, pcdiode_x, upper_y, False)
+
+def place_row(row, letters, gate, edge, up):
+    """the row from x = 0, with each strip centred on the widest; edge is the top of a row that hangs below the
+    channel or the bottom of one that stands above it. Returns the row's right end"""
+    tallest = max(letters[letter][3] for _, letter, _ in row)
+    lifts = [(tallest - letters[letter][3]) / 2 for _, letter, _ in row]
+    if up:
+        base = edge - max(lift + part["top"] for (part, _, _), lift in zip(row, lifts))
+    else:
+        base = edge - min(lift + part["bottom"] for (part, _, _), lift in zip(row, lifts))
+    x = 0.0
+    for (part, letter, flipped), lift in zip(row, lifts):
+        y = base + lift
+        place(part, x, y, up, flipped)
+        name, _, _, width = letters[letter]
+        for net, middle in part["fingers"]:
+            if net == gate:
+                centres.setdefault(name, []).append((x + part["width"] - middle if flipped else x + middle, y + width / 2))
+        x += part["width"] + GAP
+    return x - GAP
+
+
+place_row(VBN, VBN_MIRROR, "vbn", 0.0, True)
+right = place_row(VBP, VBP_MIRROR, "vbp", CHANNEL_TOP + 1.0, False)
+place(PCDIODE, right + GAP, CHANNEL_TOP + 1.0 - PCDIODE["bottom"], False)
 
 # one n-well over the pmos row; the resistor and the nmos cascode diode 3 um beyond it on the substrate
-wells = [part["cell"].dbbox_per_layer(layer["nwell"]).moved(x, y) for part, x, y, _, _ in placed if part in (PNC, PDIODE, PCDIODE)]
+wells = [part["cell"].dbbox_per_layer(layer["nwell"]).moved(x, y) for part, x, y, _, up in placed if not up]
 well = (min(box.left for box in wells), min(box.bottom for box in wells), max(box.right for box in wells), max(box.top for box in wells))
 rect(top, "nwell", *well)
 place(RGATE, well[2] + 3.0, CHANNEL_TOP + 1.0 - RGATE["bottom"], False)
@@ -161,22 +177,7 @@ for port in schematic_ports("bias"):
     top.shapes(layer["met3.label"]).insert(db.DText(port, db.DTrans(ends[port][0] - 0.2, track_y(port))))
 
 
-# centroids of each mirror's devices from their gate fingers, each at half its strip's width
-def fingers_of(part, width, x, y, flipped):
-    for gate, middle in part["fingers"]:
-        yield gate, (x + part["width"] - middle if flipped else x + middle, y + width / 2)
-
-
-centres = {}
-vbn_fingers = [point for gate, point in fingers_of(VBN, N_WIDTH, *placed[0][1:4]) if gate == "vbn"]
-for letter, point in zip(N_PATTERN, vbn_fingers):
-    centres.setdefault(N_FINGERS[letter][0], []).append(point)
-for part, x, y, flipped, _ in placed:
-    if part in (PNC, PDIODE):
-        name, width = ("xpdiode", P_WIDE) if part is PDIODE else ("xpnc", P_NARROW)
-        centres.setdefault(name, []).extend(point for gate, point in fingers_of(part, width, x, y, flipped) if gate == "vbp")
-
-
+# centroids of each mirror's devices from their fingers
 def centroid(name):
     points = centres[name]
     return sum(px for px, _ in points) / len(points), sum(py for _, py in points) / len(points)

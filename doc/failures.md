@@ -263,11 +263,11 @@ Cause: the resistor drawing came from the hold's chain of three segments, whose 
 Fix: layout/shared.py draws the implants of any segment count at least 1.27 um tall. The chain's boxes are taller already, and integrator1's GDS is unchanged (XOR of every layer empty).
 
 ## Amplifier figures moved by the bias mirrors' fingers
-Symptom: with the bias mirrors split into fingers for their common centroids, the ota1 bench at tt read 80.99 dB of gain against 80.44 dB and its output common mode 1.020 V against 1.028 V, and ota2's common-mode phase margin fell from 65.5 to 65.0 degrees. With xpdiode also split into two fingers of w=12 (and xpnc one finger of w=12 between them), ota2's unity-gain frequency fell 2.3% and its common-mode phase margin 1.7 degrees, and the hold's drive level rose by 77 mV.
-Cause: the kit's models carry a narrow-width dependence beyond their bins. At the bias levels, an nfet of l=6 or l=12 carries 2% less current in two fingers of w=6 than in one of w=12, a pfet of l=3 carries 2.8% more in two fingers of w=12 than in one of w=24, and 8% more in two of w=6 than in one of w=12. The vbn mirror in fingers of w=6 moves vbn by 2 mV and the fold sinks by 2%, and xpnc in fingers of w=6 raises vbnc by 20 mV.
-Fix: xpdiode keeps one finger of w=24, the width of a tail finger, so the tails and top sources keep their current, and the xpnc fingers of w=6 stand on either side of it. The vbn mirror has every finger at w=6, so xref and xnp keep their ratio and only the fold sinks move. The remaining shifts are within 0.6 dB of gain and 0.5 degrees of phase margin, and every OTA and hold row holds at tt.
+Symptom: the first drawing of the bias block split xref, xnp and xnpc into fingers of w=6 and xpnc into fingers of w=6 about a single xpdiode finger. At tt the charge-gain bench read 1.309% against 0.426% and its least gate-to-channel voltage 0.7497 V, under the 0.75 V of the gate-bias rows, and OTA1's output common mode fell from 1.028 V to 1.020 V. Splitting xpdiode into two fingers of w=12 as well moved OTA2's common-mode margin by 1.7 degrees and the hold's drive level by 77 mV.
+Cause: the kit's models carry a narrow-width dependence beyond their bins. At the bias levels an nfet of l=6 or l=12 carries 1% to 3% less current in two fingers of w=6 than in one of w=12 (2% at tt), and 9% less in two of w=3 than in one of w=6. A pfet of l=3 carries 2.8% more in two fingers of w=12 than in one of w=24, and 8% more in two of w=6 than in one of w=12. With xref and xnp in narrow fingers the fold sinks gained 2% against the top sources, and the output common mode and the arrays' gate bias followed.
+Fix: xnp and xpdiode keep one finger of their schematic's width in the middle of their mirrors, and xref, xnpc and xpnc stand in pairs of fingers on either side (w=6, w=3 and w=6). The sinks and the top sources then move together, by 2%. At tt the charge gain reads 0.514% with a least gate-to-channel voltage of 0.762 V, OTA1's output common mode 1.027 V, and the OTA and hold figures are within 2.2% of their earlier values, while vbnc and vbpc sit 25 mV and 20 mV higher.
 
 ## OTA1 step stalled at ff_hot on the split bias
-Symptom: with the bias mirrors in fingers, the OTA1 bench's step transient stopped at 5 ps at ff_hot and at the crossing ff_hot_rc_high on the schematic ("trouble with node vcmi", and "off"), and at its first time point at ff_hot on the bias block's extraction (vshift#branch), so signoff voided every OTA1 row there. Either split alone, of the vbn mirror or of xpnc, ran.
+Symptom: with the bias mirrors in fingers, the OTA1 bench's step transient stopped at 5 ps at ff_hot and at the crossing ff_hot_rc_high on the schematic ("trouble with node vcmi", and "off"), and at its first time point on the bias block's extraction (vshift#branch) at ff_hot, ff_hot_1v62, ss_hot_1v98 and ff_hot_rc_high, so signoff voided every OTA1 row there. In the first drawing either split alone, of the vbn mirror or of xpnc, ran.
 Cause: the bench's nodes held only through the plate paths' large inductors and gmin 1e-15 leave the step badly conditioned, and its Newton iterations failed the default abstol of 1 pA on branch currents far below it. Which corner stalls moves with any small change of the operating point.
-Fix: the step transient runs with abstol 1e-10. OTA1 then ran at tt, ss_cold, ff_hot and the five crossings of crossings/orpine.toml on the schematic and on the bias block's extraction, and on the earlier bias the setting moved settle_ns by under 0.4 ns and the slew not at all.
+Fix: the step transient runs with abstol 1e-10. The OTA1, OTA2 and hold benches then ran at tt, ss_cold, ff_hot and the five crossings of crossings/orpine.toml on the schematic and on the bias block's extraction, and on the earlier bias the setting moved settle_ns by under 0.4 ns and the slew not at all.
