@@ -15,9 +15,9 @@ vref ibias_s ibias 0
 xbias ibias vbp vbpc vbnc vbn vdda_bias 0 bias
 
 * loads: each device on a bias line in both OTAs (ota_core), both CMFBs (cmfb_core) and the hold (cmhold_amp), with
-* its own size and junction areas, and m for the copies in the other blocks. Each device's other terminals sit in
-* the same region as in its block: the pmos tails drain into vss, the top sources feed the pmos cascodes, and the
-* nmos cascodes stand on the fold sinks
+* its own size and junction areas, and m for its copies in the other blocks. Every one is saturated, as in its
+* block: the pmos tails drain into vss, the top sources feed the pmos cascodes, and the nmos cascodes stand on the
+* fold sinks
 
 * vbp: OTA tails, CMFB tails, the hold's tail and the OTA top sources
 Xtails tails vbp vdda vdda sky130_fd_pr__pfet_01v8 w=192 l=3 nf=8 as=55.68 ad=55.68 ps=52.64 pd=4.64 m=2
