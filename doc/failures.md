@@ -265,7 +265,7 @@ Fix: layout/shared.py draws the implants of any segment count at least 1.27 um t
 ## Amplifier figures moved by the bias mirrors' fingers
 Symptom: the first drawing of the bias block split xref, xnp and xnpc into fingers of w=6 and xpnc into fingers of w=6 about a single xpdiode finger. At tt the charge-gain bench read 1.309% against 0.426% and its least gate-to-channel voltage 0.7497 V, under the 0.75 V of the gate-bias rows, and OTA1's output common mode fell from 1.028 V to 1.020 V. Splitting xpdiode into two fingers of w=12 as well moved OTA2's common-mode margin by 1.7 degrees and the hold's drive level by 77 mV.
 Cause: the kit's models carry a narrow-width dependence beyond their bins. At the bias levels an nfet of l=6 or l=12 carries 1% to 3% less current in two fingers of w=6 than in one of w=12 (2% at tt), and 9% less in two of w=3 than in one of w=6. A pfet of l=3 carries 2.8% more in two fingers of w=12 than in one of w=24, and 8% more in two of w=6 than in one of w=12. With xref and xnp in narrow fingers the fold sinks gained 2% against the top sources, and the output common mode and the arrays' gate bias followed.
-Fix: xnp and xpdiode keep one finger of their schematic's width in the middle of their mirrors, and xref, xnpc and xpnc stand in pairs of fingers on either side (w=6, w=3 and w=6). The sinks and the top sources then move together, by 2%. At tt the charge gain reads 0.514% with a least gate-to-channel voltage of 0.762 V, OTA1's output common mode 1.027 V, and the OTA and hold figures are within 2.2% of their earlier values, while vbnc and vbpc sit 25 mV and 20 mV higher.
+Fix: xnp and xpdiode keep one finger of their schematic's width in the middle of their mirrors, and xref, xnpc and xpnc stand in pairs of fingers on either side (w=6, w=3 and w=6). The sinks and the top sources then move together, by 2%. At tt the charge gain reads 0.514% with a least gate-to-channel voltage of 0.762 V, OTA1's output common mode 1.027 V, and the OTA and hold figures are within 2.2% of their earlier values. The cascode biases vbnc and vbpc sit 25 mV and 20 mV higher, which lifts OTA1's fold nodes from 0.30 V to 0.33 V and takes the room on its top sources from 0.24 V to 0.22 V at ss_cold.
 
 ## OTA1 step stalled at ff_hot on the split bias
 Symptom: with the bias mirrors in fingers, the OTA1 bench's step transient stopped at 5 ps at ff_hot and at the crossing ff_hot_rc_high on the schematic ("trouble with node vcmi", and "off"), and at its first time point on the bias block's extraction (vshift#branch) at ff_hot, ff_hot_1v62, ss_hot_1v98 and ff_hot_rc_high, so signoff voided every OTA1 row there. In the first drawing either split alone, of the vbn mirror or of xpnc, ran.
