@@ -162,3 +162,13 @@ The plan was checked by hand calculation against the specification before any ci
      - medium
      - The filter's budget is 50 uW from the flow's power report.
      - Not built yet. The flow bench is to print the filter's power.
+   * - R31
+     - The loop bench did not start the transistor integrators at the model's state. The deck set out1 and out2 by .ic, then held rst_n low for 0.3 us, and the phase generator's int_rst closed both integrators' reset switches, so u1 and u2 were zero by 0.1 us while the model ran on from its own values. At ff_hot the model started at u1 = -0.072 V and u2 = -0.088 V and the transistors at zero, their bits parted at frame 1, and the agreement read 0.04, at its limit. At tt and ss_cold the outputs' common modes fell to between 0.1 and 0.4 V in the first frame, and the arrays' least gate-to-channel voltage stayed below 0.75 V until about 13 to 16 us.
+     - high
+     - The loop deck's copy of the phase generator (benches/phasegen_start.sv over rtl/phasegen.sv, nothing in the product changed) starts running in h7 of a bit-1 frame with bit 0 decided, and rst_n stays high, so no reset reaches the integrators. Every node that a switch or a capacitor alone holds in h7 starts at its level there by .ic. The model starts from the first bit-0 frame after a bit-1 frame and runs the same 0.5 us of h7 with the electrodes in the bit-1 pattern.
+     - The loop bench prints start_u1_error_mv, start_u2_error_mv, start_cm_error_mv and bits_agree_frames at every corner. At tt, before the clean-clone run: 0.001 mV, 0.045 mV, 2.9 mV and 29 frames, with the means equal. tools/loop_post.py's tests read a start at zero against a 50 mV model start as 50 mV.
+   * - R37
+     - `make loop` on a fresh clone in a folder whose path has capital letters read a bitstream mean of -1.00 at tt. ngspice lowercases the d_cosim model line, Icarus could not open the lowercased vvp path, ngspice warned "mismatched XSPICE/co-simulator input counts: 3/0" and ran on with the phase generator dead, and the loop bench printed its figures as if it had run.
+     - high
+     - benches/phasegen.inc names the vvp file phasegen_loop.vvp, a name that lowercasing leaves alone, and the loop bench copies it into its run folder, where ngspice runs. tools/loop_post.py fails the run when the log carries either message of a d_cosim that did not load, or when the phase generator's comparator clock does not rise once a frame.
+     - `make test` runs the loop's copy of the phase generator through d_cosim for two frames from a folder named with capitals and checks that its outputs toggle (tests/test_cosim.py). tools/loop_post.py's tests fail a log with each message and a record whose comparator clock never moves.

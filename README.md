@@ -24,38 +24,40 @@ Two commands do the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make loop` | builds the phase generator for d_cosim, the layouts of the three drawn blocks and their extractions, and runs the whole loop at the typical corner from the model's state (`signoff sim signoff/orpine.toml loop --corner tt`) |
+| `make loop` | builds the phase generator for d_cosim, the layouts of the five drawn blocks and their extractions, and runs the whole loop at the typical corner from the model's state (`signoff sim signoff/orpine.toml loop --corner tt`) |
 | `make test` | installs the Python packages of requirements.txt, runs the tests of the measurement scripts, the model and the plot script (pytest) and the phase generator's self-checking testbench in Icarus |
 
 `make loop` passes when the loop has run and printed its figures. `signoff sim` also judges the loop's rows and exits non-zero on any that misses, and the verdicts are those of `signoff run`.
 
-`.ci/run` installs what it needs, builds everything (`make all`: the phase generator, its synthesis, the layouts of the three drawn blocks and their extractions, and the phase generator's layout through OpenROAD-flow-scripts), runs `make test`, runs `signoff run` on every configuration in signoff/ and prints signoff/pending. It does not run `make loop` on its own, since `signoff run` runs the same loop bench at every corner, the typical one among them.
+`.ci/run` installs what it needs, builds everything (`make all`: the phase generator, its synthesis, the layouts of the five drawn blocks and their extractions, and the phase generator's layout through OpenROAD-flow-scripts), runs `make test`, runs `signoff run` on every configuration in signoff/ and prints signoff/pending. It does not run `make loop` on its own, since `signoff run` runs the same loop bench at every corner, the typical one among them.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | cells/ | one block a file: ota and cmfb (each a core cell of devices and a wrapper with wire loads), bias, tgate, gatecap, one array cell for each of Am1, Ao, Cref1, Am2 and Cref2, cmhold, integrator1, integrator2, comparator, clockdrv, electrode, and the top level orpine |
-| layout/ | integrator1.py, integrator2.py and comparator.py, the klayout.db scripts of the drawn blocks, shared.py, the cells and the mirrored routing that they place, plot.py, which draws the layout pictures in doc/, extract.toml, the configuration that `make extract` hands to `signoff extract`, and corners.toml, the corners of the drawn blocks' own configurations |
+| layout/ | integrator1.py, integrator2.py, comparator.py, clockdrv.py and bias.py, the klayout.db scripts of the drawn blocks, tgate.py, which writes the shared transmission gate alone, shared.py, the cells and the mirrored routing that they place, plot.py, which draws the layout pictures in doc/, extract.toml, the configuration that `make extract` hands to `signoff extract`, and corners.toml, the corners of the drawn blocks' own configurations |
 | rtl/ | phasegen.sv, the phase generator |
-| benches/ | ngspice decks, the sensor model (sensor.inc) and its constants (sensor_params.spice), the d_cosim wrapper of the phase generator, and the benches' own copies of the clock drivers' stages (drivers.inc) for decks that drive a phase without the clockdrv cell |
+| benches/ | ngspice decks, the sensor model (sensor.inc) and its constants (sensor_params.spice), the d_cosim wrapper of the phase generator (phasegen.inc) and the loop's copy of it that starts running (phasegen_start.sv), and the benches' own copies of the clock drivers' stages (drivers.inc) for decks that drive a phase without the clockdrv cell |
 | tools/ | measurement scripts that the benches run after ngspice, symmetry.py (the pair imbalance of the extraction), merge_parallel.py (one instance for each set of parallel devices of the extraction), the Yosys script, the logic bench wrapper, plots.py (the datasheet's curves) |
 | model/ | the loop model (sensor.py, loop.py, capacitor.py, noise.py, poles.py, measure.py), its block simulations (blocks.py, spice.py, decks/), the model bench (bench.py), the loop bench that starts the transistor loop from the model's state (loop_bench.py) and the records (records.py) |
 | flow/ | the phase generator through OpenROAD-flow-scripts (run.sh, config.mk, constraint.sdc, post_cts.tcl, corner_report.tcl) and report.py, which prints the flow bench's slack and violations |
 | records/ | orpine.toml, the records too long for CI that `make linearity`, `make spectrum` and `make overload` run (doc/records.md) |
 | tests/ | pytest cases of the measurement scripts, symmetry.py and merge_parallel.py (inputs in tests/cases/), the phase generator testbench, and the planted faults in tests/faults/ |
 | crossings/ | orpine.toml, the crossing corners that `make crossings` runs outside CI (doc/crossings.md) |
-| signoff/ | orpine.toml (the whole IP, kind models), integrator1.toml, integrator2.toml and comparator.toml (the drawn blocks, kind analog), crossings.toml (the OTA rows at the two crossings where their benches once stopped), the locked limits and the pending list |
+| signoff/ | orpine.toml (the whole IP, kind models), integrator1.toml, integrator2.toml, comparator.toml, clockdrv.toml and bias.toml (the drawn blocks, kind analog), crossings.toml (the OTA rows at the two crossings where their benches once stopped), the locked limits and the pending list |
 
 ## Drawn blocks
 
-Three blocks are drawn, each by its own klayout.db script in layout/ that `make layout` runs with $PYTHON_EXE. The cells that more than one block places are drawn once in layout/shared.py: the drawing primitives, the gate-capacitor unit and its array with the dummy ring and the n-well ties, the transmission gate, the halves of the OTA core and the CMFB core, the switch rows, the hanging rows of devices, the axis column and the mirror-and-exchange step (stub grid, crossings, channel and port labels). Each script draws the left half of its block and places the mirror image about the block's vertical axis with each net of a differential pair exchanged for its partner. `make extract` extracts each block, capacitance only, with `signoff extract` and folds each set of parallel units or fingers of equal size into one instance with m and mult (tools/merge_parallel.py). Every bench that holds a drawn block simulates its merged extraction and reaches it through its ports and the nets at its own level.
+Five blocks are drawn, each by its own klayout.db script in layout/ that `make layout` runs with $PYTHON_EXE. The cells that more than one block places are drawn once in layout/shared.py: the drawing primitives, the gate-capacitor unit and its array with the dummy ring and the n-well ties, the transmission gate, the poly resistor, the halves of the OTA core and the CMFB core, the switch rows, the hanging rows of devices, the axis column and the mirror-and-exchange step (stub grid, crossings, channel and port labels). The scripts of the two integrators and the comparator draw the left half of the block and place the mirror image about the block's vertical axis with each net of a differential pair exchanged for its partner. `make extract` extracts each block, capacitance only, with `signoff extract` and folds each set of parallel units or fingers of equal size into one instance with m and mult (tools/merge_parallel.py). Every bench that holds a drawn block simulates its merged extraction and reaches it through its ports and the nets at its own level.
 
 | Block | Script | Size | Area | Devices, extracted and merged | Configuration |
 |---|---|---|---|---|---|
 | integrator1 | layout/integrator1.py | 480.0 x 291.7 um | 140,021 um² | 589 into 178 | signoff/integrator1.toml |
 | integrator2 | layout/integrator2.py | 221.7 x 198.8 um | 44,076 um² | 261 into 109 | signoff/integrator2.toml |
 | comparator | layout/comparator.py | 58.4 x 45.3 um | 2,646 um² | 33 into 26 | signoff/comparator.toml |
+| clockdrv | layout/clockdrv.py | 90.8 x 185.0 um | 16,798 um² | 366 into 366 | signoff/clockdrv.toml |
+| bias | layout/bias.py | 82.9 x 49.7 um | 4,121 um² | 14 into 9, and a resistor | signoff/bias.toml |
 
 The areas are those that signoff reports. The pictures are drawn by layout/plot.py (`klayout -zz -r layout/plot.py -rd block=NAME`).
 
@@ -65,7 +67,11 @@ The areas are those that signoff reports. The pictures are drawn by layout/plot.
 
 ![comparator layout](doc/comparator_layout.png)
 
-The clock drivers, the bias and the electrode drivers are not drawn yet, and the top level (cells/orpine.spice) keeps its estimated wire loads on the nets between blocks. The OTA and hold benches break their loops inside the OTA and CMFB cells, so they stay on the schematic cells (ota, cmfb and the arrays), and their figures are marked schematic.
+![clockdrv layout](doc/clockdrv_layout.png)
+
+![bias layout](doc/bias_layout.png)
+
+The electrode drivers are not drawn yet: they are to be drawn once, in their 5 V form for the high force range. The top level (cells/orpine.spice) keeps its estimated wire loads on the nets between blocks. The OTA and hold benches break their loops inside the OTA and CMFB cells, so they stay on the schematic cells (ota, cmfb and the arrays), and their figures are marked schematic.
 
 ### First integrator
 
@@ -119,6 +125,18 @@ signoff/comparator.toml checks the block: DRC in KLayout and in Magic, LVS again
 | Decision time | 500 ns | 0.70 ns | 2.44 ns | 4.75 ns | 1.82 ns |
 
 The schematic figure is that of `signoff sim signoff/orpine.toml comparator --corner tt` with the schematic's earlier wire loads. The extracted latch nodes carry about 25 fF of wiring, against the 2 fF estimated, which slows the decision. signoff/orpine.toml and signoff/integrator1.toml simulate the same merged extraction in every bench that holds the comparator.
+
+### Clock drivers
+
+The clock drivers are drawn by layout/clockdrv.py, 90.8 x 185.0 um with an area of 16,798 um² as signoff reports it. Each leaf (the inverters, the NAND and the long-channel delay cell) is drawn once as one nmos and one pmos strip between body taps, with its supply straps at one height, so that the leaves of a row share their rails. clk_early is drawn once and placed twelve times, clk_late once and placed six times, one chain a row, and each chain's true and complement outputs come from the same output-inverter cell with tracks of equal length, so the edges of a pair match. The extraction has 366 devices and no parallel ones to merge, with 1.1 pF of wiring over 1,248 capacitors. The inner nets carry 4 to 12 fF against the 2 fF that the schematic once estimated, so every edge is slower, and both gaps of the clock-driver bench are wider than on the schematic.
+
+signoff/clockdrv.toml checks the block: DRC in KLayout and in Magic, LVS against cells/clockdrv.spice, extraction, the break-before-make and plate-order rows at tt, ss_cold and ff_hot (moved from signoff/orpine.toml) and the planted delay-cell fault (tests/faults/clockdrv_delay_min_length.patch), which shortens the delay cell in the schematic and the drawing alike and redraws and re-extracts the block. The clock-driver bench loads each line with the transmission gates that it drives, so layout/tgate.py writes shared.py's transmission gate alone and the configuration lists it with its layout, and both rows are judged on drawn cells.
+
+### Bias
+
+The bias is drawn by layout/bias.py, 82.9 x 49.7 um with an area of 4,121 um². Each mirror is one row of single fingers with a dummy at either end: xref, xnpc, xnp, xnpc, xref on vbn, and xpnc, xpdiode, xpnc on vbp, so that every ratio keeps one centroid. xnp and xpdiode stay single full-width fingers in the middle, since the kit's models give a narrow finger a different current per micrometre, and the schematic gives xref, xnpc and xpnc as the pairs of fingers that are drawn. The gate resistor xrgate is one res_high_po segment from shared.py. Splitting the mirrors into fingers raised the amplifiers' currents by about 2% (doc/failures.md).
+
+signoff/bias.toml checks the block: DRC in KLayout and in Magic, LVS against cells/bias.spice, extraction, and the start-up row on the block alone (benches/bias.sp): the bias cell with copies of every device that its lines drive in both OTAs, both CMFBs and the input common-mode hold, its supplies and ibias ramped from zero in 10 us, until every bias current stays within 5% of its final value.
 
 ## Loop model
 
