@@ -22,7 +22,7 @@ def instances(text):
 
 def test_known_answer():
     with open(CASE) as handle:
-        merged, devices_in, devices_out = merge_parallel.merge(handle.read())
+        merged, devices_in, devices_out, _ = merge_parallel.merge(handle.read())
     found = instances(merged)
     assert (devices_in, devices_out) == (10, 5)
     assert sorted(found) == ["X0", "X3", "X4", "X6", "X7"]
@@ -39,7 +39,7 @@ def test_known_answer():
 
 def test_swapped_fingers_and_existing_m():
     with open(CASE) as handle:
-        merged, _, _ = merge_parallel.merge(handle.read())
+        merged, _, _, _ = merge_parallel.merge(handle.read())
     found = instances(merged)
     nodes, params = found["X4"]
     assert nodes[:4] == ["b", "g", "vdd", "vdd"]
@@ -54,7 +54,7 @@ def test_swapped_fingers_and_existing_m():
 def test_no_merge_across_nets_or_sizes():
     text = "X0 a g b b sky130_fd_pr__nfet_01v8 w=1 l=1\nX1 a g c b sky130_fd_pr__nfet_01v8 w=1 l=1\n"
     text += "X2 a g b b sky130_fd_pr__nfet_01v8 w=1 l=2\n"
-    _, devices_in, devices_out = merge_parallel.merge(text)
+    _, devices_in, devices_out, _ = merge_parallel.merge(text)
     assert (devices_in, devices_out) == (3, 3)
 
 
@@ -78,3 +78,17 @@ def test_missing_or_empty_input_fails(tmp_path):
     result = subprocess.run([sys.executable, script, str(empty), str(tmp_path / "out.spice")])
     assert result.returncode != 0
     assert not (tmp_path / "out.spice").exists()
+
+
+def test_couplings_under_the_cutoff_are_left_out():
+    text = "X0 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15\nC0 a b 9e-18\nC1 a c 11e-18\nC2 b c 2.5f\n"
+    merged, _, _, (count, farads) = merge_parallel.merge(text)
+    assert "C0 " not in merged
+    assert "C1 a c 11e-18" in merged and "C2 b c 2.5f" in merged
+    assert count == 1
+    assert farads == pytest.approx(9e-18)
+
+
+def test_garbled_capacitor_value_fails():
+    with pytest.raises(merge_parallel.NetlistError):
+        merge_parallel.merge("X0 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15\nC0 a b lots\n")

@@ -6,6 +6,10 @@ model and sizes across the same pair of channel nets carry the same current and 
 instance with m = count and the mean junction areas simulates them exactly. The kit's models scale
 their mismatch by 1/sqrt(w l mult), so the instance also gets mult = count: the group then varies as
 the mean of its units does, where m alone would give it the spread of a single unit.
+
+Couplings under CUTOFF are left out, as Magic's ext2spice cthresh would. Magic writes couplings down to
+1 aF, and with them the KLU solver took 46 Newton iterations a time point where the sparse solver took
+two (the Qref bench with the drawn clock drivers); under 10 aF they carry 0.1% of a block's wiring or less.
 """
 
 import argparse
@@ -15,6 +19,7 @@ import sys
 SCALE = {"": 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
 JUNCTION = ("ad", "as", "pd", "ps")
+CUTOFF = 10e-18
 
 
 class NetlistError(Exception):
@@ -64,12 +69,23 @@ def device(tokens):
     return key, count, junctions, params
 
 
-def merge(text):
+def is_capacitor(tokens):
+    return len(tokens) >= 4 and tokens[0][0] in "Cc"
+
+
+def merge(text, cutoff=CUTOFF):
     lines = logical_lines(text)
     groups = {}
     order = []
+    dropped = [0, 0.0]
     for line in lines:
         tokens = line.split()
+        if is_capacitor(tokens):
+            farads = value(tokens[3])
+            if farads < cutoff:
+                dropped[0] += 1
+                dropped[1] += farads
+                continue
         if not is_mosfet(tokens):
             order.append(line)
             continue
@@ -95,7 +111,7 @@ def merge(text):
             words += [f"m={count:g}", f"mult={count:g}"]
         out.append(" ".join(words))
     devices_in = sum(group["count"] for group in groups.values())
-    return "\n".join(out) + "\n", int(devices_in), len(groups)
+    return "\n".join(out) + "\n", int(devices_in), len(groups), dropped
 
 
 def main():
@@ -106,7 +122,7 @@ def main():
     try:
         with open(args.netlist) as handle:
             text = handle.read()
-        merged, devices_in, devices_out = merge(text)
+        merged, devices_in, devices_out, (cut, cut_farads) = merge(text)
         if devices_in == 0:
             raise NetlistError(f"{args.netlist}: no MOSFET found")
     except (OSError, NetlistError) as error:
@@ -114,7 +130,8 @@ def main():
         return 1
     with open(args.output, "w") as handle:
         handle.write(f"* written by tools/merge_parallel.py from {args.netlist}\n" + merged)
-    print(f"{args.output}: {devices_in} devices as {devices_out} instances")
+    print(f"{args.output}: {devices_in} devices as {devices_out} instances, {cut} couplings under "
+          f"{CUTOFF * 1e18:.0f} aF left out ({cut_farads * 1e15:.3f} fF)")
     return 0
 
 

@@ -301,3 +301,8 @@ Fix: xnp and xpdiode keep one finger of their schematic's width in the middle of
 Symptom: with the bias mirrors in fingers, the OTA1 bench's step transient stopped at 5 ps at ff_hot and at the crossing ff_hot_rc_high on the schematic ("trouble with node vcmi", and "off"), and at its first time point on the bias block's extraction (vshift#branch) at ff_hot, ff_hot_1v62, ss_hot_1v98 and ff_hot_rc_high, so signoff voided every OTA1 row there. In the first drawing either split alone, of the vbn mirror or of xpnc, ran.
 Cause: the bench's nodes held only through the plate paths' large inductors and gmin 1e-15 leave the step badly conditioned, and its Newton iterations failed the default abstol of 1 pA on branch currents far below it. Which corner stalls moves with any small change of the operating point.
 Fix: the step transient runs with abstol 1e-10. The OTA1, OTA2 and hold benches then ran at tt, ss_cold, ff_hot and the five crossings of crossings/orpine.toml on the schematic and on the bias block's extraction, and on the earlier bias the setting moved settle_ns by under 0.4 ns and the slew not at all.
+
+## Qref deck 55 times slower on the drawn clock drivers
+Symptom: with the clock drivers' extraction in place the model's Qref1 block simulation at tt took 488 s against 9 s on the schematic, and the loop's transient ran past twice its usual time. Over the first 0.3 us of the Qref deck ngspice took 533 time points and 24,419 Newton iterations, 46 an accepted point, while nothing switched.
+Cause: Magic writes couplings down to 1 aF, 232 of them under 10 aF in the clock drivers (1.2 fF of their 1,116 fF). With them in the matrix the KLU solver, which the Qref, charge-gain, offset, start-up, clock-driver and loop decks use, took many iterations a step; the sparse solver ran the same deck in 158 points and 314 iterations, and so did KLU once those couplings were left out. Leaving out only the 38 tiny couplings between two ports made it worse (3,208 points), so no single capacitor is to blame.
+Fix: tools/merge_parallel.py leaves out couplings under 10 aF, as Magic's ext2spice cthresh would, in every block (0.2 fF or less in the others). The Qref deck then ran in 13 s and read 1.2051 pC, as on the schematic.
