@@ -120,8 +120,8 @@ The plan was checked by hand calculation against the specification before any ci
    * - R22
      - integrator1's own charge-gain row stands in signoff/pending with a 'tool:' reason. signoff judges a row as drawn only when every cell of its bench has a layout, and the bench holds the clock drivers, the bias, the second integrator and the comparator as the first integrator's drivers, bias and load.
      - low
-     - None within the specification, which draws only the first integrator. Drawing the blocks that its bench holds would clear it.
-     - The item charge_gain/schematic of the same run simulates the merged extraction and gates CI.
+     - None within the specification, which draws only the first integrator. The blocks that its bench holds are drawn beyond it (the second integrator, the comparator, the clock drivers and the bias), which clears it.
+     - With every block of its bench drawn, signoff judges integrator1's charge-gain row on the extractions, its 'tool:' row has left signoff/pending, and signoff/integrator1.toml ends SIGNOFF PASS (`signoff run signoff/integrator1.toml`, and the clean-clone CI run named in the README).
    * - R23
      - The model clips each integrator where its OTA's incremental gain has halved (0.49 V differential at tt), while the transistors go on integrating to the output rails. In the recorded 1.2 FS overload the second integrator reached 1.72 V and the first 0.59 V, and the transistors recovered in 74 frames against the model's 37, so the model's overload and settling figures describe a loop that does not exist.
      - medium

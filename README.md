@@ -142,7 +142,9 @@ signoff/bias.toml checks the block: DRC in KLayout and in Magic, LVS against cel
 
 model/ holds a frame-by-frame model of the loop in Python and NumPy (doc/model.md). The sensor's mechanics are solved exactly over each slot with the force held, the integrators carry the leak 1 - 1/Av, the charge gain g0 of the extracted first integrator, the measured Qref1 and Qref2, each array's fitted C(V) and each OTA's clip level, the comparator carries its offset, and the noise of the switched capacitors (kT/C) and of both OTAs (.noise) enters as seeded sequences, each labelled an estimate. Every parameter comes from a block simulation at the corner that the model runs at, made by the same command through signoff's header and netlist, so no bench shares a result with another.
 
-The model bench (`python3 -m model.bench`, a command bench of signoff/orpine.toml) prints the SNDR at -6 dBFS, the same figure with linear capacitors, the largest pole of the linearised fourth-order loop against R, and the frames to settle from reset and to recover from an overload. The loop bench (`python3 -m model.loop_bench`) runs the model to 200 frames after the reset hold at 0.25 FS, starts the transistor loop's proof mass and both integrators there, and compares the two window means.
+The model bench (`python3 -m model.bench`, a command bench of signoff/orpine.toml) prints the SNDR at -6 dBFS, the same figure with linear capacitors, the largest pole of the linearised fourth-order loop against R, and the frames to settle from reset and to recover from an overload. The loop bench (`python3 -m model.loop_bench`) runs the model to 200 frames after the reset hold at 0.25 FS and on to the first frame that runs with bit 0 after a frame with bit 1, and starts the transistor loop there. Its deck starts the IP running, with no reset: the phase generator's cosimulated copy (benches/phasegen_start.sv, a wrapper that sets the registers of rtl/phasegen.sv at time zero) begins in h7 of a bit-1 frame with bit 0 decided, the proof mass and both integrators start at the model's state by .ic, and every node that a switch or a capacitor alone holds in h7 starts at its level there (each CMFB's sense node and refresh plates, Ao's plates, the references' plates, the input common-mode hold). The operating point is solved before the cosimulated logic drives its outputs, so without those levels the outputs' common modes fell to 0.13 V in the first microsecond. The model runs the same 0.5 us of h7 and then the same frames. The bench prints the start errors of u1, u2 and the outputs' common mode against the model's state, the frames over which the two bitstreams agree, and both window means.
+
+ngspice lowercases the d_cosim model line, so benches/phasegen.inc names the vvp file by a lowercase name, phasegen_loop.vvp, which the loop bench copies into its run folder, and the loop reads the same bits from a checkout whose path has capital letters. The loop bench fails when ngspice reports that the cosimulated logic did not load, or when the phase generator's comparator clock does not rise once a frame, and `make test` runs the logic through d_cosim from a folder named with capitals (tests/test_cosim.py).
 
 The planted circuit fault for the model (tests/faults/am2_array_six_units.patch) leaves Am2 with six units a side, in the schematic and in the drawn array alike, and the fault's build draws and extracts the blocks again (`make layout extract`), since signoff refuses an extraction that does not match its schematic. The model's fitted Am2 halves, the second integrator swings twice as far at -6 dBFS, and the model's gate-bias row fails.
 
