@@ -7,6 +7,7 @@ orpine first integrator charge gain against ao/am1
 .options method=gear reltol=1e-3 klu
 .include sensor_params.spice
 .include int1_wells.inc
+.param reset_release=7.5u
 .include int1_fixture.inc
 .include gatebias.inc
 .include ../cells/orpine.spice

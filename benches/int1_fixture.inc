@@ -1,6 +1,7 @@
 * first integrator with its drivers, bias and the second integrator as its load
 * frame k spans k*4 us to (k+1)*4 us, half-slot h spans h*0.5 us inside it
 * the phase sources stand for the phase generator's outputs, 2 kohm and 2 ns edges
+* the deck sets reset_release, the end of the first integrator's reset at h7 of a frame
 
 .include drivers.inc
 
@@ -30,7 +31,7 @@ vao_t ph_ao_t 0 pulse(0 {vddd} 0.5u 2n 2n 1u 4u)
 vref2_int ph_ref2_int 0 0
 vref2_cm ph_ref2_cm 0 {vddd}
 vdac2 ph_dac2 0 0
-vrst1 ph_rst1 0 pwl(0 {vddd} 7.5u {vddd} 7.502u 0)
+vrst1 ph_rst1 0 pwl(0 {vddd} {reset_release} {vddd} {reset_release+2e-9} 0)
 vrst2 ph_rst2 0 pulse({vddd} 0 0.5u 2n 2n 1u 4u)
 vcomp ph_comp 0 0
 velec ph_elec 0 0

@@ -13,19 +13,19 @@ QREF = offset_post.QREF
 AM1 = 17.7e-12
 FRAME = offset_post.FRAME
 
-# per-frame charge error in units of qref: frames 2 and 3 carry a large reset injection
-DRIFT = {2: 0.05, 3: 0.04, 4: 0.002, 5: 0.004, 6: 0.002}
+# per-frame charge error in units of qref: frames 1 and 2 carry a large reset injection
+DRIFT = {1: 0.05, 2: 0.04, 3: 0.002, 4: 0.004, 5: 0.002}
 GAIN = 0.02
 TAKEN = 0.8e-12
 
 
 def record(drift=DRIFT, gain=GAIN, taken=TAKEN, am1=AM1):
-    """u1 at the end of frames 0 to 6: bit 1 in even frames, a calibration charge on top of frame 6"""
-    u1 = [0.0, 0.0]
-    for frame in range(2, 7):
-        dac = -(1 + gain) if frame % 2 == 0 else 1 + gain
+    """u1 at the end of frames 0 to 5: bit 1 in odd frames, a calibration charge on top of frame 5"""
+    u1 = [0.0]
+    for frame in range(1, 6):
+        dac = -(1 + gain) if frame % 2 == 1 else 1 + gain
         step = (dac + drift[frame]) * QREF / am1
-        if frame == 6:
+        if frame == 5:
             step += taken / am1
         u1.append(u1[-1] + step)
     return u1
@@ -50,8 +50,8 @@ def test_pure_gain_term_is_not_offset():
 
 def test_pairs_across_the_wrong_frames_read_otherwise():
     right = offset_post.pair_errors(record(), AM1)[0]
-    shifted = offset_post.pair_errors(record(), AM1, pairs=[(3, 4)], bit1_sign=1)[0]
-    with_reset = offset_post.pair_errors(record(), AM1, pairs=[(2, 3), (4, 5)])[0]
+    shifted = offset_post.pair_errors(record(), AM1, pairs=[(2, 3)], bit1_sign=1)[0]
+    with_reset = offset_post.pair_errors(record(), AM1, pairs=[(1, 2), (3, 4)])[0]
     assert shifted != pytest.approx(right, abs=1e-4)
     assert with_reset != pytest.approx(right, abs=1e-4)
 
@@ -79,22 +79,22 @@ def test_calibration_without_a_step_fails():
 
 def test_pair_outside_the_record_fails():
     with pytest.raises(MeasureError):
-        offset_post.pair_errors(record()[:5], AM1)
+        offset_post.pair_errors(record()[:4], AM1)
     with pytest.raises(MeasureError):
-        offset_post.pair_errors(record(), AM1, pairs=[(4, 6)])
+        offset_post.pair_errors(record(), AM1, pairs=[(3, 5)])
 
 
 def write_run(folder, u1, least=None, hold=None, garble=False):
-    """a wrdata file of the offset bench: u1 steps at h4 of each frame, the calibration charge in frame 6"""
+    """a wrdata file of the offset bench: u1 steps at h4 of each frame, the calibration charge in frame 5"""
     step = 0.05e-6
-    times = [index * step for index in range(int(7 * FRAME / step) + 1)]
+    times = [index * step for index in range(int(6 * FRAME / step) + 1)]
     rows = []
     for time in times:
-        frame = min(int(time / FRAME + 1e-9), 6)
+        frame = min(int(time / FRAME + 1e-9), 5)
         inside = time - frame * FRAME
         value = u1[frame] if inside >= 2e-6 else (u1[frame - 1] if frame else 0.0)
         charge = 0.0
-        if frame == 6:
+        if frame == 5:
             charge = 0.4 if 2e-6 <= inside < 3e-6 else 0.0
         gate = least(time) if least else 0.8
         level = hold(time) if hold else 1.25
@@ -128,14 +128,14 @@ def test_post_reads_a_synthetic_run(tmp_path):
 
 def test_post_least_gate_voltage_and_hold_in_either_order(tmp_path):
     # a dip at the first and at the last slot end read, and a deeper one inside a slot, which is not read
-    for when in (8.5e-6 - 10e-9, 28e-6 - 10e-9):
+    for when in (4.5e-6 - 10e-9, 24e-6 - 10e-9):
         def least(time, when=when):
-            if abs(time - 20.25e-6) < 0.06e-6:
+            if abs(time - 16.25e-6) < 0.06e-6:
                 return 0.6
             return 0.77 if abs(time - when) < 0.06e-6 else 0.8
 
         def hold(time, when=when):
-            return 1.1 if abs(time - when) < 0.06e-6 else (1.4 if abs(time - (36.1e-6 - when)) < 0.06e-6 else 1.25)
+            return 1.1 if abs(time - when) < 0.06e-6 else (1.4 if abs(time - (28.1e-6 - when)) < 0.06e-6 else 1.25)
 
         write_run(tmp_path, record(), least=least, hold=hold)
         code, figures, _ = run_post(tmp_path)

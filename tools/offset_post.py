@@ -10,12 +10,12 @@ FRAME = 4e-6
 HALF = FRAME / 8
 QREF = 1.2e-12
 
-# benches/offset.sp: reset ends in frame 1, bit 1 in even frames and bit 0 in odd ones; the first pair
-# after reset (2, 3) carries the reset switches' injection and is left out; frame 6 adds the calibration
-# step on top of its bit-1 frame, and frame 4 is the bit-1 frame that it is compared with
-PAIRS = [(4, 5)]
-CALIBRATION, REFERENCE = 6, 4
-FIRST_READ = 2
+# benches/offset.sp: reset ends in frame 0, bit 1 in odd frames and bit 0 in even ones; the first pair
+# after reset (1, 2) carries the reset switches' injection and is left out; frame 5 adds the calibration
+# step on top of its bit-1 frame, and frame 3 is the bit-1 frame that it is compared with
+PAIRS = [(3, 4)]
+CALIBRATION, REFERENCE = 5, 3
+FIRST_READ = 1
 
 # u1 falls by qref/am1 in a bit-1 frame
 BIT1_SIGN = -1
