@@ -1,7 +1,7 @@
 orpine first integrator charge error at zero input
 .param vdd=1.8 vddd=1.8
 * gear, because the trapezoidal method chatters on the first switch edges; at reltol 1e-3
-* seeds 1 to 3 read within 0.003 points of the project's 1e-4, in half the time; klu read the
+* seeds 1 to 3 read within 0.003 points of the project's 1e-4, in under half the time; klu read the
 * same three samples as the sparse solver to 1e-4 points; a 40 ns step ceiling read them within
 * 0.0011 points of a 10 ns ceiling, with a third fewer time points
 .options method=gear reltol=1e-3 klu
@@ -29,8 +29,8 @@ xgate least out1n xint1.sump out1p xint1.sumn xint1.refgp xint1.refcp xint1.refg
 + out2n sum2p out2p sum2n xint2.refgp xint2.refcp xint2.refgn xint2.refcn
 + xint2.sense xint2.crgp xint2.crcp xint2.crgn xint2.crcn xint1.hold gatebias
 
-* the operating point leaves each cmfb's sense node floating near 0.9 V, which refresh takes
-* about two frames to pull to vcmi; starting it at vcmi lets one reset frame settle the cmfbs
+* the operating point leaves each cmfb's sense node floating near 0.9 V, and refresh only about
+* halves its distance from vcmi each microsecond; it starts at vcmi, so one reset frame settles it
 .ic v(out1p)={vcmo} v(out1n)={vcmo} v(out2p)={vcmo} v(out2n)={vcmo} v(xint1.sense)={vcmi} v(xint2.sense)={vcmi}
 .tran 40n 24u
 

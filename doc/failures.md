@@ -256,3 +256,8 @@ Fix: the patch cuts the drawn array too (two rows of Am2 units become dummies, w
 Symptom: once the clockdrv bench drove the whole clockdrv cell through its ports, each run took about 85 s at tt against about 20 s, and the bench runs six times in CI (three corners and the planted delay-cell fault).
 Cause: the deck kept the old bench's `.tran 10p 400n`, whose 10 ps print step is also ngspice's default step ceiling, over all 24 driver chains of the cell and 400 ns, while the last edge measured comes near 312 ns.
 Fix: `.tran 10p 340n 0 50p`. Every gap read within 2 ps of the 10 ps ceiling at tt, ss_cold and ff_hot (2.3438 against 2.3447 ns and 4.0898 against 4.0918 ns at tt) in 19 s at tt, and the planted fault still reads -0.149 ns.
+
+## Offset bench's reset spent on the CMFBs' start
+Symptom: with the offset bench's reset cut from two frames to one, seed 1 at tt read a charge error of -0.1316% against -0.0968%, a gain term of 3.09% against 2.24% and a least hold level of 1.00 V against 1.14 V. With the reset lengthened to five frames instead, seeds 1 and 2 read gain terms of 2.177% and 0.629%, 0.06 points below the two-frame bench's 2.235% and 0.695%.
+Cause: the operating point leaves each CMFB's sense node, which no DC path reaches, near 0.9 V against its level near vcmi (0.16 V), and each refresh moves it about half the rest of the way. At the end of one reset frame it stood 68 mV high, and at the end of two still 4 mV high. After the two-frame reset the input common-mode hold's zeroing store, which settles over many frames, started 5 mV away from where a settled reset leaves it, and still stood 0.7 to 0.9 mV away through the read pair.
+Fix: benches/offset.sp starts both sense nodes at vcmi by .ic, beside the outputs at vcmo, and releases the reset at the end of frame 0 (reset_release, which benches/int1_fixture.inc now takes from each deck). Seeds 1 and 2 read within 0.0003 points of the five-frame reset's charge error and 0.008 points of its gain term, and seeds 1 to 5 within 0.004 points of the two-frame bench's charge error.
