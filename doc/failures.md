@@ -306,3 +306,8 @@ Fix: the step transient runs with abstol 1e-10. The OTA1, OTA2 and hold benches 
 Symptom: with the clock drivers' extraction in place the model's Qref1 block simulation at tt took 488 s against 9 s on the schematic, and the loop's transient ran past twice its usual time. Over the first 0.3 us of the Qref deck ngspice took 533 time points and 24,419 Newton iterations, 46 an accepted point, while nothing switched.
 Cause: Magic writes couplings down to 1 aF, 232 of them under 10 aF in the clock drivers (1.2 fF of their 1,116 fF). With them in the matrix the KLU solver, which the Qref, charge-gain, offset, start-up, clock-driver and loop decks use, took many iterations a step; the sparse solver ran the same deck in 158 points and 314 iterations, and so did KLU once those couplings were left out. Leaving out only the 38 tiny couplings between two ports made it worse (3,208 points), so no single capacitor is to blame.
 Fix: tools/merge_parallel.py leaves out couplings under 10 aF, as Magic's ext2spice cthresh would, in every block (0.2 fF or less in the others). The Qref deck then ran in 13 s and read 1.2051 pC, as on the schematic.
+
+## Offset bench's reset spent on the CMFBs' start
+Symptom: with the offset bench's reset cut from two frames to one, seed 1 at tt read a charge error of -0.1316% against -0.0968%, a gain term of 3.09% against 2.24% and a least hold level of 1.00 V against 1.14 V. With the reset lengthened to five frames instead, seeds 1 and 2 read gain terms of 2.177% and 0.629%, 0.06 points below the two-frame bench's 2.235% and 0.695%.
+Cause: the operating point leaves each CMFB's sense node, which no DC path reaches, near 0.9 V against its level near vcmi (0.16 V), and each refresh moves it about half the rest of the way. At the end of one reset frame it stood 68 mV high, and at the end of two still 4 mV high. After the two-frame reset the input common-mode hold's zeroing store, which settles over many frames, started 5 mV away from where a settled reset leaves it, and still stood 0.7 to 0.9 mV away through the read pair.
+Fix: benches/offset.sp starts both sense nodes at vcmi by .ic, beside the outputs at vcmo, and releases the reset at the end of frame 0 (reset_release, which benches/int1_fixture.inc now takes from each deck). Seeds 1 and 2 read within 0.0003 points of the five-frame reset's charge error and 0.008 points of its gain term, and seeds 1 to 5 within 0.004 points of the two-frame bench's charge error.
