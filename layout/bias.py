@@ -2,7 +2,7 @@ import sys
 
 import klayout.db as db
 
-from shared import PITCH, TRACK, device, layer, layout, rect, resistor, schematic_ports, write
+from shared import TRACK, device, free, layer, layout, rect, resistor, schematic_ports, slot_x, slots, write
 
 OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/bias.gds"
 
@@ -125,19 +125,6 @@ place(NCDIODE, well[2] + 3.0 + RGATE["width"] + GAP, CHANNEL_TOP + 1.0 - NCDIODE
 occupied = {}
 
 
-def free(k, low, high):
-    return all(high + 0.5 < other_low or low - 0.5 > other_high for other_low, other_high in occupied.get(k, []))
-
-
-def slot_x(k):
-    return k * PITCH + PITCH / 2
-
-
-def slots(x1, x2):
-    first, last = round((x1 + 0.3 - PITCH / 2) / PITCH), round((x2 - 0.3 - PITCH / 2) / PITCH)
-    return [k for k in range(first, last + 1) if x1 + 0.3 <= slot_x(k) <= x2 - 0.3]
-
-
 stubs = []
 wanted = []
 for part, x, y, _, up in placed:
@@ -151,7 +138,7 @@ wanted.sort(key=lambda one: -abs(track_y(one[2]) - (min(one[3]) if one[4] else m
 for part, x, net, levels, up in wanted:
     y = track_y(net)
     low, high = (min(levels) - 0.2, y + 0.2) if up else (y - 0.2, max(levels) + 0.2)
-    k = next((k for k in slots(x, x + part["width"]) if free(k, low, high)), None)
+    k = next((k for k in slots(x, x + part["width"]) if free(occupied, k, low, high)), None)
     if k is None:
         raise SystemExit(f"no free stub place for {net} in {part['cell'].name}")
     occupied.setdefault(k, []).append((low, high))

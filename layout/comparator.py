@@ -3,7 +3,7 @@ import sys
 
 import klayout.db as db
 
-from shared import PITCH, TRACK, device, layer, layout, rect, write
+from shared import TRACK, device, free, layer, layout, rect, slot_x, slots, write
 
 OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/comparator.gds"
 
@@ -122,19 +122,6 @@ rect(top, "nwell", min(box.left for box in wells), min(box.bottom for box in wel
 occupied = {}
 
 
-def free(k, low, high):
-    return all(high + 0.5 < other_low or low - 0.5 > other_high for other_low, other_high in occupied.get(k, []))
-
-
-def slot_x(k):
-    return k * PITCH + PITCH / 2
-
-
-def slots(x1, x2):
-    first, last = round((x1 + 0.3 - PITCH / 2) / PITCH), round((x2 - 0.3 - PITCH / 2) / PITCH)
-    return [k for k in range(first, last + 1) if x1 + 0.3 <= slot_x(k) <= x2 - 0.3]
-
-
 def stub_span(levels, y, up):
     return (min(levels) - 0.2, y + 0.2) if up else (y - 0.2, max(levels) + 0.2)
 
@@ -150,7 +137,7 @@ def straps_by_net(part, y):
 stubs = []
 for net, levels in straps_by_net(TAIL, tail_y).items():
     low, high = stub_span(levels, track_y(net), True)
-    k = next(k for k in slots(tail_x, 0) if free(k, low, high))
+    k = next(k for k in slots(tail_x, 0) if free(occupied, k, low, high))
     for place_k in (k, -k - 1):
         occupied.setdefault(place_k, []).append((low, high))
         stubs.append((slot_x(place_k), track_y(net), levels, True))
@@ -163,7 +150,7 @@ for part, x, net, levels, up in wanted:
     # clock stubs take the place farthest from the axis: at the nearest one, the clock coupled 0.05 fF more
     # into the net on the lower track of each crossing than into its partner, an offset of about 1.5 mV
     order = slots(x, x + part["width"]) if net == "clk" else list(reversed(slots(x, x + part["width"])))
-    k = next((k for k in order if free(k, low, high) and free(-k - 1, low, high)), None)
+    k = next((k for k in order if free(occupied, k, low, high) and free(occupied, -k - 1, low, high)), None)
     if k is None:
         raise SystemExit(f"no free stub place for {net} in {part['cell'].name}")
     for place_k in (k, -k - 1):

@@ -665,3 +665,19 @@ def centroid_offset(part, net, partner_net):
     mine = left[net] + [-x for x in left[partner_net]]
     theirs = left[partner_net] + [-x for x in left[net]]
     return abs(sum(mine) / len(mine) - sum(theirs) / len(theirs))
+
+
+# stub places on the shared grid: place k stands at slot_x(k), and occupied maps a place to the spans of the stubs
+# there, which keep 0.5 um apart
+
+def slot_x(k):
+    return k * PITCH + PITCH / 2
+
+
+def slots(x1, x2):
+    first, last = round((x1 + 0.3 - PITCH / 2) / PITCH), round((x2 - 0.3 - PITCH / 2) / PITCH)
+    return [k for k in range(first, last + 1) if x1 + 0.3 <= slot_x(k) <= x2 - 0.3]
+
+
+def free(occupied, k, low, high):
+    return all(high + 0.5 < other_low or low - 0.5 > other_high for other_low, other_high in occupied.get(k, []))
