@@ -74,7 +74,7 @@ test: cosim
 	python3 -m pytest -q tests
 	$(MAKE) -s rtl-test
 
-# the main job, the loop at the typical corner from the model's state, on the drawn first integrator's extraction.
+# the main job, the loop at the typical corner from the model's state, on the drawn blocks' extractions.
 # signoff sim also judges the loop's rows and exits non-zero on any that misses, pending ones too, so the target
 # passes when the loop has run and printed its figures; signoff run gives the verdicts
 loop: cosim extract
