@@ -1,6 +1,6 @@
 # orpine-force datasheet
 
-orpine-force is a force-balance readout for a MEMS capacitive accelerometer on SKY130. It closes a second-order switched-capacitor delta-sigma loop around the sensor's proof mass, keeps the mass centred with duty-coded electrostatic force, and returns the acceleration as a bitstream at 250 kHz whose mean is the acceleration in units of full scale (FS). Every sampling, reference and integrating capacitor is a floating nfet_01v8_lvt gate capacitor in deep n-well, biased at 0.75 V or more gate to channel, so the integrators pass charge and their transfer rests on the area ratio Ao/Am1. No MIM capacitor is used. The two integrators and the comparator are drawn and extracted, and the phase generator is taken through Yosys and OpenROAD.
+orpine-force is a force-balance readout for a MEMS capacitive accelerometer on SKY130. It closes a second-order switched-capacitor delta-sigma loop around the sensor's proof mass, keeps the mass centred with duty-coded electrostatic force, and returns the acceleration as a bitstream at 250 kHz whose mean is the acceleration in units of full scale (FS). Every sampling, reference and integrating capacitor is a floating nfet_01v8_lvt gate capacitor in deep n-well, biased at 0.75 V or more gate to channel, so the integrators pass charge and their transfer rests on the area ratio Ao/Am1. No MIM capacitor is used. The two integrators, the comparator, the clock drivers and the bias are drawn and extracted, and the phase generator is taken through Yosys and OpenROAD.
 
 ## Pins
 
@@ -40,14 +40,20 @@ After rst_n rises the phase generator holds both integrators in reset for 256 fr
 | integrator1 | 480.0 x 291.7 um | 140,021 um² | 589 into 178 | charge gain, pair imbalance |
 | integrator2 | 221.7 x 198.8 um | 44,076 um² | 261 into 109 | pair imbalance, Qref2 |
 | comparator | 58.4 x 45.3 um | 2,646 um² | 33 into 26 | wrong bits at +-1 mV, decision time |
+| clockdrv | 90.8 x 185.0 um | 16,798 um² | 366 into 366 | break-before-make gap, plate order |
+| bias | 82.9 x 49.7 um | 4,121 um² | 14 into 9, and a resistor | start-up on the block alone |
 
-Each block is extracted capacitance only, with the part of the p-well to deep n-well junction that Magic does not carry (the kit's 25 fF a unit less Magic's 8.4 fF) added beside the cell by the benches. The clock drivers, the bias and the electrode drivers are schematics, and the top level carries estimated wire loads on the nets between blocks.
+Each block is extracted capacitance only, with the part of the p-well to deep n-well junction that Magic does not carry (the kit's 25 fF a unit less Magic's 8.4 fF) added beside the cell by the benches. Couplings under 10 aF are left out of each merged extraction (1.2 fF of the clock drivers' 1.1 pF of wiring, 0.2 fF or less in the other blocks). The electrode drivers are schematics, and the top level carries estimated wire loads on the nets between blocks.
 
 ![integrator1 layout](integrator1_layout.png)
 
 ![integrator2 layout](integrator2_layout.png)
 
 ![comparator layout](comparator_layout.png)
+
+![clockdrv layout](clockdrv_layout.png)
+
+![bias layout](bias_layout.png)
 
 ## Performance
 

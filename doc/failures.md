@@ -311,3 +311,8 @@ Fix: tools/merge_parallel.py leaves out couplings under 10 aF, as Magic's ext2sp
 Symptom: with the offset bench's reset cut from two frames to one, seed 1 at tt read a charge error of -0.1316% against -0.0968%, a gain term of 3.09% against 2.24% and a least hold level of 1.00 V against 1.14 V. With the reset lengthened to five frames instead, seeds 1 and 2 read gain terms of 2.177% and 0.629%, 0.06 points below the two-frame bench's 2.235% and 0.695%.
 Cause: the operating point leaves each CMFB's sense node, which no DC path reaches, near 0.9 V against its level near vcmi (0.16 V), and each refresh moves it about half the rest of the way. At the end of one reset frame it stood 68 mV high, and at the end of two still 4 mV high. After the two-frame reset the input common-mode hold's zeroing store, which settles over many frames, started 5 mV away from where a settled reset leaves it, and still stood 0.7 to 0.9 mV away through the read pair.
 Fix: benches/offset.sp starts both sense nodes at vcmi by .ic, beside the outputs at vcmo, and releases the reset at the end of frame 0 (reset_release, which benches/int1_fixture.inc now takes from each deck). Seeds 1 and 2 read within 0.0003 points of the five-frame reset's charge error and 0.008 points of its gain term, and seeds 1 to 5 within 0.004 points of the two-frame bench's charge error.
+
+## Transistor overload from the model's state does not recover in 100 frames
+Symptom: `make overload`, started from the model's state with no reset, read no recovery within the 100 frames at 0.25 FS and a mean of 0.08 over the last 50, against 74 frames and 0.28 when the deck still reset the integrators in its first frame (doc/records.md).
+Cause: the model holds both integrators at its clip level, about 0.51 V differential, where each OTA's incremental gain has halved, so the transistors now start there. They integrate on through the ten frames at 1.2 FS, the second integrator to its outputs' rails (1.76 V) and the first to 1.28 V, half a volt deeper than the model ever goes, and the arrays run down to -0.51 V gate to channel.
+Fix: none yet. The model is to clip at the outputs' rails with each array's C(V) fitted down to 0 V gate to channel (design review R23), after which its overload state and recovery can be compared with the transistors' again.
