@@ -38,11 +38,15 @@ build/gds/%.gds: layout/%.py layout/shared.py cells/%.spice | build/gds
 
 # Magic's netlist of each drawn block, then one instance for each set of parallel devices
 extract: build/extracted/integrator1_merged.spice build/extracted/integrator2_merged.spice build/extracted/comparator_merged.spice \
-         build/extracted/clockdrv_merged.spice build/extracted/bias_merged.spice
+         build/extracted/clockdrv_merged.spice build/extracted/clockdrv_lumped.spice build/extracted/bias_merged.spice
 
 build/extracted/%_merged.spice: build/gds/%.gds tools/merge_parallel.py layout/extract.toml
 	signoff extract layout/extract.toml $*
 	python3 tools/merge_parallel.py build/extracted/$*.spice $@
+
+# the clock drivers for the benches of the other blocks, with their couplings lumped to ground
+build/extracted/clockdrv_lumped.spice: build/extracted/clockdrv_merged.spice
+	python3 tools/merge_parallel.py --lump-to vss build/extracted/clockdrv.spice $@
 
 # the phase generator through OpenROAD-flow-scripts; flow/run.sh starts from an empty build/flow
 FLOW_SOURCES = flow/run.sh flow/config.mk flow/constraint.sdc flow/post_cts.tcl flow/corner_report.tcl

@@ -92,3 +92,21 @@ def test_couplings_under_the_cutoff_are_left_out():
 def test_garbled_capacitor_value_fails():
     with pytest.raises(merge_parallel.NetlistError):
         merge_parallel.merge("X0 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15\nC0 a b lots\n")
+
+
+def test_lumped_couplings_known_answer():
+    text = (".subckt cell a b c vss\nX0 a b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+            "C0 a b 2f\nC1 a vss 1f\nC2 b c 0.5f\nC3 c vss 3f\n.ends cell\n")
+    merged, _, _, _ = merge_parallel.merge(text, lump_to="vss")
+    caps = {line.split()[1]: (line.split()[2], merge_parallel.value(line.split()[3]))
+            for line in merged.splitlines() if line.startswith("C")}
+    assert caps["a"] == ("vss", pytest.approx(3e-15))
+    assert caps["b"] == ("vss", pytest.approx(2.5e-15))
+    assert caps["c"] == ("vss", pytest.approx(3.5e-15))
+    assert len(caps) == 3
+    assert merged.splitlines()[-1] == ".ends cell"
+
+
+def test_lumped_couplings_without_ends_fails():
+    with pytest.raises(merge_parallel.NetlistError):
+        merge_parallel.merge("X0 a b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\nC0 a b 2f\n", lump_to="vss")

@@ -10,6 +10,11 @@ the mean of its units does, where m alone would give it the spread of a single u
 Couplings under CUTOFF are left out, as Magic's ext2spice cthresh would. Magic writes couplings down to
 1 aF, and with them the KLU solver took 46 Newton iterations a time point where the sparse solver took
 two (the Qref bench with the drawn clock drivers); under 10 aF they carry 0.1% of a block's wiring or less.
+
+With --lump-to NET every coupling between two other nets is moved to NET on both sides, and each net keeps one
+capacitor to NET. The benches of the other blocks take the clock drivers so: every net of theirs is driven at
+every instant, their thousand couplings cost the loop about a fifth of its time, and grounded they move the
+clock-driver bench's gaps by 0.2 to 0.4 ns, towards their limits.
 """
 
 import argparse
@@ -73,11 +78,12 @@ def is_capacitor(tokens):
     return len(tokens) >= 4 and tokens[0][0] in "Cc"
 
 
-def merge(text, cutoff=CUTOFF):
+def merge(text, cutoff=CUTOFF, lump_to=None):
     lines = logical_lines(text)
     groups = {}
     order = []
     dropped = [0, 0.0]
+    lumped = {}
     for line in lines:
         tokens = line.split()
         if is_capacitor(tokens):
@@ -85,6 +91,11 @@ def merge(text, cutoff=CUTOFF):
             if farads < cutoff:
                 dropped[0] += 1
                 dropped[1] += farads
+                continue
+            if lump_to:
+                for net in tokens[1:3]:
+                    if net != lump_to:
+                        lumped[net] = lumped.get(net, 0.0) + farads
                 continue
         if not is_mosfet(tokens):
             order.append(line)
@@ -97,6 +108,13 @@ def merge(text, cutoff=CUTOFF):
         group["count"] += count
         for name, area in junctions.items():
             group["sums"][name] += area * count
+
+    if lump_to:
+        ends = [index for index, line in enumerate(order) if isinstance(line, str) and line.lower().startswith(".ends")]
+        if not ends:
+            raise NetlistError("no .ends to close the lumped capacitors")
+        order[ends[-1]:ends[-1]] = [f"Clump{index} {net} {lump_to} {farads:.6g}"
+                                    for index, (net, farads) in enumerate(sorted(lumped.items()))]
 
     out = []
     for item in order:
@@ -118,11 +136,12 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("netlist")
     parser.add_argument("output")
+    parser.add_argument("--lump-to", help="move every coupling between two other nets to this net")
     args = parser.parse_args()
     try:
         with open(args.netlist) as handle:
             text = handle.read()
-        merged, devices_in, devices_out, (cut, cut_farads) = merge(text)
+        merged, devices_in, devices_out, (cut, cut_farads) = merge(text, lump_to=args.lump_to)
         if devices_in == 0:
             raise NetlistError(f"{args.netlist}: no MOSFET found")
     except (OSError, NetlistError) as error:

@@ -316,3 +316,8 @@ Fix: benches/offset.sp starts both sense nodes at vcmi by .ic, beside the output
 Symptom: `make overload`, started from the model's state with no reset, read no recovery within the 100 frames at 0.25 FS and a mean of 0.08 over the last 50, against 74 frames and 0.28 when the deck still reset the integrators in its first frame (doc/records.md).
 Cause: the model holds both integrators at its clip level, about 0.51 V differential, where each OTA's incremental gain has halved, so the transistors now start there. They integrate on through the ten frames at 1.2 FS, the second integrator to its outputs' rails (1.76 V) and the first to 1.28 V, half a volt deeper than the model ever goes, and the arrays run down to -0.51 V gate to channel.
 Fix: none yet. The model is to clip at the outputs' rails with each array's C(V) fitted down to 0 V gate to channel (design review R23), after which its overload state and recovery can be compared with the transistors' again.
+
+## Loop a quarter slower on the clock drivers' extraction
+Symptom: in the clean-clone CI run of commit 847b4f7 the loop's transient took 13.3, 13.5 and 12.7 minutes at tt, ss_cold and ff_hot against 10.8, 10.4 and 10.4 in the main before it on the same machine, while its time points and Newton iterations a frame rose by 2% and 5% only, and the whole run took 120.2 CPU-minutes against 110.9.
+Cause: the clock drivers' extraction brings 1,016 coupling capacitors into every bench that holds them. Over ten loop frames at tt, run side by side, the extraction took 50.5 s, the same devices with no capacitor 38.3 s and the schematic 43.5 s; moving each coupling to ground on both sides, which doubles the capacitors, saved nothing.
+Fix: make extract also writes build/extracted/clockdrv_lumped.spice, in which each net of the clock drivers keeps one capacitor to vss that carries all its couplings (199 capacitors), and signoff/orpine.toml and signoff/integrator1.toml simulate that netlist (42.0 s over the same ten frames). signoff/clockdrv.toml judges the block's own rows on the full extraction; with the lumped netlist the break-before-make gap read 3.27, 4.54 and 2.70 ns against 3.53, 4.98 and 2.89 ns, so lumping moves the edges towards the limits and not away from them.
