@@ -146,7 +146,7 @@ The plan was checked by hand calculation against the specification before any ci
      - The clean-clone run already took 223 CPU-minutes on the slower machine of the earlier runs, about 115 minutes on 2 cores against CI's 120, and each drawn block adds DRC in two tools, LVS, extraction and larger netlists in every bench.
      - high
      - CI uses no more CPU-minutes than the main before the drawn blocks on the same machine. A block's rows move to its own configuration instead of running twice, and savings come from work that measures nothing.
-     - Two clean-clone runs of .ci/run, one after the other on one machine (README, Simulation time): commit 2e287e8 took 125.8 and 106.8 CPU-minutes in two runs and this change (commit df0ef4c) 113.6, below the mean of the two and within this machine's spread of about 15% between runs of the same work. The savings: g0 from two frames of the charge-gain deck in the model's block simulations, the clock-driver bench at a 50 ps step ceiling, and the comparator's rows in their own configuration.
+     - Two clean-clone runs of .ci/run, one after the other on one machine (README, Simulation time): commit 2e287e8 took 125.8 and 106.8 CPU-minutes in two runs and this change (commit df0ef4c) 113.6, below the mean of the two and within this machine's spread of about 15% between runs of the same work. The savings: g0 from two frames of the charge-gain deck in the model's block simulations, the clock-driver bench at a 50 ps step ceiling, and the comparator's rows in their own configuration. For the clock drivers and the bias: the main before them (commit 3c8ad19) took 110.9 CPU-minutes and the change (commit 4b120b5) 99.4, one after the other on this machine; the savings are the offset bench's single reset frame and the clock drivers' couplings lumped to ground in the other blocks' benches.
    * - R28
      - +1 FS at 2^19 does not fit a 20-bit two's complement word, whose largest value is 524,287. The 1.2 FS overload runs 1000 frames of ones, longer than the filter's history, so the word wraps to -524,288, and a Python copy that wraps the same way passes a bit-exact bench.
      - high
@@ -166,9 +166,9 @@ The plan was checked by hand calculation against the specification before any ci
      - The loop bench did not start the transistor integrators at the model's state. The deck set out1 and out2 by .ic, then held rst_n low for 0.3 us, and the phase generator's int_rst closed both integrators' reset switches, so u1 and u2 were zero by 0.1 us while the model ran on from its own values. At ff_hot the model started at u1 = -0.072 V and u2 = -0.088 V and the transistors at zero, their bits parted at frame 1, and the agreement read 0.04, at its limit. At tt and ss_cold the outputs' common modes fell to between 0.1 and 0.4 V in the first frame, and the arrays' least gate-to-channel voltage stayed below 0.75 V until about 13 to 16 us.
      - high
      - The loop deck's copy of the phase generator (benches/phasegen_start.sv over rtl/phasegen.sv, nothing in the product changed) starts running in h7 of a bit-1 frame with bit 0 decided, and rst_n stays high, so no reset reaches the integrators. Every node that a switch or a capacitor alone holds in h7 starts at its level there by .ic. The model starts from the first bit-0 frame after a bit-1 frame and runs the same 0.5 us of h7 with the electrodes in the bit-1 pattern.
-     - The loop bench prints start_u1_error_mv, start_u2_error_mv, start_cm_error_mv and bits_agree_frames at every corner. At tt, before the clean-clone run: 0.001 mV, 0.045 mV, 2.9 mV and 29 frames, with the means equal. tools/loop_post.py's tests read a start at zero against a 50 mV model start as 50 mV.
+     - The loop bench prints start_u1_error_mv, start_u2_error_mv, start_cm_error_mv and bits_agree_frames at every corner. In the clean-clone CI run of commit 4b120b5 the start errors were within 0.002 mV on u1, 0.051 mV on u2 and 6.5 mV on the common mode at tt, ss_cold and ff_hot, the bits agreed over 29, 21 and 22 frames, and the agreement read 0.00 at every corner (0.04 at ff_hot before). tools/loop_post.py's tests read a start at zero against a 50 mV model start as 50 mV.
    * - R37
      - `make loop` on a fresh clone in a folder whose path has capital letters read a bitstream mean of -1.00 at tt. ngspice lowercases the d_cosim model line, Icarus could not open the lowercased vvp path, ngspice warned "mismatched XSPICE/co-simulator input counts: 3/0" and ran on with the phase generator dead, and the loop bench printed its figures as if it had run.
      - high
      - benches/phasegen.inc names the vvp file phasegen_loop.vvp, a name that lowercasing leaves alone, and the loop bench copies it into its run folder, where ngspice runs. tools/loop_post.py fails the run when the log carries either message of a d_cosim that did not load, or when the phase generator's comparator clock does not rise once a frame.
-     - `make test` runs the loop's copy of the phase generator through d_cosim for two frames from a folder named with capitals and checks that its outputs toggle (tests/test_cosim.py). tools/loop_post.py's tests fail a log with each message and a record whose comparator clock never moves.
+     - `make test` runs the loop's copy of the phase generator through d_cosim for two frames from a folder named with capitals and checks that its outputs toggle (tests/test_cosim.py). The clean-clone CI run of commit 4b120b5 ran in /tmp/CI_Capitals.Xq7/orpine-force and read a mean of 0.26 at tt, as `make loop` did in a lowercase folder. tools/loop_post.py's tests fail a log with each message and a record whose comparator clock never moves.

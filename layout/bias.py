@@ -2,7 +2,7 @@ import sys
 
 import klayout.db as db
 
-from shared import TRACK, device, free, layer, layout, rect, resistor, schematic_ports, slot_x, slots, write
+from shared import TRACK, device, free, layer, layout, rect, resistor, schematic_ports, slot_x, slots, strip, write
 
 OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/bias.gds"
 
@@ -17,10 +17,6 @@ def ptap(width):
 
 def ntap(width):
     return {"kind": "ntap", "net": "vdda", "w": width}
-
-
-def strip(kind, length, width, regions, gates, lvt=False):
-    return {"kind": kind, "l": length, "w": width, "regions": regions, "gates": gates, "lvt": lvt}
 
 
 # the two mirrors: single fingers in a symmetric row, each between body taps with its drain towards the middle, and

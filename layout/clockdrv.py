@@ -3,7 +3,7 @@ import sys
 
 import klayout.db as db
 
-from shared import PITCH, TRACK, device, layer, layout, rect, write
+from shared import PITCH, TRACK, device, layer, layout, rect, strip, write
 
 OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/clockdrv.gds"
 
@@ -20,10 +20,6 @@ top = layout.create_cell("clockdrv")
 ORDER = ["vss", "vdd", "y", "n1", "mid", "b", "a"]
 PTAP = {"kind": "ptap", "net": "vss"}
 NTAP = {"kind": "ntap", "net": "vdd"}
-
-
-def strip(kind, length, width, regions, gates):
-    return {"kind": kind, "l": length, "w": width, "regions": regions, "gates": gates}
 
 
 def leaf(name, nmos, pmos):

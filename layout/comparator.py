@@ -3,7 +3,7 @@ import sys
 
 import klayout.db as db
 
-from shared import TRACK, device, free, layer, layout, rect, slot_x, slots, write
+from shared import TRACK, device, free, layer, layout, rect, slot_x, slots, strip, write
 
 OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/comparator.gds"
 
@@ -26,10 +26,6 @@ def ptap(width):
 
 def ntap(width):
     return {"kind": "ntap", "net": "vdd", "w": width}
-
-
-def strip(kind, length, width, regions, gates, lvt=False):
-    return {"kind": kind, "l": length, "w": width, "regions": regions, "gates": gates, "lvt": lvt}
 
 
 # input pair as a cross-coupled quad: one finger of each device a half, xin1 above xin2 on the left and

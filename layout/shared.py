@@ -146,6 +146,10 @@ def interdigitated(kind, length, width, source, drains, gates, pattern, dummy, l
     return parts
 
 
+def strip(kind, length, width, regions, gates, lvt=False):
+    return {"kind": kind, "l": length, "w": width, "regions": regions, "gates": gates, "lvt": lvt}
+
+
 def fingers(kind, length, width, regions, gate, lvt=False):
     return {"kind": kind, "l": length, "w": width, "regions": regions, "gates": [gate] * (len(regions) - 1), "lvt": lvt}
 

@@ -83,7 +83,7 @@ Each matched device pair of OTA1 is split between the halves, one half of each d
 
 Nets run on straight met3 buses in one channel. Nets that map to themselves run through the axis, and each of the eight pairs whose two nets both appear in each half crosses over in a 28 um zone about the axis, one net on met2 and its partner on met4. Clocks run in the channel's lowest band. The summing nodes, the mass and the nodes held by capacitors alone (the CMFB sense node, the hold node and the hold's store) run on tracks with an empty track on either side.
 
-signoff/integrator1.toml checks the block: DRC in KLayout and in Magic, LVS against cells/integrator1.spice, and a capacitance-only extraction. It lists the second integrator and the comparator with their layouts too, so it checks them in the same way and simulates their merged extractions as the first integrator's load. The drawn block's schematic carries no wire loads and no well junctions, because LVS refuses ideal capacitors. Magic's extraction carries the p-well to deep n-well junction of each island by its area, 8.4 fF a unit (519 fF on each summing node). The kit's diode gives 25 fF a unit at the 1.6 V reverse bias, so the benches that use the drawn block add the rest outside the cell (int1_wells_drawn in benches/int1_wells.inc, on the summing nodes, the Cref1 and Ao channels and the CMFB's sense node and refresh channels), and the benches that build OTA1's load from the array cells add the whole 25 fF a unit (int1_wells).
+signoff/integrator1.toml checks the block: DRC in KLayout and in Magic, LVS against cells/integrator1.spice, and a capacitance-only extraction. It lists the second integrator, the comparator, the clock drivers and the bias with their layouts too, so it checks them in the same way and simulates their merged extractions as the first integrator's load, drivers and bias. With every block of its bench drawn, signoff judges its charge-gain row on the extractions, and the configuration ends SIGNOFF PASS. The drawn block's schematic carries no wire loads and no well junctions, because LVS refuses ideal capacitors. Magic's extraction carries the p-well to deep n-well junction of each island by its area, 8.4 fF a unit (519 fF on each summing node). The kit's diode gives 25 fF a unit at the 1.6 V reverse bias, so the benches that use the drawn block add the rest outside the cell (int1_wells_drawn in benches/int1_wells.inc, on the summing nodes, the Cref1 and Ao channels and the CMFB's sense node and refresh channels), and the benches that build OTA1's load from the array cells add the whole 25 fF a unit (int1_wells).
 
 signoff/orpine.toml simulates the loop and every row that uses integrator1 on the extraction. `make extract` writes Magic's netlist with `signoff extract` and folds each set of parallel units or fingers of equal size into one instance with m and mult (589 devices into 178, tools/merge_parallel.py). On the layout before the mirror-image routing, five loop frames on the merged and the unmerged netlist kept the same bits, with u1 within 6 uV and u2 within 12 uV, and the merged netlist ran 30% faster. signoff/integrator1.toml simulates the same merged netlist. `make extract` runs `signoff extract` on layout/extract.toml, a configuration that lists the drawn block without the merged netlist, because signoff extract refuses a configuration whose extracted netlist does not exist yet; signoff/integrator1.toml includes it and adds the merged netlist.
 
@@ -128,7 +128,7 @@ The schematic figure is that of `signoff sim signoff/orpine.toml comparator --co
 
 ### Clock drivers
 
-The clock drivers are drawn by layout/clockdrv.py, 90.8 x 185.0 um with an area of 16,798 um² as signoff reports it. Each leaf (the inverters, the NAND and the long-channel delay cell) is drawn once as one nmos and one pmos strip between body taps, with its supply straps at one height, so that the leaves of a row share their rails. clk_early is drawn once and placed twelve times, clk_late once and placed six times, one chain a row, and each chain's true and complement outputs come from the same output-inverter cell with tracks of equal length, so the edges of a pair match. The extraction has 366 devices and no parallel ones to merge, with 1.1 pF of wiring over 1,248 capacitors. The inner nets carry 4 to 12 fF against the 2 fF that the schematic once estimated, so every edge is slower, and both gaps of the clock-driver bench are wider than on the schematic.
+The clock drivers are drawn by layout/clockdrv.py, 90.8 x 185.0 um with an area of 16,798 um² as signoff reports it. Each leaf (the inverters, the NAND and the long-channel delay cell) is drawn once as one nmos and one pmos strip between body taps, with its supply straps at one height, so that the leaves of a row share their rails. clk_early is drawn once and placed twelve times, clk_late once and placed six times, one chain a row, and each chain's true and complement outputs come from the same output-inverter cell with tracks of equal length, so the edges of a pair match. The extraction has 366 devices and no parallel ones to merge, with 1.1 pF of wiring over 1,016 capacitors once the couplings under 10 aF are left out. The inner nets carry 4 to 12 fF against the 2 fF that the schematic once estimated, so every edge is slower, and both gaps of the clock-driver bench are wider than on the schematic. Those couplings cost the loop about a fifth of its time, so `make extract` also writes build/extracted/clockdrv_lumped.spice, in which each net keeps one capacitor to vss that carries all its couplings, and signoff/orpine.toml and signoff/integrator1.toml simulate that netlist. signoff/clockdrv.toml judges the block on the full extraction; lumped, the break-before-make gap reads 0.2 to 0.4 ns smaller.
 
 signoff/clockdrv.toml checks the block: DRC in KLayout and in Magic, LVS against cells/clockdrv.spice, extraction, the break-before-make and plate-order rows at tt, ss_cold and ff_hot (moved from signoff/orpine.toml) and the planted delay-cell fault (tests/faults/clockdrv_delay_min_length.patch), which shortens the delay cell in the schematic and the drawing alike and redraws and re-extracts the block. The clock-driver bench loads each line with the transmission gates that it drives, so layout/tgate.py writes shared.py's transmission gate alone and the configuration lists it with its layout, and both rows are judged on drawn cells.
 
@@ -154,48 +154,43 @@ flow/run.sh takes rtl/phasegen.sv through the stock OpenROAD-flow-scripts flow f
 
 ## Results
 
-doc/datasheet.md gives every row at each corner with the curves, each marked as signoff judged it. The main rows, from the clean-clone `.ci/run` of commit df0ef4c on 8 cores, whose `signoff run` ended SIGNOFF PASS for signoff/comparator.toml, signoff/integrator2.toml and signoff/crossings.toml, and SIGNOFF OPEN for signoff/orpine.toml and signoff/integrator1.toml, every miss listed in signoff/pending:
+doc/datasheet.md gives every row at each corner with the curves, each marked as signoff judged it. The main rows below are from the clean-clone `.ci/run` of commit 4b120b5 on 8 cores, run in a folder whose path has capital letters (/tmp/CI_Capitals.Xq7/orpine-force). Its `signoff run` ended SIGNOFF PASS for signoff/bias.toml, signoff/clockdrv.toml, signoff/comparator.toml, signoff/crossings.toml, signoff/integrator1.toml and signoff/integrator2.toml, and SIGNOFF OPEN for signoff/orpine.toml, whose two misses (model_settle and model_overload) stand in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| Bitstream mean at 0.25 FS, error | 0.04 at tt, 0.05 | 0.01 | 0.01 | 0.03 | schematic, drawn blocks extracted | met |
-| Model against transistors, mean at 0.25 FS | 0.04 | 0.00 | 0.02 | 0.04 | model and schematic, drawn blocks extracted | met, no margin at ff_hot |
-| Supply power | 0.6 mW at tt | 0.434 mW | 0.389 mW | 0.485 mW | schematic, drawn blocks extracted | met |
-| Model SNDR, 1 kHz, -6 dBFS (stretch 80 dB) | 74 dB | 88.8 dB | 88.2 dB | 87.2 dB | model | met |
+| Bitstream mean at 0.25 FS, error | 0.04 at tt, 0.05 | 0.01 | 0.01 | 0.01 | schematic, drawn blocks extracted | met |
+| Model against transistors, mean at 0.25 FS | 0.04 | 0.00 | 0.00 | 0.00 | model and schematic, drawn blocks extracted | met |
+| Loop start against the model's state: u1, u2 and common mode (printed) | | 0.000, 0.044, 4.2 mV | 0.000, 0.042, 2.4 mV | 0.002, 0.051, 6.5 mV | schematic, drawn blocks extracted | |
+| Frames from the start over which the bits agree with the model's (printed) | | 29 | 21 | 22 | model and schematic, drawn blocks extracted | |
+| Supply power | 0.6 mW at tt | 0.443 mW | 0.403 mW | 0.490 mW | schematic, drawn blocks extracted | met |
+| Model SNDR, 1 kHz, -6 dBFS (stretch 80 dB) | 74 dB | 87.1 dB | 86.6 dB | 85.7 dB | model | met |
 | Model C(V) penalty (stretch) | 3 dB | 0.0 dB | 0.0 dB | 0.0 dB | model | met |
-| First integrator charge gain against Ao/Am1 | 3% | 0.426% | 0.741% | 1.263% | schematic, drawn blocks extracted | met; the row of signoff/integrator1.toml pending with a 'tool:' reason |
-| First integrator charge error at zero input, 3 sigma of 30 samples | 1.5% | -0.42% / +0.34% | | | schematic, drawn blocks extracted | met |
-| OTA1 and OTA2 loaded gain, phase margins | 60 dB, 60 deg | 80.4 dB, 65.5 deg or more | 78.5 dB, 66.2 deg or more | 80.4 dB, 65.6 deg or more | schematic | met |
+| First integrator charge gain against Ao/Am1 | 3% | 0.505% | 0.665% | 1.351% | extracted | met |
+| First integrator charge error at zero input, mean and 3 sigma of 30 samples | 1.5% | -0.67% / +0.65% | | | extracted | met |
+| OTA1 and OTA2 loaded gain, phase margins | 60 dB, 60 deg | 80.3 dB, 65.7 deg or more | 77.6 dB, 66.4 deg or more | 80.8 dB, 65.8 deg or more | schematic | met |
 | Pair imbalance of the extraction, integrator1 and integrator2 (project) | 5 fF | 2.10 / 1.12 fF | | | extracted | met |
 | Qref2 through the second integrator's ports (project) | 0.285 to 0.315 pC | 0.303 pC | 0.304 pC | 0.302 pC | extracted | met |
-| Comparator, wrong bits at +-1 mV and decision time (project) | 0, 500 ns | 0, 2.44 ns | 0, 4.75 ns | 0, 1.82 ns | extracted | met |
+| Comparator, wrong bits at +-1 mV and decision time (project) | 0, 500 ns | 0, 2.44 ns | 0, 4.75 ns | 0, 1.81 ns | extracted | met |
+| Clock drivers, break-before-make gap and plate order (project) | 1 ns | 3.53 / 5.59 ns | 4.98 / 8.20 ns | 2.89 / 4.45 ns | extracted | met |
+| Bias start-up on the block alone (project) | 20 us | 0.85 us | 1.07 us | 0.73 us | extracted | met |
 | Phase generator slack, setup and hold, slow and fast corners with a 5% derate; violations | 0 ns; 0 | 298.35 / 0.19 ns; 0 | | | OpenROAD | met |
-| Model: frames to settle from reset, to recover from overload (project) | 50 | 54, 36 | 51, 62 | 46, 69 | model | unmet, pending after three attempts |
+| Model: frames to settle from reset, to recover from overload (project) | 50 | 54, 48 | 52, 94 | 46, 69 | model | unmet, pending after three attempts |
 
-"Extracted" marks a row that signoff judged on the layout, because every block of its bench is drawn. "Schematic, drawn blocks extracted" marks a row that signoff holds to its schematic item, because its bench also holds the clock drivers, the bias or the electrode drivers, which are not drawn yet, while the bench simulates the three drawn blocks from their merged extractions. At ff_hot the transistor loop's window differs by one bit from the run before the second integrator and the comparator were drawn (mean 0.22 against 0.24), which puts the model's agreement at its limit, since one bit moves the mean of a 100-bit window by 0.02.
+"Extracted" marks a row that signoff judged on the layout, because every block of its bench is drawn. "Schematic, drawn blocks extracted" marks a row that signoff holds to its schematic item, because its bench also holds cells that are not drawn on their own (the electrode drivers in the loop, the arrays and switches in the Qref and start-up benches), while the bench simulates every drawn block from its merged extraction. The OTA and hold benches break their loops inside the OTA and CMFB cells and stay on the schematic cells. A `make loop` in the project's own lowercase folder read the same mean at tt, 0.26, as the run above in its folder with capitals.
 
 ## Simulation time
 
-The clean-clone `.ci/run` of commit 2e287e8, the main before the second integrator and the comparator were drawn, and that of this change ran on this session's machine of 8 cores (`signoff run -j 8`), each alone on it, in the order of the table:
+The clean-clone `.ci/run` of commit 3c8ad19, the main before the clock drivers and the bias were drawn, and that of commit 4b120b5 ran on this session's machine of 8 cores (`signoff run -j 8`), one after the other, each alone on it. CPU-minutes are the user and system time of the whole run and its children (/usr/bin/time); the configuration columns give wall minutes and, in parentheses, CPU-minutes.
 
-| Run | Wall time | CPU-minutes | make all, make test and crossings | comparator | integrator1 | integrator2 | orpine |
-|---|---|---|---|---|---|---|---|
-| commit 2e287e8 | 26.8 minutes (1,606 s) | 125.8 | 2.4 min | | 3.0 min | | 21.4 min |
-| commit 20fdf11 | 24.2 minutes (1,454 s) | 130.4 | 2.2 min | 0.2 min | 2.9 min | 0.3 min | 18.6 min |
-| commit 2e287e8 | 22.0 minutes (1,321 s) | 106.8 | 2.0 min | | 2.3 min | | 17.8 min |
-| commit df0ef4c | 22.4 minutes (1,344 s) | 113.6 | 1.8 min | 0.1 min | 2.6 min | 0.3 min | 17.5 min |
+| Run | Wall | CPU-minutes | bias | clockdrv | comparator | crossings | integrator1 | integrator2 | orpine |
+|---|---|---|---|---|---|---|---|---|---|
+| commit 3c8ad19 | 21.5 min | 110.9 | | | 0.2 (0.5) | 0.2 (0.6) | 2.4 (7.1) | 0.3 (0.9) | 16.5 (99.5) |
+| commit 4b120b5 | 19.0 min | 99.4 | 0.1 (0.1) | 0.9 (2.4) | 0.2 (0.5) | 0.2 (0.5) | 2.1 (6.1) | 0.3 (0.8) | 13.7 (86.9) |
 
-CPU-minutes are the user and system time of the whole run and its children (/usr/bin/time), and the other columns are wall minutes. In the run of commit df0ef4c the configurations took 0.4 (comparator), 0.5 (crossings), 7.3 (integrator1), 0.7 (integrator2) and 102.7 (orpine) CPU-minutes. Commit df0ef4c differs from commit 20fdf11 only in the clock-driver bench's step ceiling (below). The two runs of commit 2e287e8 did the same work and differ by 19 CPU-minutes, and so do their offset benches (2,514 s against 2,101 s for the 30 samples) and loop benches (2,651 s against 2,236 s), so this machine's speed moves by about 15% from one run to the next. The run of commit df0ef4c lies below the first run of the main and 6.8 CPU-minutes above the second, and 2.7 below their mean of 116.3. An earlier run of commit 2e287e8, made while other simulations shared the machine, took 158.7 CPU-minutes. A whole comparison within the spread would need more runs of each than were made here.
+The rest of each run, about 2 minutes, is the install, `make all` and `make test`. The change pays for the checks of two more drawn blocks (DRC in KLayout and Magic, LVS and extraction in their own configurations and again in signoff/integrator1.toml, their rows and the clock drivers' planted fault) and for the extractions of the clock drivers and the bias in every bench that holds them. The savings come from the offset bench, which reads the same pairs after one reset frame instead of two (24 us against 28 us a sample, 15% fewer time points and Newton iterations), and from the clock drivers' couplings, which the other blocks' benches take lumped to ground on each net (doc/failures.md). This machine's speed moves by about 15% between runs of the same work, and the loop's transient took 9.6 to 9.9 minutes a corner in the second run against 10.4 to 10.8 in the first while it did 2 to 6% more work by count, so part of the difference between the two runs is the machine's. An earlier run of the change, with the clock drivers' full extraction in every bench, took 120.2 CPU-minutes, with the loop's transient at 12.7 to 13.5 minutes a corner.
 
-The change pays for its new checks (DRC in KLayout and Magic, LVS and extraction of two more blocks, in their own configurations and in signoff/integrator1.toml, the planted LVS fault of the second integrator, the rebuild in the model's planted fault, the Qref2 and symmetry rows) and for the larger netlists in every bench. One saving is new, and two measures keep the change from adding work:
-- The model's block simulations, which the model bench, the loop bench and the model's planted fault run at every corner, read g0 from two input frames of the charge-gain deck about the rest point instead of the bench's twelve frames across the span (43 s against 126 s at tt alone), and the charge-gain bench still walks the span for its rows.
-- The clock-driver bench, which now simulates the whole clockdrv cell through its ports and runs six times (three corners and the planted delay-cell fault), stops at 340 ns with a 50 ps step ceiling. It takes 20 s a run, as the old bench of four driver chains did, against 85 s with the 10 ps ceiling that it had inherited.
-- The comparator's rows moved from signoff/orpine.toml to signoff/comparator.toml, so its bench runs once a corner and not in two configurations.
+On 2 cores the second run would take about half its CPU-minutes, 50 minutes, beside the serial minutes of `make all`. On a machine twice as slow a thread that is about 100 minutes, within CI's 120.
 
-On 2 cores the run of commit df0ef4c would take about half its CPU-minutes, 57 minutes, beside the serial minutes of `make all`. The machine of the run of commit 914ecba ran the work of commit 2e287e8 in 223 CPU-minutes, 1.8 to 2.1 times as long as this one, which would make about 100 to 120 minutes on 2 cores of it for this change, as for the main before it.
+The loop's cost by count stays within 6% of the main's: it accepts 407.8, 419.9 and 407.3 time points a frame at tt, ss_cold and ff_hot (399.1, 406.6 and 399.0 before) and takes 1,650, 1,718 and 1,634 Newton iterations a frame (1,592, 1,628 and 1,585 before), over 125.5 frames a run. It runs 125 frames with about 700 device instances, the drawn blocks' merged extractions among them, and the phase generator in Icarus through d_cosim, at reltol 1e-3 and trtol 50, with breakpoints every 100 ps over the 2 ns in which the comparator's clock rises and its latch starts to regenerate: without them, gear steps of half a nanosecond held the latch at its metastable point and kept the previous decision (doc/failures.md). On the drawn comparator at ss_cold every latch's nodes stood at least 43 mV apart by the window's end, and breakpoints on to 9.8 ns kept every one of the 125 bits, with 11% to 23% more time points.
 
-The loop's cost by count stays within a few percent of the schematic second integrator's: it accepts 399.1, 406.6 and 399.0 time points a frame at tt, ss_cold and ff_hot (398.7, 403.5 and 400.7 before) and takes 1,592, 1,628 and 1,585 Newton iterations a frame (1,619, 1,627 and 1,643 before), over 125.5 frames a run. The loop bench took 13.2, 14.2 and 12.6 minutes at tt, ss_cold and ff_hot in the run of commit df0ef4c.
-
-The loop runs 125 frames with about 700 device instances, the drawn blocks' merged extractions among them (178, 109 and 26 instances), and the phase generator in Icarus through d_cosim. It runs at reltol 1e-3 and trtol 50, with breakpoints every 100 ps over the 2 ns in which the comparator's clock rises and its latch resolves: without them, gear steps of half a nanosecond held the latch at its metastable point and kept the previous decision (doc/failures.md). Over 30 frames at tt, ss_cold and ff_hot this kept the same bits as reltol 1e-4 and trtol 7, with u1 within 0.26 mV, u2 within 2.3 mV, power within 0.3 uW and the least gate-to-channel voltage within 1.2 mV, in a quarter of that setting's time. The merged extraction saved 30% of the loop's time against Magic's netlist on the first integrator.
-
-Each block bench runs at the project's reltol of 1e-4, except where a deck says otherwise and gives its check. The charge-gain and offset benches run at reltol 1e-3, which read 0.613% against 0.610% and moved three offset samples by at most 0.02 points. The charge-gain, offset, start-up, clock-driver and Qref benches use the KLU solver, which read the same figures as the sparse solver at tt (0.609% against 0.613% for the charge gain, the others equal to within their last printed digit); the OTA and hold benches keep the sparse solver, because KLU breaks .noise.
+Each block bench runs at the project's reltol of 1e-4, except where a deck says otherwise and gives its check. The charge-gain and offset benches run at reltol 1e-3. The charge-gain, offset, start-up, clock-driver, Qref and loop decks use the KLU solver, which stalls on the couplings of a few attoFarads that Magic writes, so the merged extractions leave out couplings under 10 aF (0.1% of a block's wiring or less). The OTA and hold benches keep the sparse solver, because KLU breaks .noise.
