@@ -187,7 +187,7 @@ The clean-clone `.ci/run` of commit 3c8ad19, the main before the clock drivers a
 | commit 3c8ad19 | 21.5 min | 110.9 | | | 0.2 (0.5) | 0.2 (0.6) | 2.4 (7.1) | 0.3 (0.9) | 16.5 (99.5) |
 | commit 4b120b5 | 19.0 min | 99.4 | 0.1 (0.1) | 0.9 (2.4) | 0.2 (0.5) | 0.2 (0.5) | 2.1 (6.1) | 0.3 (0.8) | 13.7 (86.9) |
 
-The rest of each run, about 2 minutes, is the install, `make all` and `make test`. The change pays for the checks of two more drawn blocks (DRC in KLayout and Magic, LVS and extraction in their own configurations and again in signoff/integrator1.toml, their rows and the clock drivers' planted fault) and for the extractions of the clock drivers and the bias in every bench that holds them. The savings come from the offset bench, which reads the same pairs after one reset frame instead of two (24 us against 28 us a sample, 15% fewer time points and Newton iterations), and from the clock drivers' couplings, which the other blocks' benches take lumped to ground on each net (doc/failures.md). This machine's speed moves by about 15% between runs of the same work, and the loop's transient took 9.6 to 9.9 minutes a corner in the second run against 10.4 to 10.8 in the first while it did 2 to 6% more work by count, so part of the difference between the two runs is the machine's. An earlier run of the change, with the clock drivers' full extraction in every bench, took 120.2 CPU-minutes, with the loop's transient at 12.7 to 13.5 minutes a corner.
+The rest of each run, about 2 minutes, is the install, `make all` and `make test`. The change pays for the checks of two more drawn blocks (DRC in KLayout and Magic, LVS and extraction in their own configurations and again in signoff/integrator1.toml, their rows and the clock drivers' planted fault) and for the extractions of the clock drivers and the bias in every bench that holds them. The savings come from the offset bench, which reads the same pairs after one reset frame instead of two (24 us against 28 us a sample, 15% fewer time points and Newton iterations), and from the clock drivers' couplings, which the other blocks' benches take lumped to ground on each net (doc/failures.md). This machine's speed moves by about 15% between runs of the same work, and the loop's transient took 9.6 to 9.9 minutes a corner in the second run against 10.4 to 10.8 in the first while it did 2 to 6% more work by count, so part of the difference between the two runs is the machine's. An earlier run of the change, with the clock drivers' full extraction in every bench, took 120.2 CPU-minutes, with the loop's transient at 12.7 to 13.5 minutes a corner. A third clean-clone run, of commit 8f43c00 (documents and a layout refactor with every GDS unchanged on top of commit 4b120b5), printed every figure of signoff's tables equal to those of commit 4b120b5 and took 15.8 minutes and 77.3 CPU-minutes, so between runs of the same work this machine's speed moved by more than a fifth, and one pair of runs bounds the comparison no closer than that.
 
 On 2 cores the second run would take about half its CPU-minutes, 50 minutes, beside the serial minutes of `make all`. On a machine twice as slow a thread that is about 100 minutes, within CI's 120.
 
