@@ -76,8 +76,8 @@ def spectrum(loop, constants, folder):
 def overload(loop, constants, folder, header, netlist):
     """The transistor loop through the end of a 1.2 FS overload: the model runs from reset at 0.25 FS,
     then OVERLOAD_FRAMES less OVERLOAD_TAIL frames at 1.2 FS; the deck starts there with b = 0 after a
-    bit-1 frame, as its copy of the phase generator starts, runs OVERLOAD_TAIL more frames at 1.2 FS and RECOVERY frames at 0.25 FS,
-    and the model runs on from the same state. Each recovers when its position stays inside the steady
+    bit-1 frame, as its copy of the phase generator starts, runs OVERLOAD_TAIL more frames at 1.2 FS and
+    RECOVERY frames at 0.25 FS, and the model runs on from the same state. Each recovers when its position stays inside the steady
     envelope of the model's own run at 0.25 FS."""
     steady_input, high_input = INPUT * constants.full_scale, OVERLOAD * constants.full_scale
     steady = loop.run(np.full(RUN_FRAMES + STEADY, steady_input), loop.reset(steady_input))
