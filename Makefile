@@ -88,10 +88,10 @@ loop: cosim extract
 # crossing corners, outside CI: each block's shortest bench once at each crossing, two
 # simulations at a time
 CROSSINGS_CONFIG = crossings/orpine.toml
-CROSSINGS = ff_hot_1v62,ff_cold_1v98,ss_hot_1v98,ss_cold_rc_low,ff_hot_rc_high
+CROSSINGS = ff_hot_1v62,ff_cold_1v98,ss_cold_1v98,ss_hot_1v98,ss_cold_rc_low,ff_hot_rc_high
 
 # the longest bench goes first, so the short ones fill the other core behind it
-CROSSING_BENCHES = chargegain switch clockdrv ota1 ota2 cmhold startup qref comparator electrode
+CROSSING_BENCHES = chargegain switch clockdrv ota1 ota2 ota2_drawn cmhold startup qref comparator electrode
 
 # signoff prints each row's verdict at each crossing, and leaves its table in build/crossings/crossings/spec
 crossings: | build/crossings

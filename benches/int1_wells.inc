@@ -26,14 +26,14 @@ cjcrcn crcn dnw 17f
 
 * the second integrator's junctions on its drawn block, 25 fF a unit less the 8.4 fF of Magic's area
 * term that its extraction carries (the same unit and island as the first integrator's): 12 units on
-* each summing node, one on each cref2 channel, two on the cmfb's sense node and one on each of its
-* refresh channels
+* each summing node, one on each cref2 channel, four on the cmfb's sense node (its two sense units and
+* the two load units) and one on each of its refresh channels
 .subckt int2_wells_drawn sump sumn refcp refcn sense crcp crcn dnw
 cjsump sump dnw 199f
 cjsumn sumn dnw 199f
 cjrefcp refcp dnw 17f
 cjrefcn refcn dnw 17f
-cjsense sense dnw 33f
+cjsense sense dnw 66f
 cjcrcp crcp dnw 17f
 cjcrcn crcn dnw 17f
 .ends int2_wells_drawn

@@ -53,6 +53,8 @@ roff off_s off 1k
 
 xota gp gn outp outn cmo vbp vbpc vbnc vbn vdda 0 ota
 xcmfb outp outn cma cm2_b cm2 cm2 cm2_b vcmo vcmi vbp vdda 0 cmfb
+xslp vcmo xcmfb.sense gatecap
+xsln vcmo xcmfb.sense gatecap
 
 * differential loop broken at the gates, both injections for the loop gain
 * the pwl is the 150 mV differential step of the slew run
@@ -111,6 +113,7 @@ cjrefcp refcp vdda 25f
 cjrefcn refcn vdda 25f
 cjaocp aocp vdda 175f
 cjaocn aocn vdda 175f
+cjsl xcmfb.sense vdda 50f
 cwsp sp 0 40f
 cwsn sn 0 40f
 cwop outp 0 20f

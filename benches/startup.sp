@@ -62,6 +62,9 @@ xr1sn vcmi s1n rst rst_b vddd 0 tgate
 * second integrator
 xota2 s2p s2n o2p o2n cmctl2 vbp vbpc vbnc vbn vdda2 0 ota
 xcmfb2 o2p o2n cmctl2 cm1 cm1_b cm2 cm2_b vcmo vcmi vbp vdda 0 cmfb
+xsl2p vcmo xcmfb2.sense gatecap
+xsl2n vcmo xcmfb2.sense gatecap
+cjsl2 xcmfb2.sense vdda 50f
 xam2p o2n s2p am2_array
 xam2n o2p s2n am2_array
 xr2op vcmo o2p rst rst_b vddd 0 tgate

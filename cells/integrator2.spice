@@ -5,6 +5,11 @@
 xota sump sumn outp outn cmctl tail foldp foldn topp topn vbp vbpc vbnc vbn vdda vss ota_core
 xcmfb outp outn cmctl sense crgp crgn crcp crcn cmt dsense cm1 cm1_b cm2 cm2_b vcmo vcmi vbp vdda vss cmfb_core
 
+* sense node load, one unit a side, which divides the output common mode onto the sense node so that the
+* common-mode crossover stays clear of the pole at cmctl in the hold slots, where the loop is fastest
+xslp vcmo sense gatecap
+xsln vcmo sense gatecap
+
 * am2, 12 units a side
 xamp outn sump am2_array
 xamn outp sumn am2_array

@@ -30,8 +30,9 @@ HALF_SWITCHES = [
 ] + CMFB_SWITCHES
 
 
-# left half of the main array: am2 (A, B), cref2 (R), the cmfb's sense unit on outp (P) and its refresh unit (G)
-# in columns 3 to 1 from the axis inside a ring of dummies (D); the axis column holds dummies only, and the right
+# left half of the main array: am2 (A, B), cref2 (R), the cmfb's sense unit on outp (P), its refresh unit (G) and
+# the sense node's load on vcmo (L) in columns 3 to 1 from the axis inside a ring of dummies (D), with dummies
+# filling the load's row; the axis column holds dummies only, and the right
 # half is the mirror image with each letter exchanged for its partner. The am2 units have equal moments about
 # the axis, so the two halves of am2 share a centroid. Cref2 and the cmfb units have one unit a side, which the
 # mirror image puts at the same distance on the other side: the two units of each share a row, and their
@@ -41,17 +42,18 @@ DDDD
 DABA
 DBAB
 DPGR
+DLDD
 DABA
 DBAB
 DDDD
 """.split()
 MAIN_LEGEND = {"A": ("outn", "sump"), "B": ("outp", "sumn"), "R": ("refgp", "refcp"), "P": ("outp", "sense"), "G": ("crgp", "crcp"),
-               "D": ("vss", "vss")}
-MIRROR_LETTER = {"A": "B", "B": "A", "R": "S", "S": "R", "P": "N", "N": "P", "G": "H", "H": "G", "D": "D"}
+               "L": ("vcmo", "sense"), "D": ("vss", "vss")}
+MIRROR_LETTER = {"A": "B", "B": "A", "R": "S", "S": "R", "P": "N", "N": "P", "G": "H", "H": "G", "L": "L", "D": "D"}
 SINGLE = {"R": "cref2", "P": "cmfb_sense", "G": "cmfb_refresh"}
 # no capacitor has its two plates on neighbouring tracks, the summing nodes lie between vss and the cref2
 # channel, and the cmfb's sense node takes the first place, where the previous column's tracks are far
-MAIN_TRACKS = ["sense", "crcp", "refgp", "outn", "refcp", "sump", "vss", "sumn", "refcn", "outp", "refgn", "crgp"]
+MAIN_TRACKS = ["sense", "crcp", "refgp", "outn", "refcp", "sump", "vss", "sumn", "refcn", "outp", "refgn", "crgp", "vcmo"]
 
 moment = moments(MAIN, MIRROR_LETTER)
 for letter, value in moment.items():

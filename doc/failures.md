@@ -321,3 +321,8 @@ Fix: none yet. The model is to clip at the outputs' rails with each array's C(V)
 Symptom: in the clean-clone CI run of commit 847b4f7 the loop's transient took 13.3, 13.5 and 12.7 minutes at tt, ss_cold and ff_hot against 10.8, 10.4 and 10.4 in the main before it on the same machine, while its time points and Newton iterations a frame rose by 2% and 5% only, and the whole run took 120.2 CPU-minutes against 110.9.
 Cause: the clock drivers' extraction brings 1,016 coupling capacitors into every bench that holds them. Over ten loop frames at tt, run side by side, the extraction took 50.5 s, the same devices with no capacitor 38.3 s and the schematic 43.5 s; moving each coupling to ground on both sides, which doubles the capacitors, saved nothing.
 Fix: make extract also writes build/extracted/clockdrv_lumped.spice, in which each net of the clock drivers keeps one capacitor to vss that carries all its couplings (199 capacitors), and signoff/orpine.toml and signoff/integrator1.toml simulate that netlist (42.0 s over the same ten frames). signoff/clockdrv.toml judges the block's own rows on the full extraction; with the lumped netlist the break-before-make gap read 3.27, 4.54 and 2.70 ns against 3.53, 4.98 and 2.89 ns, so lumping moves the edges towards the limits and not away from them.
+
+## OTA2's common-mode margin in the hold slots
+Symptom: on the drawn second integrator, with the loop broken at the common-mode sinks' gates, OTA2's common-mode margin read 59.3 deg at tt and 57.9 deg at ff, 1.98 V, -40 C in the half-slots where the integrator holds with the CMFB in cm1, against 66 to 76 deg in its integration slot. The OTA2 bench had passed at 65.7 deg because it took the margins only in the integration slot with the CMFB in cm2. Taken in every switch state, the bench read 50.1 deg at tt and 48.4 deg at ff_cold_1v98 on the schematic cells, whose outputs carry only the 20 fF wire estimate.
+Cause: from h3 to h0 neither Ao's nor Cref2's channel is on OTA2's summing nodes, so the outputs carry a lighter load. The common-mode crossover moved from 4.3 MHz to 7.0 MHz at tt (8.6 MHz at ff_cold_1v98), close to the pole of the sinks' gate area at cmctl.
+Fix: one gate-capacitor unit a side from the CMFB's sense node to vcmo (xslp, xsln in cells/integrator2.spice, the L units of the redrawn array) divides the output common mode onto the sense node. The schematic bench then read 63.1 deg worst over its six states at ff_cold_1v98 and 64.2 deg at tt, and the drawn block 69.5 and 70.6 deg. Two units a side read 69.7 deg at ff_cold_1v98 on the schematic, at twice the slowing of the common-mode loop. A smaller pair of sinks (l = 2 um, 32 um² each, tried at tt only) read 70.6 deg on the schematic but raised OTA2's noise from 4.03 to 5.16 uV and would have needed an OTA and a CMFB cell of OTA2's own, so it was left out. The unit a side was run at tt and at the twelve crossings of process (tt, ss, ff), supply (1.62, 1.98 V) and temperature (-40, 85 C), with per-corner copies of signoff's header outside signoff, the schematic worst 63.1 deg and the drawn block's 69.5 deg. The ota2 and ota2_drawn benches of signoff/orpine.toml and crossings/orpine.toml now hold the figures.
