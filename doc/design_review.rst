@@ -172,3 +172,8 @@ The plan was checked by hand calculation against the specification before any ci
      - high
      - benches/phasegen.inc names the vvp file phasegen_loop.vvp, a name that lowercasing leaves alone, and the loop bench copies it into its run folder, where ngspice runs. tools/loop_post.py fails the run when the log carries either message of a d_cosim that did not load, or when the phase generator's comparator clock does not rise once a frame.
      - `make test` runs the loop's copy of the phase generator through d_cosim for two frames from a folder named with capitals and checks that its outputs toggle (tests/test_cosim.py). The clean-clone CI run of commit 4b120b5 ran in /tmp/CI_Capitals.Xq7/orpine-force and read a mean of 0.26 at tt, as `make loop` did in a lowercase folder. tools/loop_post.py's tests fail a log with each message and a record whose comparator clock never moves.
+   * - R38
+     - OTA2's common-mode margin read 57.9 deg in the hold slots, which its bench never took.
+     - medium
+     - One gate-capacitor unit a side loads the CMFB's sense node from vcmo.
+     - ota2 and ota2_drawn benches, every switch state.

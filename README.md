@@ -39,7 +39,7 @@ Two commands do the set-up on a fresh machine:
 | layout/ | integrator1.py, integrator2.py, comparator.py, clockdrv.py and bias.py, the klayout.db scripts of the drawn blocks, tgate.py, which writes the shared transmission gate alone, shared.py, the cells and the mirrored routing that they place, plot.py, which draws the layout pictures in doc/, extract.toml, the configuration that `make extract` hands to `signoff extract`, and corners.toml, the corners of the drawn blocks' own configurations |
 | rtl/ | phasegen.sv, the phase generator |
 | benches/ | ngspice decks, the sensor model (sensor.inc) and its constants (sensor_params.spice), the d_cosim wrapper of the phase generator (phasegen.inc) and the loop's copy of it that starts running (phasegen_start.sv), and the benches' own copies of the clock drivers' stages (drivers.inc) for decks that drive a phase without the clockdrv cell |
-| tools/ | measurement scripts that the benches run after ngspice, symmetry.py (the pair imbalance of the extraction), merge_parallel.py (one instance for each set of parallel devices of the extraction), the Yosys script, the logic bench wrapper, plots.py (the datasheet's curves) |
+| tools/ | measurement scripts that the benches run after ngspice, symmetry.py (the pair imbalance of the extraction), merge_parallel.py (one instance for each set of parallel devices of the extraction), split_gates.py (the drawn second integrator's loops broken for the ota2_drawn bench), the Yosys script, the logic bench wrapper, plots.py (the datasheet's curves) |
 | model/ | the loop model (sensor.py, loop.py, capacitor.py, noise.py, poles.py, measure.py), its block simulations (blocks.py, spice.py, decks/), the model bench (bench.py), the loop bench that starts the transistor loop from the model's state (loop_bench.py) and the records (records.py) |
 | flow/ | the phase generator through OpenROAD-flow-scripts (run.sh, config.mk, constraint.sdc, post_cts.tcl, corner_report.tcl) and report.py, which prints the flow bench's slack and violations |
 | records/ | orpine.toml, the records too long for CI that `make linearity`, `make spectrum` and `make overload` run (doc/records.md) |
@@ -54,7 +54,7 @@ Five blocks are drawn, each by its own klayout.db script in layout/ that `make l
 | Block | Script | Size | Area | Devices, extracted and merged | Configuration |
 |---|---|---|---|---|---|
 | integrator1 | layout/integrator1.py | 480.0 x 291.7 um | 140,021 um² | 589 into 178 | signoff/integrator1.toml |
-| integrator2 | layout/integrator2.py | 221.7 x 198.8 um | 44,076 um² | 261 into 109 | signoff/integrator2.toml |
+| integrator2 | layout/integrator2.py | 221.7 x 207.6 um | 46,027 um² | 270 into 110 | signoff/integrator2.toml |
 | comparator | layout/comparator.py | 58.4 x 45.3 um | 2,646 um² | 33 into 26 | signoff/comparator.toml |
 | clockdrv | layout/clockdrv.py | 90.8 x 185.0 um | 16,798 um² | 366 into 366 | signoff/clockdrv.toml |
 | bias | layout/bias.py | 82.9 x 49.7 um | 4,121 um² | 14 into 9, and a resistor | signoff/bias.toml |
@@ -71,7 +71,7 @@ The areas are those that signoff reports. The pictures are drawn by layout/plot.
 
 ![bias layout](doc/bias_layout.png)
 
-The electrode drivers are not drawn yet: they are to be drawn once, in their 5 V form for the high force range. The top level (cells/orpine.spice) keeps its estimated wire loads on the nets between blocks. The OTA and hold benches break their loops inside the OTA and CMFB cells, so they stay on the schematic cells (ota, cmfb and the arrays), and their figures are marked schematic.
+The electrode drivers are not drawn yet: they are to be drawn once, in their 5 V form for the high force range. The top level (cells/orpine.spice) keeps its estimated wire loads on the nets between blocks. The OTA and hold benches break their loops inside the OTA and CMFB cells, so they stay on the schematic cells (ota, cmfb and the arrays), and their figures are marked schematic. Each OTA bench takes its gain and margins in the six switch states of its integrator (integrating, holding while Ao samples OTA1, holding with Ao away, each in both CMFB halves) and prints the worst. The ota2_drawn bench takes OTA2's margins in the same states on the drawn second integrator's merged extraction, with the drawn first integrator on its summing nodes and the drawn comparator on its outputs: tools/split_gates.py moves the gates of the input pair and of the common-mode sinks to ports of their own, so that the bench breaks both loops inside the block.
 
 ### First integrator
 
@@ -93,9 +93,9 @@ The planted layout fault (tests/faults/int1_am1_gate_wrong_output.patch) takes t
 
 ### Second integrator
 
-The second integrator is drawn by layout/integrator2.py in the same way as the first, over the same cells and the same mirror-and-exchange step. build/gds/integrator2.gds is 221.7 x 198.8 um, with an area of 44,076 um² as signoff reports it.
+The second integrator is drawn by layout/integrator2.py in the same way as the first, over the same cells and the same mirror-and-exchange step. build/gds/integrator2.gds is 221.7 x 207.6 um, with an area of 46,027 um² as signoff reports it.
 
-The main array holds Am2, Cref2 and the CMFB's sense and refresh units of both halves in 5 rows of 6 active columns, three on either side of the axis, inside a ring of dummy units and with a column of symmetric dummies on the axis. The Am2 units of each half have equal first moments about the axis, so both Am2 halves share one centroid. Cref2, the sense unit and the refresh unit have one unit a side, and the mirror image places the partner of each unit in the same row at the same distance on the other side of the axis. Their centroids therefore share a row but not a column:
+The main array holds Am2, Cref2, the CMFB's sense and refresh units and the sense node's load units of both halves in 6 rows of 6 active columns, three on either side of the axis, inside a ring of dummy units and with a column of symmetric dummies on the axis. The load row holds one load unit a side (gate on vcmo, channel on the sense node) and dummies. The load units divide the output common mode onto the sense node, so that OTA2's common-mode loop keeps its margin in the half-slots where neither Ao nor Cref2 is on the summing nodes. The Am2 units of each half have equal first moments about the axis, so both Am2 halves share one centroid. Cref2, the sense unit and the refresh unit have one unit a side, and the mirror image places the partner of each unit in the same row at the same distance on the other side of the axis. Their centroids therefore share a row but not a column:
 
 | Pair | Centroid distance |
 |---|---|
@@ -107,7 +107,7 @@ The main array holds Am2, Cref2 and the CMFB's sense and refresh units of both h
 
 OTA2's devices hang below the channel in three rows, with the CMFB loads alone on the axis. Each half holds 7 finger pairs of one input device and 8 of the other, so the pair's centroid distance depends on where the half stands. The pattern and the start of the hanging rows, 12.2 um from the axis, were chosen to bring it to zero. Five pairs cross over in a 15 um zone about the axis. Clocks run in the channel's lowest band, and the summing nodes and the CMFB sense node run on quiet tracks.
 
-signoff/integrator2.toml checks the block: DRC in KLayout and in Magic, LVS against cells/integrator2.spice, a capacitance-only extraction, a planted LVS fault (tests/faults/int2_am2_gate_wrong_output.patch) and the symmetry row, which reads 1.12 fF against its 5 fF limit. `make extract` folds Magic's 261 devices into 109 instances. The schematic carries no wire loads and no well junctions. Its extraction carries Magic's 8.4 fF a unit, and int2_wells_drawn in benches/int1_wells.inc adds the rest of the kit's 25 fF a unit on the summing nodes, the Cref2 channels and the CMFB's sense and refresh channels. It is placed by benches/int1_fixture.inc and benches/loop.sp. signoff/orpine.toml and signoff/integrator1.toml simulate the merged extraction. The Qref2 row (benches/qref2.sp) drives the block through its ports alone: the summing nodes are held at vcmi by ammeters, the reset switches hold both outputs at vcmo so that Am2 carries no charge, OTA2 and its CMFB are held off through their bias ports, and the clocks come through the benches' own driver stages. It reads 0.303, 0.304 and 0.302 pC at tt, ss_cold and ff_hot against the design value of 0.30 pC (2 Ao/Am1 Qref1) and its 5% row.
+signoff/integrator2.toml checks the block: DRC in KLayout and in Magic, LVS against cells/integrator2.spice, a capacitance-only extraction, a planted LVS fault (tests/faults/int2_am2_gate_wrong_output.patch) and the symmetry row, which reads 1.12 fF against its 5 fF limit. `make extract` folds Magic's 270 devices into 110 instances. The schematic carries no wire loads and no well junctions. Its extraction carries Magic's 8.4 fF a unit, and int2_wells_drawn in benches/int1_wells.inc adds the rest of the kit's 25 fF a unit on the summing nodes, the Cref2 channels and the CMFB's sense node (its sense and load units) and refresh channels. It is placed by benches/int1_fixture.inc and benches/loop.sp. signoff/orpine.toml and signoff/integrator1.toml simulate the merged extraction. The Qref2 row (benches/qref2.sp) drives the block through its ports alone: the summing nodes are held at vcmi by ammeters, the reset switches hold both outputs at vcmo so that Am2 carries no charge, OTA2 and its CMFB are held off through their bias ports, and the clocks come through the benches' own driver stages. It reads 0.303, 0.304 and 0.302 pC at tt, ss_cold and ff_hot against the design value of 0.30 pC (2 Ao/Am1 Qref1) and its 5% row.
 
 ### Comparator
 
@@ -176,7 +176,7 @@ doc/datasheet.md gives every row at each corner with the curves, each marked as 
 | Phase generator slack, setup and hold, slow and fast corners with a 5% derate; violations | 0 ns; 0 | 298.35 / 0.19 ns; 0 | | | OpenROAD | met |
 | Model: frames to settle from reset, to recover from overload (project) | 50 | 54, 48 | 52, 94 | 46, 69 | model | unmet, pending after three attempts |
 
-"Extracted" marks a row that signoff judged on the layout, because every block of its bench is drawn. "Schematic, drawn blocks extracted" marks a row that signoff holds to its schematic item, because its bench also holds cells that are not drawn on their own (the electrode drivers in the loop, the arrays and switches in the Qref and start-up benches), while the bench simulates every drawn block from its merged extraction. The OTA and hold benches break their loops inside the OTA and CMFB cells and stay on the schematic cells. A `make loop` in the project's own lowercase folder read the same mean at tt, 0.26, as the run above in its folder with capitals.
+"Extracted" marks a row that signoff judged on the layout, because every block of its bench is drawn. "Schematic, drawn blocks extracted" marks a row that signoff holds to its schematic item, because its bench also holds cells that are not drawn on their own (the electrode drivers in the loop, the arrays and switches in the Qref and start-up benches), while the bench simulates every drawn block from its merged extraction. The OTA and hold benches break their loops inside the OTA and CMFB cells and stay on the schematic cells, and the ota2_drawn bench breaks OTA2's loops inside the drawn block. A `make loop` in the project's own lowercase folder read the same mean at tt, 0.26, as the run above in its folder with capitals.
 
 ## Simulation time
 

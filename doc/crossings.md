@@ -8,11 +8,12 @@ The three signed-off corners move process, supply, temperature and passives toge
 |---|---|---|---|---|---|
 | ff_hot_1v62 | ff | 1.62 V | 85 C | low | least cascode headroom with the highest leakage |
 | ff_cold_1v98 | ff | 1.98 V | -40 C | low | fastest edges, shortest non-overlap gaps |
+| ss_cold_1v98 | ss | 1.98 V | -40 C | high | slow transistors at the highest supply, fast common-mode loops |
 | ss_hot_1v98 | ss | 1.98 V | 85 C | high | slow transistors with hot leakage |
 | ss_cold_rc_low | ss | 1.62 V | -40 C | low | passives against transistors |
 | ff_hot_rc_high | ff | 1.98 V | 85 C | high | passives against transistors |
 
-The first three cross only temperature and supply, so each keeps the passives of the signed-off corner of its process. The last two take the supply and temperature of ss_cold and ff_hot and swap only the passives. The only poly resistors are the bias block's gate tie, which carries no current, and the hold's rest divider, every capacitor of the loop is a MOS gate, and the well junctions and wire loads of the undrawn blocks are fixed estimates. Blocks that are simulated as schematics therefore give nearly the same figures at a passive crossing as at the signed-off corner of its process.
+The first four cross only temperature and supply, so each keeps the passives of the signed-off corner of its process. The last two take the supply and temperature of ss_cold and ff_hot and swap only the passives. The only poly resistors are the bias block's gate tie, which carries no current, and the hold's rest divider, every capacitor of the loop is a MOS gate, and the well junctions and wire loads of the undrawn blocks are fixed estimates. Blocks that are simulated as schematics therefore give nearly the same figures at a passive crossing as at the signed-off corner of its process.
 
 ## Running
 
@@ -22,25 +23,28 @@ The first three cross only temperature and supply, so each keeps the passives of
 |---|---|
 | chargegain | charge_gain, gate_bias_span |
 | switch, clockdrv | switch_ron, clock_break_before_make, clock_plate_order |
-| ota1, ota2 | ota1_gain, ota1_pm, ota1_cm_pm, ota1_settle, and the same for ota2 (also at 1.62 V) |
+| ota1, ota2 | ota1_gain, ota1_pm, ota1_cm_pm, ota1_settle, and the same for ota2 (also at 1.62 V), each the worst of the integrator's six switch states, and ota2_cm_pm_hold_cm1 |
+| ota2_drawn | ota2_pm_drawn, ota2_cm_pm_drawn |
 | cmhold | hold_pm |
 | startup, qref | startup, qref |
 | comparator, electrode | comparator_errors, comparator_decision_time, electrode_settle, electrode_high_level, electrode_low_level |
 
 ## Results
 
-Every figure below was printed by `make crossings` on commit 8816a91, which took 58 minutes beside other runs on 8 cores, unless the text names another run. The OTA1 and OTA2 figures come from `make crossings CROSSING_BENCHES="ota1 ota2"` on commit d0b7d04 (1 minute), after the OTA benches took gmin 1e-15 (see Misses and failures). The charge-gain bench then ran at the project's reltol of 1e-4. Its run at ff_cold_1v98 hit signoff's 30-minute limit on that loaded machine, so that corner comes from `signoff sim crossings/orpine.toml chargegain --corner ff_cold_1v98` on commit 4879fe1, where the bench runs at reltol 1e-3 (0.613% against 0.610% at tt).
+Every figure below was printed by `make crossings` on commit 8816a91, which took 58 minutes beside other runs on 8 cores, unless the text names another run. The OTA1 and OTA2 figures come from `make crossings CROSSING_BENCHES="ota1 ota2 ota2_drawn"` on commit 20ee71c (2 minutes), where the OTA benches take their margins in every switch state of their integrators and ss_cold_1v98 is run for these three benches alone. The charge-gain bench then ran at the project's reltol of 1e-4. Its run at ff_cold_1v98 hit signoff's 30-minute limit on that loaded machine, so that corner comes from `signoff sim crossings/orpine.toml chargegain --corner ff_cold_1v98` on commit 4879fe1, where the bench runs at reltol 1e-3 (0.613% against 0.610% at tt).
 
 | Row | Limit | Worst crossing | Status |
 |---|---|---|---|
 | switch_ron (project) | at most 3 kohm | 1.58 kohm, ss_cold_rc_low | met |
 | clock_break_before_make (project) | at least 1 ns | 1.32 ns, ff_cold_1v98 | met |
 | clock_plate_order (project) | at least 1 ns | 2.52 ns, ff_cold_1v98 | met |
-| ota1_gain | at least 60 dB | 71.3 dB, ff_hot_1v62 | met |
-| ota1_pm, ota1_cm_pm | at least 60 deg | 84.4 deg at ff_cold_1v98 and 106.0 deg at ff_hot_1v62 | met |
-| ota1_settle (project) | at most 450 ns | 391.4 ns, ss_hot_1v98 | met |
-| ota2_gain | at least 60 dB | 71.3 dB, ff_hot_1v62 | met |
-| ota2_pm, ota2_cm_pm | at least 60 deg | 79.4 and 64.8 deg, ff_cold_1v98 | met |
+| ota1_gain | at least 60 dB | 72.0 dB, ff_hot_1v62 | met |
+| ota1_pm, ota1_cm_pm | at least 60 deg | 77.6 deg at ff_cold_1v98 and 70.9 deg at ss_cold_1v98 | met |
+| ota1_settle (project) | at most 450 ns | 299.9 ns, ff_hot_rc_high | met |
+| ota2_gain | at least 60 dB | 72.0 dB, ff_hot_1v62 | met |
+| ota2_pm, ota2_cm_pm | at least 60 deg | 69.2 and 63.1 deg, ff_cold_1v98 | met |
+| ota2_cm_pm_hold_cm1 (project) | at least 60 deg | 67.3 deg, ff_cold_1v98 | met |
+| ota2_pm_drawn, ota2_cm_pm_drawn (project) | at least 60 deg | 70.2 and 69.5 deg, ff_cold_1v98 | met |
 | hold_pm (project) | at least 60 deg | 104.8 deg, ff_hot_1v62 | met |
 | startup | at most 20 us | 1 us, ss_hot_1v98 and ss_cold_rc_low | met |
 | charge_gain | at most 3% | 1.27%, ss_hot_1v98 | met |
@@ -61,31 +65,32 @@ Every figure below was printed by `make crossings` on commit 8816a91, which took
 
 ### OTA1, loaded by the first integrator with the hold in place
 
-| Figure | ff_hot_1v62 | ff_cold_1v98 | ss_hot_1v98 | ss_cold_rc_low | ff_hot_rc_high |
-|---|---|---|---|---|---|
-| gain_db | 71.33 | 80.94 | 81.98 | 78.49 | 80.44 |
-| pm_deg | 85.35 | 84.39 | 85.66 | 85.05 | 85.29 |
-| cm_pm_deg | 106 | 107.2 | 107.4 | 107 | 106.6 |
-| ugf_mhz | 3.754 | 5.227 | 3.873 | 5.053 | 3.85 |
-| cm_ugf_mhz | 0.4955 | 0.7401 | 0.5645 | 0.7145 | 0.538 |
-| slew_v_per_us | 20.86 | 22.94 | 20.83 | 23.03 | 20.75 |
-| settle_ns | 385.2 | 294.2 | 391.4 | 280.5 | 390.9 |
-| noise_uv_est | 4.304 | 3.5 | 4.334 | 3.541 | 4.311 |
+Gain and margins are the worst of the six switch states, and the step and the noise are taken in the integration slot in cm2.
 
-### OTA2
+| Figure | ff_hot_1v62 | ff_cold_1v98 | ss_cold_1v98 | ss_hot_1v98 | ss_cold_rc_low | ff_hot_rc_high |
+|---|---|---|---|---|---|---|
+| gain_db | 72.03 | 81.17 | 81.03 | 81.59 | 77.6 | 80.83 |
+| pm_deg | 79.26 | 77.59 | 78.18 | 79.5 | 78.32 | 79.17 |
+| cm_pm_deg | 76.69 | 71.77 | 70.89 | 72.42 | 74.57 | 72.78 |
+| slew_v_per_us | 21.55 | 23.65 | 23.68 | 21.53 | 23.67 | 21.43 |
+| settle_ns | 288.9 | 198.3 | 201.3 | 297 | 197.2 | 299.9 |
+| noise_uv_est | 4.302 | 3.492 | 3.499 | 4.32 | 3.518 | 4.308 |
 
-| Figure | ff_hot_1v62 | ff_cold_1v98 | ss_hot_1v98 | ss_cold_rc_low | ff_hot_rc_high |
-|---|---|---|---|---|---|
-| gain_db | 71.32 | 80.94 | 81.95 | 78.49 | 80.41 |
-| pm_deg | 81.56 | 79.35 | 82.1 | 81.02 | 81.14 |
-| cm_pm_deg | 67.11 | 64.77 | 65.25 | 66.24 | 65.56 |
-| ugf_mhz | 6.29 | 8.564 | 6.543 | 8.278 | 6.501 |
-| cm_ugf_mhz | 3.563 | 5.194 | 4.02 | 5.008 | 3.867 |
-| slew_v_per_us | 34.77 | 35.15 | 34.87 | 36.12 | 34.35 |
-| settle_ns | 198.2 | 140.8 | 195.2 | 152.2 | 191.2 |
-| noise_uv_est | 4.304 | 3.5 | 4.334 | 3.541 | 4.311 |
+### OTA2, on the schematic cells and in the drawn second integrator
 
-The rows ota2_*_ff_1v62 run the same bench at 1.62 V on every corner. At the crossings they read gains of 71.3 to 78.5 dB, margins of 79.7 to 82.7 and 65.7 to 67.1 degrees and settling in 148 to 203 ns.
+| Figure | ff_hot_1v62 | ff_cold_1v98 | ss_cold_1v98 | ss_hot_1v98 | ss_cold_rc_low | ff_hot_rc_high |
+|---|---|---|---|---|---|---|
+| gain_db | 72.03 | 81.17 | 81.03 | 81.59 | 77.6 | 80.8 |
+| pm_deg | 71.08 | 69.19 | 70.17 | 71.35 | 70.49 | 70.74 |
+| cm_pm_deg | 66.59 | 63.06 | 63.24 | 63.45 | 66.08 | 63.99 |
+| cm_pm_deg_hold_cm1 | 70.75 | 67.32 | 67.66 | 67.68 | 70.98 | 68.03 |
+| slew_v_per_us | 35.01 | 35.6 | 36.17 | 35.11 | 36.4 | 34.65 |
+| settle_ns | 216.8 | 150.8 | 157.8 | 211.8 | 167.8 | 209.8 |
+| noise_uv_est | 4.302 | 3.492 | 3.499 | 4.32 | 3.518 | 4.308 |
+| drawn pm_deg | 72.15 | 70.2 | 71.08 | 72.29 | 71.41 | 71.74 |
+| drawn cm_pm_deg | 72.45 | 69.47 | 69.87 | 70.08 | 72 | 70.3 |
+
+The schematic bench's worst common-mode state is holding in cm2, and the drawn block's is holding while Ao samples OTA1, in cm2. The rows ota2_*_ff_1v62 run the same bench at 1.62 V on every corner. At the crossings they read gains of 72.0 to 77.6 dB and margins of 69.5 to 71.7 and 65.4 to 66.6 degrees.
 
 ### Input common-mode hold, bias start-up and Qref
 
@@ -133,8 +138,8 @@ Rows met with the least margin:
 | Row | Limit | Crossing | Figure |
 |---|---|---|---|
 | gate_bias_span | at least 0.75 V | ff_hot_1v62 | 0.754 V |
-| ota2_cm_pm | at least 60 deg | ff_cold_1v98 | 64.8 deg |
-| ota1_settle | at most 450 ns | ff_hot_rc_high | 390.9 ns |
+| ota2_cm_pm | at least 60 deg | ff_cold_1v98 | 63.1 deg |
+| ota1_settle | at most 450 ns | ff_hot_rc_high | 299.9 ns |
 | clock_break_before_make | at least 1 ns | ff_cold_1v98 | 1.32 ns |
 
 OTA1 and OTA2 lose 9 dB of gain at ff_hot_1v62 against ff_hot, because the cascodes have the least headroom at the low supply. The non-overlap gap is shortest at ff_cold_1v98, where the fast, cold inverters shorten the delay cells most.

@@ -38,7 +38,7 @@ After rst_n rises the phase generator holds both integrators in reset for 256 fr
 | Block | Size | Area | Devices, extracted and merged | Own rows |
 |---|---|---|---|---|
 | integrator1 | 480.0 x 291.7 um | 140,021 um² | 589 into 178 | charge gain, pair imbalance |
-| integrator2 | 221.7 x 198.8 um | 44,076 um² | 261 into 109 | pair imbalance, Qref2 |
+| integrator2 | 221.7 x 207.6 um | 46,027 um² | 270 into 110 | pair imbalance, Qref2 |
 | comparator | 58.4 x 45.3 um | 2,646 um² | 33 into 26 | wrong bits at +-1 mV, decision time |
 | clockdrv | 90.8 x 185.0 um | 16,798 um² | 366 into 366 | break-before-make gap, plate order |
 | bias | 82.9 x 49.7 um | 4,121 um² | 14 into 9, and a resistor | start-up on the block alone |
