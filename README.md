@@ -154,43 +154,44 @@ flow/run.sh takes rtl/phasegen.sv through the stock OpenROAD-flow-scripts flow f
 
 ## Results
 
-doc/datasheet.md gives every row at each corner with the curves, each marked as signoff judged it. The main rows below are from the clean-clone `.ci/run` of commit 4b120b5 on 8 cores, run in a folder whose path has capital letters (/tmp/CI_Capitals.Xq7/orpine-force). Its `signoff run` ended SIGNOFF PASS for signoff/bias.toml, signoff/clockdrv.toml, signoff/comparator.toml, signoff/crossings.toml, signoff/integrator1.toml and signoff/integrator2.toml, and SIGNOFF OPEN for signoff/orpine.toml, whose two misses (model_settle and model_overload) stand in signoff/pending.
+doc/datasheet.md gives every row at each corner with the curves, each marked as signoff judged it. The main rows below are from the clean-clone `.ci/run` of commit bb98f26 on 8 cores, run in a folder whose path has capital letters (/tmp/CI_Run.Ota/orpine-force) with an empty HOME. Its `signoff run` ended SIGNOFF PASS for signoff/bias.toml, signoff/clockdrv.toml, signoff/comparator.toml, signoff/crossings.toml, signoff/integrator1.toml and signoff/integrator2.toml, and SIGNOFF OPEN for signoff/orpine.toml, whose two misses (model_settle and model_overload) stand in signoff/pending. The charge gain's worst frame is the first input frame after the bench's start, which read -0.633% at tt against -0.505% before the second integrator took its sense-node load units, while the other eight frames moved by 0.02% or less.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
 | Bitstream mean at 0.25 FS, error | 0.04 at tt, 0.05 | 0.01 | 0.01 | 0.01 | schematic, drawn blocks extracted | met |
-| Model against transistors, mean at 0.25 FS | 0.04 | 0.00 | 0.00 | 0.00 | model and schematic, drawn blocks extracted | met |
-| Loop start against the model's state: u1, u2 and common mode (printed) | | 0.000, 0.044, 4.2 mV | 0.000, 0.042, 2.4 mV | 0.002, 0.051, 6.5 mV | schematic, drawn blocks extracted | |
-| Frames from the start over which the bits agree with the model's (printed) | | 29 | 21 | 22 | model and schematic, drawn blocks extracted | |
+| Model against transistors, mean at 0.25 FS | 0.04 | 0.02 | 0.00 | 0.00 | model and schematic, drawn blocks extracted | met |
+| Loop start against the model's state: u1, u2 and common mode (printed) | | 0.000, 0.046, 4.0 mV | 0.000, 0.044, 2.3 mV | 0.001, 0.052, 6.3 mV | schematic, drawn blocks extracted | |
+| Frames from the start over which the bits agree with the model's (printed) | | 26 | 13 | 22 | model and schematic, drawn blocks extracted | |
 | Supply power | 0.6 mW at tt | 0.443 mW | 0.403 mW | 0.490 mW | schematic, drawn blocks extracted | met |
-| Model SNDR, 1 kHz, -6 dBFS (stretch 80 dB) | 74 dB | 87.1 dB | 86.6 dB | 85.7 dB | model | met |
+| Model SNDR, 1 kHz, -6 dBFS (stretch 80 dB) | 74 dB | 88.0 dB | 86.5 dB | 86.1 dB | model | met |
 | Model C(V) penalty (stretch) | 3 dB | 0.0 dB | 0.0 dB | 0.0 dB | model | met |
-| First integrator charge gain against Ao/Am1 | 3% | 0.505% | 0.665% | 1.351% | extracted | met |
+| First integrator charge gain against Ao/Am1 | 3% | 0.633% | 0.647% | 1.402% | extracted | met |
 | First integrator charge error at zero input, mean and 3 sigma of 30 samples | 1.5% | -0.67% / +0.65% | | | extracted | met |
-| OTA1 and OTA2 loaded gain, phase margins | 60 dB, 60 deg | 80.3 dB, 65.7 deg or more | 77.6 dB, 66.4 deg or more | 80.8 dB, 65.8 deg or more | schematic | met |
+| OTA1 and OTA2 loaded gain, phase margins, worst of the integrator's six switch states | 60 dB, 60 deg | 80.3 dB, 64.2 deg or more | 77.6 dB, 66.1 deg or more | 80.8 dB, 64.0 deg or more | schematic | met |
+| OTA2 phase margins in the drawn second integrator, differential and common mode (project) | 60 deg | 71.8 / 70.6 deg | 71.4 / 72.0 deg | 71.7 / 70.3 deg | extracted | met |
 | Pair imbalance of the extraction, integrator1 and integrator2 (project) | 5 fF | 2.10 / 1.12 fF | | | extracted | met |
 | Qref2 through the second integrator's ports (project) | 0.285 to 0.315 pC | 0.303 pC | 0.304 pC | 0.302 pC | extracted | met |
 | Comparator, wrong bits at +-1 mV and decision time (project) | 0, 500 ns | 0, 2.44 ns | 0, 4.75 ns | 0, 1.81 ns | extracted | met |
 | Clock drivers, break-before-make gap and plate order (project) | 1 ns | 3.53 / 5.59 ns | 4.98 / 8.20 ns | 2.89 / 4.45 ns | extracted | met |
 | Bias start-up on the block alone (project) | 20 us | 0.85 us | 1.07 us | 0.73 us | extracted | met |
 | Phase generator slack, setup and hold, slow and fast corners with a 5% derate; violations | 0 ns; 0 | 298.35 / 0.19 ns; 0 | | | OpenROAD | met |
-| Model: frames to settle from reset, to recover from overload (project) | 50 | 54, 48 | 52, 94 | 46, 69 | model | unmet, pending after three attempts |
+| Model: frames to settle from reset, to recover from overload (project) | 50 | 54, 48 | 52, 62 | 46, 67 | model | unmet, pending after three attempts |
 
-"Extracted" marks a row that signoff judged on the layout, because every block of its bench is drawn. "Schematic, drawn blocks extracted" marks a row that signoff holds to its schematic item, because its bench also holds cells that are not drawn on their own (the electrode drivers in the loop, the arrays and switches in the Qref and start-up benches), while the bench simulates every drawn block from its merged extraction. The OTA and hold benches break their loops inside the OTA and CMFB cells and stay on the schematic cells, and the ota2_drawn bench breaks OTA2's loops inside the drawn block. A `make loop` in the project's own lowercase folder read the same mean at tt, 0.26, as the run above in its folder with capitals.
+"Extracted" marks a row that signoff judged on the layout, because every block of its bench is drawn. "Schematic, drawn blocks extracted" marks a row that signoff holds to its schematic item, because its bench also holds cells that are not drawn on their own (the electrode drivers in the loop, the arrays and switches in the Qref and start-up benches), while the bench simulates every drawn block from its merged extraction. The OTA and hold benches break their loops inside the OTA and CMFB cells and stay on the schematic cells, and the ota2_drawn bench breaks OTA2's loops inside the drawn block.
 
 ## Simulation time
 
-The clean-clone `.ci/run` of commit 3c8ad19, the main before the clock drivers and the bias were drawn, and that of commit 4b120b5 ran on this session's machine of 8 cores (`signoff run -j 8`), one after the other, each alone on it. CPU-minutes are the user and system time of the whole run and its children (/usr/bin/time); the configuration columns give wall minutes and, in parentheses, CPU-minutes.
+The clean-clone `.ci/run` of commit bb98f26 ran on this session's machine of 8 cores (`signoff run -j 8`), alone on it, beside that of commit 4b120b5 from before the OTA benches took every switch state. CPU-minutes are the user and system time of the whole run and its children (/usr/bin/time); the configuration columns give wall minutes and, in parentheses, CPU-minutes.
 
 | Run | Wall | CPU-minutes | bias | clockdrv | comparator | crossings | integrator1 | integrator2 | orpine |
 |---|---|---|---|---|---|---|---|---|---|
-| commit 3c8ad19 | 21.5 min | 110.9 | | | 0.2 (0.5) | 0.2 (0.6) | 2.4 (7.1) | 0.3 (0.9) | 16.5 (99.5) |
 | commit 4b120b5 | 19.0 min | 99.4 | 0.1 (0.1) | 0.9 (2.4) | 0.2 (0.5) | 0.2 (0.5) | 2.1 (6.1) | 0.3 (0.8) | 13.7 (86.9) |
+| commit bb98f26 | 20.5 min | 108.0 | 0.1 (0.2) | 0.8 (2.1) | 0.2 (0.5) | 0.4 (1.0) | 1.9 (5.9) | 0.3 (0.9) | 14.8 (94.8) |
 
-The rest of each run, about 2 minutes, is the install, `make all` and `make test`. The change pays for the checks of two more drawn blocks (DRC in KLayout and Magic, LVS and extraction in their own configurations and again in signoff/integrator1.toml, their rows and the clock drivers' planted fault) and for the extractions of the clock drivers and the bias in every bench that holds them. The savings come from the offset bench, which reads the same pairs after one reset frame instead of two (24 us against 28 us a sample, 15% fewer time points and Newton iterations), and from the clock drivers' couplings, which the other blocks' benches take lumped to ground on each net (doc/failures.md). This machine's speed moves by about 15% between runs of the same work, and the loop's transient took 9.6 to 9.9 minutes a corner in the second run against 10.4 to 10.8 in the first while it did 2 to 6% more work by count, so part of the difference between the two runs is the machine's. An earlier run of the change, with the clock drivers' full extraction in every bench, took 120.2 CPU-minutes, with the loop's transient at 12.7 to 13.5 minutes a corner. A third clean-clone run, of commit 8f43c00 (documents and a layout refactor with every GDS unchanged on top of commit 4b120b5), printed every figure of signoff's tables equal to those of commit 4b120b5 and took 15.8 minutes and 77.3 CPU-minutes, so between runs of the same work this machine's speed moved by more than a fifth, and one pair of runs bounds the comparison no closer than that.
+The rest of each run, about 2 minutes, is the install, `make all` and `make test`. The OTA benches now run six states of four AC sweeps each, and the ota2_drawn bench runs them on the extractions (about 25 s a corner). This machine's speed moves by 15% to 20% between runs of the same work (two clean-clone runs of the same figures took 99.4 and 77.3 CPU-minutes), so one pair of runs bounds the cost of the change no closer than that.
 
-On 2 cores the second run would take about half its CPU-minutes, 50 minutes, beside the serial minutes of `make all`. On a machine twice as slow a thread that is about 100 minutes, within CI's 120.
+On 2 cores the run would take about half its CPU-minutes, 55 minutes, beside the serial minutes of `make all`. On a machine twice as slow a thread that is about 110 minutes, within CI's 120.
 
-The loop's cost by count stays within 6% of the main's: it accepts 407.8, 419.9 and 407.3 time points a frame at tt, ss_cold and ff_hot (399.1, 406.6 and 399.0 before) and takes 1,650, 1,718 and 1,634 Newton iterations a frame (1,592, 1,628 and 1,585 before), over 125.5 frames a run. It runs 125 frames with about 700 device instances, the drawn blocks' merged extractions among them, and the phase generator in Icarus through d_cosim, at reltol 1e-3 and trtol 50, with breakpoints every 100 ps over the 2 ns in which the comparator's clock rises and its latch starts to regenerate: without them, gear steps of half a nanosecond held the latch at its metastable point and kept the previous decision (doc/failures.md). On the drawn comparator at ss_cold every latch's nodes stood at least 43 mV apart by the window's end, and breakpoints on to 9.8 ns kept every one of the 125 bits, with 11% to 23% more time points.
+The loop accepts 407.3, 419.9 and 407.6 time points a frame at tt, ss_cold and ff_hot and takes 1,649, 1,718 and 1,634 Newton iterations a frame, over 125.5 frames a run. It runs 125 frames with about 700 device instances, the drawn blocks' merged extractions among them, and the phase generator in Icarus through d_cosim, at reltol 1e-3 and trtol 50, with breakpoints every 100 ps over the 2 ns in which the comparator's clock rises and its latch starts to regenerate: without them, gear steps of half a nanosecond held the latch at its metastable point and kept the previous decision (doc/failures.md). On the drawn comparator at ss_cold every latch's nodes stood at least 43 mV apart by the window's end, and breakpoints on to 9.8 ns kept every one of the 125 bits, with 11% to 23% more time points.
 
 Each block bench runs at the project's reltol of 1e-4, except where a deck says otherwise and gives its check. The charge-gain and offset benches run at reltol 1e-3. The charge-gain, offset, start-up, clock-driver, Qref and loop decks use the KLU solver, which stalls on the couplings of a few attoFarads that Magic writes, so the merged extractions leave out couplings under 10 aF (0.1% of a block's wiring or less). The OTA and hold benches keep the sparse solver, because KLU breaks .noise.

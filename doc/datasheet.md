@@ -57,30 +57,30 @@ Each block is extracted capacitance only, with the part of the p-well to deep n-
 
 ## Performance
 
-All figures in this table were printed by the clean-clone `.ci/run` of commit 4b120b5 on 8 cores, run in a folder whose path has capital letters. Its `signoff run` ended SIGNOFF PASS for signoff/bias.toml, signoff/clockdrv.toml, signoff/comparator.toml, signoff/crossings.toml, signoff/integrator1.toml and signoff/integrator2.toml, and SIGNOFF OPEN for signoff/orpine.toml, whose two misses stand in signoff/pending. The source column says how signoff judged each row. "Extracted" marks a row that signoff judged on the layout, because every block of its bench is drawn. "Schematic, drawn blocks extracted" marks a row whose bench also holds cells that are not drawn on their own (the electrode drivers in the loop, the arrays and switches of the Qref and start-up benches), so that signoff holds it to its schematic item, while the bench simulates every drawn block from its merged extraction, the clock drivers with their couplings lumped to ground. "Schematic" marks a bench of schematic cells alone: the OTA and hold benches break their loops inside the OTA and CMFB cells and so stay on the schematic cells. "Model" marks a figure of the loop model at that corner, whose parameters come from block simulations of the same run (doc/model.md), the drawn blocks among them from their extractions. The rows marked "project" are the project's own, and the others are the specification's.
+All figures in this table were printed by the clean-clone `.ci/run` of commit bb98f26 on 8 cores, run in a folder whose path has capital letters with an empty HOME. Its `signoff run` ended SIGNOFF PASS for signoff/bias.toml, signoff/clockdrv.toml, signoff/comparator.toml, signoff/crossings.toml, signoff/integrator1.toml and signoff/integrator2.toml, and SIGNOFF OPEN for signoff/orpine.toml, whose two misses stand in signoff/pending. The source column says how signoff judged each row. "Extracted" marks a row that signoff judged on the layout, because every block of its bench is drawn. "Schematic, drawn blocks extracted" marks a row whose bench also holds cells that are not drawn on their own (the electrode drivers in the loop, the arrays and switches of the Qref and start-up benches), so that signoff holds it to its schematic item, while the bench simulates every drawn block from its merged extraction, the clock drivers with their couplings lumped to ground. "Schematic" marks a bench of schematic cells alone: the OTA and hold benches break their loops inside the OTA and CMFB cells and so stay on the schematic cells. "Model" marks a figure of the loop model at that corner, whose parameters come from block simulations of the same run (doc/model.md), the drawn blocks among them from their extractions. The rows marked "project" are the project's own, and the others are the specification's.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| Bitstream mean at 0.25 FS, 100 frames after 25, error | 0.04 at tt, 0.05 | 0.01 (mean 0.26) | 0.01 (0.26) | 0.01 (0.24) | schematic, drawn blocks extracted | met |
-| Model against transistors, bitstream mean at 0.25 FS | 0.04 | 0.00 (model 0.26) | 0.00 (0.26) | 0.00 (0.24) | model and schematic, drawn blocks extracted | met |
+| Bitstream mean at 0.25 FS, 100 frames after 25, error | 0.04 at tt, 0.05 | 0.01 (mean 0.24) | 0.01 (0.26) | 0.01 (0.24) | schematic, drawn blocks extracted | met |
+| Model against transistors, bitstream mean at 0.25 FS | 0.04 | 0.02 (model 0.26) | 0.00 (0.26) | 0.00 (0.24) | model and schematic, drawn blocks extracted | met |
 | Supply power, vdda, vddd and vforce | 0.6 mW at tt | 0.4432 mW | 0.403 mW | 0.490 mW | schematic, drawn blocks extracted | met |
-| Model SNDR in 1 kHz, -6 dBFS sine, noise estimated | at least 74 dB | 87.13 dB | 86.58 dB | 85.73 dB | model | met |
-| Model SNDR, stretch | at least 80 dB | 87.13 dB | 86.58 dB | 85.73 dB | model | met |
+| Model SNDR in 1 kHz, -6 dBFS sine, noise estimated | at least 74 dB | 87.97 dB | 86.54 dB | 86.12 dB | model | met |
+| Model SNDR, stretch | at least 80 dB | 87.97 dB | 86.54 dB | 86.12 dB | model | met |
 | Model SNDR lost to C(V) against linear capacitors, stretch | at most 3 dB | 0.00 dB | 0.00 dB | 0.00 dB | model | met |
-| First integrator charge gain against Ao/Am1 over a 0.4 V span | 3% | 0.505% | 0.665% | 1.351% | extracted (signoff/integrator1.toml; signoff/orpine.toml reads the same) | met |
+| First integrator charge gain against Ao/Am1 over a 0.4 V span | 3% | 0.633% | 0.647% | 1.402% | extracted (signoff/integrator1.toml; signoff/orpine.toml reads the same) | met |
 | First integrator charge error at zero input, mean and 3 sigma of 30 samples | +-1.5% at tt | -0.67% / +0.65% | | | extracted | met |
-| OTA1 DC gain, loaded | at least 60 dB | 80.29 dB | 77.60 dB | 80.84 dB | schematic | met |
-| OTA1 phase margin, differential and common mode | at least 60 deg | 85.4 / 107.6 | 85.2 / 106.9 | 85.5 / 106.7 | schematic | met |
-| OTA2 DC gain, loaded | at least 60 dB | 80.28 dB | 77.60 dB | 80.80 dB | schematic | met |
-| OTA2 phase margin, differential and common mode | at least 60 deg | 81.5 / 65.7 | 81.3 / 66.4 | 81.4 / 65.8 | schematic | met |
+| OTA1 DC gain, loaded, worst of the integrator's six switch states | at least 60 dB | 80.28 dB | 77.60 dB | 80.83 dB | schematic | met |
+| OTA1 phase margin, differential and common mode, worst of the six states | at least 60 deg | 79.0 / 73.1 | 78.3 / 73.3 | 79.2 / 74.3 | schematic | met |
+| OTA2 DC gain, loaded, worst of the integrator's six switch states | at least 60 dB | 80.28 dB | 77.60 dB | 80.80 dB | schematic | met |
+| OTA2 phase margin, differential and common mode, worst of the six states | at least 60 deg | 70.9 / 64.2 | 70.5 / 66.1 | 70.7 / 64.0 | schematic | met |
 | Bias start-up after the supply ramp, with both amplifiers | at most 20 us | 1 us | 1 us | 0 us | schematic, drawn blocks extracted | met |
 | Phase generator testbench failures | 0 | 0 | | | RTL | met |
 | Phase generator worst setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 298.35 / 0.1865 ns | | | OpenROAD | met |
 | Phase generator routing and DRC violations | 0 | 0 | | | OpenROAD | met |
-| Model: least gate-to-channel voltage of Am1, Ao and Am2 at -6 dBFS (project) | at least 0.75 V | 0.778 V | 0.779 V | 0.777 V | model | met |
+| Model: least gate-to-channel voltage of Am1, Ao and Am2 at -6 dBFS (project) | at least 0.75 V | 0.777 V | 0.778 V | 0.777 V | model | met |
 | Model: frames to settle from reset at 0.25 FS (project) | at most 50 | 54 | 52 | 46 | model | unmet, pending |
-| Model: frames to recover from 1000 frames at 1.2 FS (project) | at most 50 | 48 | 94 | 69 | model | unmet, pending |
-| Least end-of-slot gate-to-channel voltage, loop (project) | at least 0.75 V | 0.781 V | 0.777 V | 0.769 V | schematic, drawn blocks extracted | met |
+| Model: frames to recover from 1000 frames at 1.2 FS (project) | at most 50 | 48 | 62 | 67 | model | unmet, pending |
+| Least end-of-slot gate-to-channel voltage, loop (project) | at least 0.75 V | 0.777 V | 0.777 V | 0.768 V | schematic, drawn blocks extracted | met |
 | Least end-of-slot gate-to-channel voltage, charge-gain bench (project) | at least 0.75 V | 0.762 V | 0.757 V | 0.757 V | extracted | met |
 | Least end-of-slot gate-to-channel voltage, offset bench, 30 samples (project) | at least 0.75 V | 0.784 V | | | extracted | met |
 | First integrator: largest coupling imbalance between a net of a pair and its mirror image (project) | at most 5 fF | 2.10 fF | | | extracted | met |
@@ -90,15 +90,17 @@ All figures in this table were printed by the clean-clone `.ci/run` of commit 4b
 | Comparator decision time from the phase generator's edge (project) | at most 500 ns | 2.44 ns | 4.75 ns | 1.81 ns | extracted | met |
 | Clock drivers, break-before-make gap and plate order (project) | at least 1 ns | 3.53 / 5.59 ns | 4.98 / 8.20 ns | 2.89 / 4.45 ns | extracted | met |
 | Bias start-up on the block alone, with copies of its loads (project) | at most 20 us | 0.85 us | 1.07 us | 0.73 us | extracted | met |
-| OTA1 settling to 1e-4 with the hold in place (project) | at most 450 ns | 344.2 ns | 271.7 ns | 389.9 ns | schematic | met |
+| OTA1 settling to 1e-4 with the hold in place (project) | at most 450 ns | 257.5 ns | 197.3 ns | 300.4 ns | schematic | met |
 | Hold loop phase margin (project) | at least 60 deg | 107.1 | 106.0 | 105.6 | schematic | met |
 | Qref, charge of Cref1 a frame (project) | 1.14 to 1.26 pC | 1.205 pC | 1.210 pC | 1.201 pC | schematic, drawn blocks extracted | met |
 | Switch on-resistance at vcmo (project) | at most 3 kohm | 1.16 | 1.58 | 0.76 | schematic | met |
 | Electrode drivers, settling and low-level error (project) | 50 ns, 0.15 mV | 15.3 ns, 1.4e-6 mV | 19.3 ns, 2.9e-6 mV | 14.3 ns, 2.4e-5 mV | schematic | met |
-| OTA2 at ff, 85 C, 1.62 V: gain and margins (project) | 60 dB, 60 deg | | | 72.0 dB, 81.8 / 67.3 | schematic | met |
-| OTA1 and OTA2 rows at ss 85 C 1.98 V and at ss_cold with passives low (signoff/crossings.toml, project) | 60 dB, 60 deg, 450 ns | OTA1 81.6 / 77.6 dB, OTA2 81.6 / 77.6 dB, all margins 65.3 deg or more, settling 383 / 271 ns | | | schematic | met |
+| OTA2 at ff, 85 C, 1.62 V: gain and margins (project) | 60 dB, 60 deg | | | 72.0 dB, 71.1 / 66.6 | schematic | met |
+| OTA2 common-mode margin, holding with Ao away and the CMFB in cm1 (project) | at least 60 deg | 68.5 | 71.0 | 68.0 | schematic | met |
+| OTA2 phase margins in the drawn second integrator, differential and common mode, worst of the six states (project) | at least 60 deg | 71.8 / 70.6 | 71.4 / 72.0 | 71.7 / 70.3 | extracted | met |
+| OTA1 and OTA2 rows at ss 85 C 1.98 V and at ss_cold with passives low (signoff/crossings.toml, project) | 60 dB, 60 deg, 450 ns | OTA1 81.6 / 77.6 dB, OTA2 81.6 / 77.6 dB, all margins 63.4 deg or more, settling 297 / 197 ns | | | schematic | met |
 
-The loop bench starts the transistors at the model's state with no reset: the phase generator's copy in the deck starts running in the last half-slot of a bit-1 frame, and both integrators, the proof mass and the nodes that that half-slot holds start at the model's levels. Against the model's state the transistors' u1 started within 0.002 mV, u2 within 0.051 mV and the outputs' common mode within 6.5 mV of vcmo at every corner, and the two bitstreams agreed over the first 29, 21 and 22 frames at tt, ss_cold and ff_hot. The window means are equal at every corner. At ff_hot the model's start lies about one Qref from zero on u1 (-71.5 mV), where the deck used to reset both integrators, which had put the agreement at its limit of 0.04 in earlier runs.
+The loop bench starts the transistors at the model's state with no reset: the phase generator's copy in the deck starts running in the last half-slot of a bit-1 frame, and both integrators, the proof mass and the nodes that that half-slot holds start at the model's levels. Against the model's state the transistors' u1 started within 0.001 mV, u2 within 0.052 mV and the outputs' common mode within 6.3 mV of vcmo at every corner, and the two bitstreams agreed over the first 26, 13 and 22 frames at tt, ss_cold and ff_hot. The window means are equal at ss_cold and ff_hot and differ by one bit in 100 at tt. At ff_hot the model's start lies about one Qref from zero on u1 (-71.6 mV), where the deck used to reset both integrators, which had put the agreement at its limit of 0.04 in earlier runs.
 
 The settling and overload rows are unmet after three recorded attempts (doc/failures.md), and the transistor overload record does not recover within its 100 frames from the model's clipped state (doc/records.md).
 
@@ -108,18 +110,18 @@ Other figures of the same run:
 
 | Figure | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
-| Power by supply, vdda / vddd / vforce | 0.4300 / 0.0082 / 0.0050 mW | 0.392 / 0.0063 / 0.0048 mW | 0.468 / 0.0169 / 0.0051 mW | schematic, drawn blocks extracted |
-| u1 and u2 peaks at the end of integration, 0.25 FS | 0.124 / 0.094 V | 0.133 / 0.103 V | 0.132 / 0.104 V | schematic, drawn blocks extracted |
+| Power by supply, vdda / vddd / vforce | 0.4300 / 0.0082 / 0.0049 mW | 0.392 / 0.0063 / 0.0048 mW | 0.468 / 0.0169 / 0.0051 mW | schematic, drawn blocks extracted |
+| u1 and u2 peaks at the end of integration, 0.25 FS | 0.130 / 0.100 V | 0.133 / 0.102 V | 0.132 / 0.103 V | schematic, drawn blocks extracted |
 | Hold node range over the loop run | 1.125 to 1.225 V | 1.114 to 1.218 V | 1.133 to 1.235 V | schematic, drawn blocks extracted |
-| Loop start against the model's state: u1, u2, common mode | 0.000, 0.044, 4.2 mV | 0.000, 0.042, 2.4 mV | 0.002, 0.051, 6.5 mV | schematic, drawn blocks extracted |
-| Model start state: frame after the hold, position, u1, u2 | 201, -0.1189, 6.4 mV, -21.1 mV | 201, -0.1213, -3.1 mV, -18.0 mV | 200, -0.1174, -71.5 mV, -87.1 mV | model |
-| Model u1 and u2 peaks at -6 dBFS | 0.184 / 0.160 V | 0.182 / 0.155 V | 0.186 / 0.166 V | model |
-| Model SNDR without noise at -6 dBFS | 87.18 dB | 85.09 dB | 87.37 dB | model |
+| Loop start against the model's state: u1, u2, common mode | 0.000, 0.046, 4.0 mV | 0.000, 0.044, 2.3 mV | 0.001, 0.052, 6.3 mV | schematic, drawn blocks extracted |
+| Model start state: frame after the hold, position, u1, u2 | 201, -0.1189, 6.5 mV, -23.7 mV | 201, -0.1213, -3.1 mV, -20.0 mV | 200, -0.1174, -71.6 mV, -87.1 mV | model |
+| Model u1 and u2 peaks at -6 dBFS | 0.185 / 0.163 V | 0.183 / 0.160 V | 0.185 / 0.163 V | model |
+| Model SNDR without noise at -6 dBFS | 89.97 dB | 85.40 dB | 88.30 dB | model |
 | In-band noise, estimate: mass kT/C, Cref1 kT/C, OTA1, total first input | -99.1, -99.4, -96.1, -93.2 dBFS | -100.3, -100.5, -97.3, -94.3 dBFS | -98.4, -98.6, -95.5, -92.5 dBFS | model (.noise and kT/C) |
 | OTA1 and OTA2 in-band input noise, 1 Hz to 1 kHz, estimate | 4.03 uV | 3.52 uV | 4.31 uV | schematic (.noise) |
 | Largest pole of the linearised loop at R = 0.934, and the R at which it leaves the unit circle | 0.917, 19.4 | 0.917, 19.4 | 0.917, 19.4 | model |
-| Clip level of OTA1 and OTA2, differential, where the incremental gain has halved | 0.508 / 0.509 V | 0.328 / 0.329 V | 0.714 / 0.715 V | schematic |
-| Qref2 of the model's deck, g0 (Ao/Am1 charge gain about the rest point) | 0.3013 pC, 0.12475 | 0.3026 pC, 0.12499 | 0.3003 pC, 0.12460 | schematic; extracted |
+| Clip level of OTA1 and OTA2, differential, where the incremental gain has halved | 0.506 / 0.509 V | 0.328 / 0.329 V | 0.711 / 0.715 V | schematic |
+| Qref2 of the model's deck, g0 (Ao/Am1 charge gain about the rest point) | 0.3013 pC, 0.12468 | 0.3026 pC, 0.12493 | 0.3003 pC, 0.12458 | schematic; extracted |
 | Unit capacitance at 0.87 V gate to channel (Am1 / 56) | 313.9 fF | 315.5 fF | 312.8 fF | schematic |
 | Comparator offset, nominal, from the model's input ramps | -0.30 mV | -0.25 mV | -0.30 mV | extracted comparator |
 
@@ -127,7 +129,7 @@ The model's g0 is read from two input frames of the charge-gain deck, one step e
 
 ## Curves
 
-Each curve was drawn by tools/plots.py, which names its run in the footer: the clean-clone CI run of commit 4b120b5 at tt, except SNDR against level, which is `make spectrum` at commit 1c228fd (doc/records.md).
+Each curve was drawn by tools/plots.py, which names its run in the footer: the clean-clone CI run of commit bb98f26 at tt, except SNDR against level, which is `make spectrum` at commit 1c228fd (doc/records.md).
 
 The model's output spectrum at -6 dBFS shows the tone at 312.8 Hz and the noise shaped out of the 1 kHz band.
 
@@ -145,7 +147,7 @@ OTA1's differential loop gain in its integrator, broken at the gates with both i
 
 ![OTA1 loop gain](ota1_loop.png)
 
-The transistor loop started from the model's state at 0.25 FS, with the model's own run from the same state, from the clean-clone CI run of commit 4b120b5 at tt. u1 and u2 start on the model's values, the two bitstreams agree over the first 29 frames and then part, as two delta-sigma loops with slightly different parameters do, and their 100-frame means are equal.
+The transistor loop started from the model's state at 0.25 FS, with the model's own run from the same state, from the clean-clone CI run of commit bb98f26 at tt. u1 and u2 start on the model's values, the two bitstreams agree over the first 26 frames and then part, as two delta-sigma loops with slightly different parameters do, and their 100-frame means differ by one bit in 100.
 
 ![Transistor loop from the model's start state](loop_start.png)
 
