@@ -232,7 +232,7 @@ foreach slot int sample hold
       end
     end
 
-    * the last state's values are cleared first, because a failed measurement would leave them in place
+    * each state's values start from figures that the checks below refuse, so a failed measurement is never counted
     let gain = 0
     let phase_ugf = -180
     let cm_phase_ugf = -180

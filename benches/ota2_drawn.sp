@@ -145,6 +145,9 @@ foreach slot int sample hold
     let loop_ph = 180/pi*cph(loop)
     let loop_cm_db = db(loop_cm)
     let loop_cm_ph = 180/pi*cph(loop_cm)
+    * each state's values start from figures that the checks below refuse, so a failed measurement is never counted
+    let phase_ugf = -180
+    let cm_phase_ugf = -180
     meas ac ugf_{$slot}_{$half} when loop_db=0 fall=last
     meas ac phase_ugf_{$slot}_{$half} find loop_ph when loop_db=0 fall=last
     meas ac cm_ugf_{$slot}_{$half} when loop_cm_db=0 fall=last
