@@ -155,15 +155,9 @@ set shift = $&shift
 
 * gain and margins in every switch state of the first integrator, integrating (h3 to h6), holding while
 * ao samples it (h7, h0) and holding with ao away (h1, h2), each in both cmfb halves. Each state's figures
-* are printed, and then the worst of each, only if all six states measured it
+* are printed, and tools/states_post.py takes the worst of each over all six
 let high = v(vddd)
 set high = $&high
-set count_gain = 0
-set count_pm = 0
-set count_cm_pm = 0
-set worst_gain = 1000
-set worst_pm = 1000
-set worst_cm_pm = 1000
 foreach slot int sample hold
   foreach half cm1 cm2
     strcmp other $slot int
@@ -232,8 +226,7 @@ foreach slot int sample hold
       end
     end
 
-    * each state's values start from figures that the checks below refuse, so a failed measurement is never counted
-    let gain = 0
+    * each state's values start from figures that the checks below refuse, so a failed measurement prints no margin
     let phase_ugf = -180
     let cm_phase_ugf = -180
     meas ac gain_db_{$slot}_{$half} find amp_db at=1
@@ -241,57 +234,27 @@ foreach slot int sample hold
     meas ac phase_ugf_{$slot}_{$half} find loop_ph when loop_db=0 cross=last
     meas ac cm_ugf_{$slot}_{$half} when loop_cm_db=0 cross=last
     meas ac cm_phase_ugf_{$slot}_{$half} find loop_cm_ph when loop_cm_db=0 cross=last
-    let gain = gain_db_{$slot}_{$half}
     let phase_ugf = phase_ugf_{$slot}_{$half}
     let cm_phase_ugf = cm_phase_ugf_{$slot}_{$half}
     * the last crossover and its phase modulo 360 are taken, because the hold loop and the
     * 1 GH plate paths shape the common-mode loop below 1 kHz, where no switched loop acts
     let pm_deg = 180 + phase_ugf - 360*floor((phase_ugf + 180)/360)
     let cm_pm_deg = 180 + cm_phase_ugf - 360*floor((cm_phase_ugf + 180)/360)
-    if gain > 0
-      let count = $count_gain + 1
-      set count_gain = $&count
-      if gain < $worst_gain
-        set worst_gain = $&gain
-      end
-    end
 
     * a margin outside 0 to 180 degrees means the loop measurement itself failed, so no figure is printed
     if pm_deg > 0
       if pm_deg < 180
         let pm_deg_{$slot}_{$half} = pm_deg
         print pm_deg_{$slot}_{$half}
-        let count = $count_pm + 1
-        set count_pm = $&count
-        if pm_deg < $worst_pm
-          set worst_pm = $&pm_deg
-        end
       end
     end
     if cm_pm_deg > 0
       if cm_pm_deg < 180
         let cm_pm_deg_{$slot}_{$half} = cm_pm_deg
         print cm_pm_deg_{$slot}_{$half}
-        let count = $count_cm_pm + 1
-        set count_cm_pm = $&count
-        if cm_pm_deg < $worst_cm_pm
-          set worst_cm_pm = $&cm_pm_deg
-        end
       end
     end
   end
-end
-if $count_gain = 6
-  let gain_db = $worst_gain
-  print gain_db
-end
-if $count_pm = 6
-  let pm_deg = $worst_pm
-  print pm_deg
-end
-if $count_cm_pm = 6
-  let cm_pm_deg = $worst_cm_pm
-  print cm_pm_deg
 end
 
 * back to the integration slot in cm2 for the step and the noise

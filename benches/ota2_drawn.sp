@@ -91,13 +91,9 @@ op
 let out_cm = (v(out2p) + v(out2n))/2
 print out_cm
 
-* each state's figures, then the worst of each, only if all six states measured it
+* each state's figures; tools/states_post.py takes the worst of each over all six
 let high = v(vddd)
 set high = $&high
-set count_pm = 0
-set count_cm_pm = 0
-set worst_pm = 1000
-set worst_cm_pm = 1000
 foreach slot int sample hold
   foreach half cm1 cm2
     strcmp other $slot int
@@ -145,7 +141,7 @@ foreach slot int sample hold
     let loop_ph = 180/pi*cph(loop)
     let loop_cm_db = db(loop_cm)
     let loop_cm_ph = 180/pi*cph(loop_cm)
-    * each state's values start from figures that the checks below refuse, so a failed measurement is never counted
+    * each state's values start from figures that the checks below refuse, so a failed measurement prints no margin
     let phase_ugf = -180
     let cm_phase_ugf = -180
     meas ac ugf_{$slot}_{$half} when loop_db=0 fall=last
@@ -162,33 +158,15 @@ foreach slot int sample hold
       if pm_deg < 180
         let pm_deg_{$slot}_{$half} = pm_deg
         print pm_deg_{$slot}_{$half}
-        let count = $count_pm + 1
-        set count_pm = $&count
-        if pm_deg < $worst_pm
-          set worst_pm = $&pm_deg
-        end
       end
     end
     if cm_pm_deg > 0
       if cm_pm_deg < 180
         let cm_pm_deg_{$slot}_{$half} = cm_pm_deg
         print cm_pm_deg_{$slot}_{$half}
-        let count = $count_cm_pm + 1
-        set count_cm_pm = $&count
-        if cm_pm_deg < $worst_cm_pm
-          set worst_cm_pm = $&cm_pm_deg
-        end
       end
     end
   end
-end
-if $count_pm = 6
-  let pm_deg = $worst_pm
-  print pm_deg
-end
-if $count_cm_pm = 6
-  let cm_pm_deg = $worst_cm_pm
-  print cm_pm_deg
 end
 .endc
 .end

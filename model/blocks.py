@@ -15,6 +15,7 @@ from model.spice import ROOT, SpiceError
 
 from tools import chargegain_post
 from tools import measure as tool_measure
+from tools import states_post
 
 BENCHES = ROOT / "benches"
 DECKS = Path(__file__).resolve().parent / "decks"
@@ -243,7 +244,11 @@ def simulate_cv(header, netlist, folder):
 
 def simulate_ota(header, netlist, folder, name):
     run = spice.run(spice.assemble(BENCHES / f"{name}.sp", header, netlist), folder, name)
-    return {f"{name}_gain_db": run.measure("gain_db"), f"{name}_noise_uv_est": run.measure("noise_uv_est")}, run.seconds
+    try:
+        gain = states_post.worst(run.values, "gain_db")
+    except states_post.StateError as error:
+        raise BlockError(f"{name}: {error}") from None
+    return {f"{name}_gain_db": gain, f"{name}_noise_uv_est": run.measure("noise_uv_est")}, run.seconds
 
 
 def clip_drive(current):

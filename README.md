@@ -39,7 +39,7 @@ Two commands do the set-up on a fresh machine:
 | layout/ | integrator1.py, integrator2.py, comparator.py, clockdrv.py and bias.py, the klayout.db scripts of the drawn blocks, tgate.py, which writes the shared transmission gate alone, shared.py, the cells and the mirrored routing that they place, plot.py, which draws the layout pictures in doc/, extract.toml, the configuration that `make extract` hands to `signoff extract`, and corners.toml, the corners of the drawn blocks' own configurations |
 | rtl/ | phasegen.sv, the phase generator |
 | benches/ | ngspice decks, the sensor model (sensor.inc) and its constants (sensor_params.spice), the d_cosim wrapper of the phase generator (phasegen.inc) and the loop's copy of it that starts running (phasegen_start.sv), and the benches' own copies of the clock drivers' stages (drivers.inc) for decks that drive a phase without the clockdrv cell |
-| tools/ | measurement scripts that the benches run after ngspice, symmetry.py (the pair imbalance of the extraction), merge_parallel.py (one instance for each set of parallel devices of the extraction), split_gates.py (the drawn second integrator's loops broken for the ota2_drawn bench), the Yosys script, the logic bench wrapper, plots.py (the datasheet's curves) |
+| tools/ | measurement scripts that the benches run after ngspice, symmetry.py (the pair imbalance of the extraction), merge_parallel.py (one instance for each set of parallel devices of the extraction), split_gates.py (the drawn second integrator's loops broken for the ota2_drawn bench), states_post.py (the worst of the OTA benches' switch states), the Yosys script, the logic bench wrapper, plots.py (the datasheet's curves) |
 | model/ | the loop model (sensor.py, loop.py, capacitor.py, noise.py, poles.py, measure.py), its block simulations (blocks.py, spice.py, decks/), the model bench (bench.py), the loop bench that starts the transistor loop from the model's state (loop_bench.py) and the records (records.py) |
 | flow/ | the phase generator through OpenROAD-flow-scripts (run.sh, config.mk, constraint.sdc, post_cts.tcl, corner_report.tcl) and report.py, which prints the flow bench's slack and violations |
 | records/ | orpine.toml, the records too long for CI that `make linearity`, `make spectrum` and `make overload` run (doc/records.md) |
@@ -71,7 +71,7 @@ The areas are those that signoff reports. The pictures are drawn by layout/plot.
 
 ![bias layout](doc/bias_layout.png)
 
-The electrode drivers are not drawn yet: they are to be drawn once, in their 5 V form for the high force range. The top level (cells/orpine.spice) keeps its estimated wire loads on the nets between blocks. The OTA and hold benches break their loops inside the OTA and CMFB cells, so they stay on the schematic cells (ota, cmfb and the arrays), and their figures are marked schematic. Each OTA bench takes its gain and margins in the six switch states of its integrator (integrating, holding while Ao samples OTA1, holding with Ao away, each in both CMFB halves) and prints the worst. The ota2_drawn bench takes OTA2's margins in the same states on the drawn second integrator's merged extraction, with the drawn first integrator on its summing nodes and the drawn comparator on its outputs: tools/split_gates.py moves the gates of the input pair and of the common-mode sinks to ports of their own, so that the bench breaks both loops inside the block.
+The electrode drivers are not drawn yet: they are to be drawn once, in their 5 V form for the high force range. The top level (cells/orpine.spice) keeps its estimated wire loads on the nets between blocks. The OTA and hold benches break their loops inside the OTA and CMFB cells, so they stay on the schematic cells (ota, cmfb and the arrays), and their figures are marked schematic. Each OTA bench takes its gain and margins in the six switch states of its integrator (integrating, holding while Ao samples OTA1, holding with Ao away, each in both CMFB halves), and tools/states_post.py prints the worst from its log. The ota2_drawn bench takes OTA2's margins in the same states on the drawn second integrator's merged extraction, with the drawn first integrator on its summing nodes and the drawn comparator on its outputs: tools/split_gates.py moves the gates of the input pair and of the common-mode sinks to ports of their own, so that the bench breaks both loops inside the block.
 
 ### First integrator
 
