@@ -326,3 +326,13 @@ Fix: make extract also writes build/extracted/clockdrv_lumped.spice, in which ea
 Symptom: on the drawn second integrator, with the loop broken at the common-mode sinks' gates, OTA2's common-mode margin read 59.3 deg at tt and 57.9 deg at ff, 1.98 V, -40 C in the half-slots where the integrator holds with the CMFB in cm1, against 66 to 76 deg in its integration slot. The OTA2 bench had passed at 65.7 deg because it took the margins only in the integration slot with the CMFB in cm2. Taken in every switch state, the bench read 50.1 deg at tt and 48.4 deg at ff_cold_1v98 on the schematic cells, whose outputs carry only the 20 fF wire estimate.
 Cause: from h3 to h0 neither Ao's nor Cref2's channel is on OTA2's summing nodes, so the outputs carry a lighter load. The common-mode crossover moved from 4.3 MHz to 7.0 MHz at tt (8.6 MHz at ff_cold_1v98), close to the pole of the sinks' gate area at cmctl.
 Fix: one gate-capacitor unit a side from the CMFB's sense node to vcmo (xslp, xsln in cells/integrator2.spice, the L units of the redrawn array) divides the output common mode onto the sense node. The schematic bench then read 63.1 deg worst over its six states at ff_cold_1v98 and 64.2 deg at tt, and the drawn block 69.5 and 70.6 deg. Two units a side read 69.7 deg at ff_cold_1v98 on the schematic, at twice the slowing of the common-mode loop. A smaller pair of sinks (l = 2 um, 32 um² each, tried at tt only) read 70.6 deg on the schematic but raised OTA2's noise from 4.03 to 5.16 uV and would have needed an OTA and a CMFB cell of OTA2's own, so it was left out. The unit a side was run at tt and at the twelve crossings of process (tt, ss, ff), supply (1.62, 1.98 V) and temperature (-40, 85 C), with per-corner copies of signoff's header outside signoff, the schematic worst 63.1 deg and the drawn block's 69.5 deg. The ota2 and ota2_drawn benches of signoff/orpine.toml and crossings/orpine.toml now hold the figures.
+
+## OTA2 step stalled on Ao's floating plates
+Symptom: once the OTA2 bench carried Ao behind its transfer and sampling switches, its step transient stopped at its first time points at tt ("timestep too small", node vcmi).
+Cause: Ao's plates float while Ao is away, and the bench first gave them their DC levels through 1 GH inductors to vcmi and vcmo, as it does the summing nodes. The inductors, still at 30 kH for the step, stalled the first step as such paths had before.
+Fix: 1 TOhm resistors give Ao's plates their levels in benches/ota2.sp, benches/ota1.sp and benches/ota2_drawn.sp. The step then ran at every corner and crossing tried.
+
+## Drawn OTA2 bench fell back to a transient operating point
+Symptom: the first ota2_drawn runs printed every margin at tt, but the operating point of the sampling states failed dynamic and true gmin stepping and source stepping, and ngspice fell back to a transient operating point, which the project's ngspice driver refuses.
+Cause: the bench had taken the OTA benches' gmin of 1e-15, which they need for their step transient. Across the extraction's junctions it left the operating point of the switched states too weakly tied.
+Fix: benches/ota2_drawn.sp runs no transient and keeps the default gmin. No state fell back at tt, the three corners or the twelve crossings, and the margins moved by under 0.3 deg.
