@@ -335,4 +335,4 @@ Fix: 1 TOhm resistors give Ao's plates their levels in benches/ota2.sp, benches/
 ## Drawn OTA2 bench fell back to a transient operating point
 Symptom: the first ota2_drawn runs printed every margin at tt, but the operating point of the sampling states failed dynamic and true gmin stepping and source stepping, and ngspice fell back to a transient operating point, which the project's ngspice driver refuses.
 Cause: the bench had taken the OTA benches' gmin of 1e-15, which they need for their step transient. Across the extraction's junctions it left the operating point of the switched states too weakly tied.
-Fix: benches/ota2_drawn.sp runs no transient and keeps the default gmin. No state fell back at tt, the three corners or the twelve crossings, and the margins moved by under 0.3 deg.
+Fix: benches/ota2_drawn.sp runs no transient and keeps the default gmin. No state fell back at tt, the three corners or the twelve crossings, and at tt the margins moved by under 0.3 deg.
