@@ -154,13 +154,13 @@ flow/run.sh takes rtl/phasegen.sv through the stock OpenROAD-flow-scripts flow f
 
 ## Results
 
-doc/datasheet.md gives every row at each corner with the curves, each marked as signoff judged it. The main rows below are from the clean-clone `.ci/run` of commit bb98f26 on 8 cores, run in a folder whose path has capital letters (/tmp/CI_Run.Ota/orpine-force) with an empty HOME. Its `signoff run` ended SIGNOFF PASS for signoff/bias.toml, signoff/clockdrv.toml, signoff/comparator.toml, signoff/crossings.toml, signoff/integrator1.toml and signoff/integrator2.toml, and SIGNOFF OPEN for signoff/orpine.toml, whose two misses (model_settle and model_overload) stand in signoff/pending. The charge gain's worst frame is the first input frame after the bench's start, which read -0.633% at tt against -0.505% before the second integrator took its sense-node load units, while the other eight frames moved by 0.02% or less.
+doc/datasheet.md gives every row at each corner with the curves, each marked as signoff judged it. The main rows below are from the clean-clone `.ci/run` of commit 4a9e88f on 8 cores, run in a folder whose path has capital letters (/tmp/CI_Last.Run/orpine-force) with a copy of ../shared beside it and an empty HOME. Its `signoff run` ended SIGNOFF PASS for signoff/bias.toml, signoff/clockdrv.toml, signoff/comparator.toml, signoff/crossings.toml, signoff/integrator1.toml and signoff/integrator2.toml, and SIGNOFF OPEN for signoff/orpine.toml, whose two misses (model_settle and model_overload) stand in signoff/pending. The charge gain's worst frame is the first input frame after the bench's start, which read -0.633% at tt against -0.505% before the second integrator took its sense-node load units, while the other eight frames moved by 0.02% or less.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
 | Bitstream mean at 0.25 FS, error | 0.04 at tt, 0.05 | 0.01 | 0.01 | 0.01 | schematic, drawn blocks extracted | met |
-| Model against transistors, mean at 0.25 FS | 0.04 | 0.02 | 0.00 | 0.00 | model and schematic, drawn blocks extracted | met |
-| Loop start against the model's state: u1, u2 and common mode (printed) | | 0.000, 0.046, 4.0 mV | 0.000, 0.044, 2.3 mV | 0.001, 0.052, 6.3 mV | schematic, drawn blocks extracted | |
+| Model against transistors, mean at 0.25 FS | 0.04 | 0.02 | 0.02 | 0.00 | model and schematic, drawn blocks extracted | met |
+| Loop start against the model's state: u1, u2 and common mode (printed) | | 0.000, 0.046, 4.0 mV | 0.000, 0.044, 2.3 mV | 0.001, 0.050, 6.3 mV | schematic, drawn blocks extracted | |
 | Frames from the start over which the bits agree with the model's (printed) | | 26 | 13 | 22 | model and schematic, drawn blocks extracted | |
 | Supply power | 0.6 mW at tt | 0.443 mW | 0.403 mW | 0.490 mW | schematic, drawn blocks extracted | met |
 | Model SNDR, 1 kHz, -6 dBFS (stretch 80 dB) | 74 dB | 88.0 dB | 86.5 dB | 86.1 dB | model | met |
@@ -181,16 +181,17 @@ doc/datasheet.md gives every row at each corner with the curves, each marked as 
 
 ## Simulation time
 
-The clean-clone `.ci/run` of commit bb98f26 ran on this session's machine of 8 cores (`signoff run -j 8`), alone on it, beside that of commit 4b120b5 from before the OTA benches took every switch state. CPU-minutes are the user and system time of the whole run and its children (/usr/bin/time); the configuration columns give wall minutes and, in parentheses, CPU-minutes.
+The clean-clone `.ci/run` of commits bb98f26 and 4a9e88f ran on this session's machine of 8 cores (`signoff run -j 8`), each alone on it, beside that of commit 4b120b5 from before the OTA benches took every switch state. Between the two later runs the worst of the switch states moved from the decks into tools/states_post.py, with the same figures. CPU-minutes are the user and system time of the whole run and its children (/usr/bin/time); the configuration columns give wall minutes and, in parentheses, CPU-minutes.
 
 | Run | Wall | CPU-minutes | bias | clockdrv | comparator | crossings | integrator1 | integrator2 | orpine |
 |---|---|---|---|---|---|---|---|---|---|
 | commit 4b120b5 | 19.0 min | 99.4 | 0.1 (0.1) | 0.9 (2.4) | 0.2 (0.5) | 0.2 (0.5) | 2.1 (6.1) | 0.3 (0.8) | 13.7 (86.9) |
 | commit bb98f26 | 20.5 min | 108.0 | 0.1 (0.2) | 0.8 (2.1) | 0.2 (0.5) | 0.4 (1.0) | 1.9 (5.9) | 0.3 (0.9) | 14.8 (94.8) |
+| commit 4a9e88f | 22.7 min | 118.5 | 0.1 (0.1) | 0.8 (2.1) | 0.2 (0.5) | 0.4 (1.1) | 2.3 (6.9) | 0.4 (1.0) | 16.7 (104.5) |
 
-The rest of each run, about 2 minutes, is the install, `make all` and `make test`. The OTA benches now run six states of four AC sweeps each, and the ota2_drawn bench runs them on the extractions (about 25 s a corner). This machine's speed moves by 15% to 20% between runs of the same work (two clean-clone runs of the same figures took 99.4 and 77.3 CPU-minutes), so one pair of runs bounds the cost of the change no closer than that.
+The rest of each run, about 2 minutes, is the install, `make all` and `make test`. The OTA benches now run six states of four AC sweeps each, and the ota2_drawn bench runs them on the extractions (about 25 s a corner). This machine's speed moves by 10% to 20% between runs of the same work (two clean-clone runs of the same figures took 99.4 and 77.3 CPU-minutes, and the two later runs above, of nearly the same work, 108.0 and 118.5), so one pair of runs bounds the cost of the change no closer than that.
 
-On 2 cores the run would take about half its CPU-minutes, 55 minutes, beside the serial minutes of `make all`. On a machine twice as slow a thread that is about 110 minutes, within CI's 120.
+On 2 cores the run would take about half its CPU-minutes, 55 to 60 minutes, beside the serial minutes of `make all`. On a machine twice as slow a thread that is 110 to 120 minutes, at CI's limit of 120, so the margin for more simulation on such a machine is gone.
 
 The loop accepts 407.3, 419.9 and 407.6 time points a frame at tt, ss_cold and ff_hot and takes 1,649, 1,718 and 1,634 Newton iterations a frame, over 125.5 frames a run. It runs 125 frames with about 700 device instances, the drawn blocks' merged extractions among them, and the phase generator in Icarus through d_cosim, at reltol 1e-3 and trtol 50, with breakpoints every 100 ps over the 2 ns in which the comparator's clock rises and its latch starts to regenerate: without them, gear steps of half a nanosecond held the latch at its metastable point and kept the previous decision (doc/failures.md). On the drawn comparator at ss_cold every latch's nodes stood at least 43 mV apart by the window's end, and breakpoints on to 9.8 ns kept every one of the 125 bits, with 11% to 23% more time points.
 

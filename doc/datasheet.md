@@ -57,12 +57,12 @@ Each block is extracted capacitance only, with the part of the p-well to deep n-
 
 ## Performance
 
-All figures in this table were printed by the clean-clone `.ci/run` of commit bb98f26 on 8 cores, run in a folder whose path has capital letters with an empty HOME. Its `signoff run` ended SIGNOFF PASS for signoff/bias.toml, signoff/clockdrv.toml, signoff/comparator.toml, signoff/crossings.toml, signoff/integrator1.toml and signoff/integrator2.toml, and SIGNOFF OPEN for signoff/orpine.toml, whose two misses stand in signoff/pending. The source column says how signoff judged each row. "Extracted" marks a row that signoff judged on the layout, because every block of its bench is drawn. "Schematic, drawn blocks extracted" marks a row whose bench also holds cells that are not drawn on their own (the electrode drivers in the loop, the arrays and switches of the Qref and start-up benches), so that signoff holds it to its schematic item, while the bench simulates every drawn block from its merged extraction, the clock drivers with their couplings lumped to ground. "Schematic" marks a bench of schematic cells alone: the OTA and hold benches break their loops inside the OTA and CMFB cells and so stay on the schematic cells. "Model" marks a figure of the loop model at that corner, whose parameters come from block simulations of the same run (doc/model.md), the drawn blocks among them from their extractions. The rows marked "project" are the project's own, and the others are the specification's.
+All figures in this table were printed by the clean-clone `.ci/run` of commit 4a9e88f on 8 cores, run in a folder whose path has capital letters with a copy of ../shared beside it and an empty HOME. Its `signoff run` ended SIGNOFF PASS for signoff/bias.toml, signoff/clockdrv.toml, signoff/comparator.toml, signoff/crossings.toml, signoff/integrator1.toml and signoff/integrator2.toml, and SIGNOFF OPEN for signoff/orpine.toml, whose two misses stand in signoff/pending. The source column says how signoff judged each row. "Extracted" marks a row that signoff judged on the layout, because every block of its bench is drawn. "Schematic, drawn blocks extracted" marks a row whose bench also holds cells that are not drawn on their own (the electrode drivers in the loop, the arrays and switches of the Qref and start-up benches), so that signoff holds it to its schematic item, while the bench simulates every drawn block from its merged extraction, the clock drivers with their couplings lumped to ground. "Schematic" marks a bench of schematic cells alone: the OTA and hold benches break their loops inside the OTA and CMFB cells and so stay on the schematic cells. "Model" marks a figure of the loop model at that corner, whose parameters come from block simulations of the same run (doc/model.md), the drawn blocks among them from their extractions. The rows marked "project" are the project's own, and the others are the specification's.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| Bitstream mean at 0.25 FS, 100 frames after 25, error | 0.04 at tt, 0.05 | 0.01 (mean 0.24) | 0.01 (0.26) | 0.01 (0.24) | schematic, drawn blocks extracted | met |
-| Model against transistors, bitstream mean at 0.25 FS | 0.04 | 0.02 (model 0.26) | 0.00 (0.26) | 0.00 (0.24) | model and schematic, drawn blocks extracted | met |
+| Bitstream mean at 0.25 FS, 100 frames after 25, error | 0.04 at tt, 0.05 | 0.01 (mean 0.24) | 0.01 (0.24) | 0.01 (0.24) | schematic, drawn blocks extracted | met |
+| Model against transistors, bitstream mean at 0.25 FS | 0.04 | 0.02 (model 0.26) | 0.02 (0.26) | 0.00 (0.24) | model and schematic, drawn blocks extracted | met |
 | Supply power, vdda, vddd and vforce | 0.6 mW at tt | 0.4432 mW | 0.403 mW | 0.490 mW | schematic, drawn blocks extracted | met |
 | Model SNDR in 1 kHz, -6 dBFS sine, noise estimated | at least 74 dB | 87.97 dB | 86.54 dB | 86.12 dB | model | met |
 | Model SNDR, stretch | at least 80 dB | 87.97 dB | 86.54 dB | 86.12 dB | model | met |
@@ -80,7 +80,7 @@ All figures in this table were printed by the clean-clone `.ci/run` of commit bb
 | Model: least gate-to-channel voltage of Am1, Ao and Am2 at -6 dBFS (project) | at least 0.75 V | 0.777 V | 0.778 V | 0.777 V | model | met |
 | Model: frames to settle from reset at 0.25 FS (project) | at most 50 | 54 | 52 | 46 | model | unmet, pending |
 | Model: frames to recover from 1000 frames at 1.2 FS (project) | at most 50 | 48 | 62 | 67 | model | unmet, pending |
-| Least end-of-slot gate-to-channel voltage, loop (project) | at least 0.75 V | 0.777 V | 0.777 V | 0.768 V | schematic, drawn blocks extracted | met |
+| Least end-of-slot gate-to-channel voltage, loop (project) | at least 0.75 V | 0.777 V | 0.768 V | 0.768 V | schematic, drawn blocks extracted | met |
 | Least end-of-slot gate-to-channel voltage, charge-gain bench (project) | at least 0.75 V | 0.762 V | 0.757 V | 0.757 V | extracted | met |
 | Least end-of-slot gate-to-channel voltage, offset bench, 30 samples (project) | at least 0.75 V | 0.784 V | | | extracted | met |
 | First integrator: largest coupling imbalance between a net of a pair and its mirror image (project) | at most 5 fF | 2.10 fF | | | extracted | met |
@@ -100,7 +100,7 @@ All figures in this table were printed by the clean-clone `.ci/run` of commit bb
 | OTA2 phase margins in the drawn second integrator, differential and common mode, worst of the six states (project) | at least 60 deg | 71.8 / 70.6 | 71.4 / 72.0 | 71.7 / 70.3 | extracted | met |
 | OTA1 and OTA2 rows at ss 85 C 1.98 V and at ss_cold with passives low (signoff/crossings.toml, project) | 60 dB, 60 deg, 450 ns | OTA1 81.6 / 77.6 dB, OTA2 81.6 / 77.6 dB, all margins 63.4 deg or more, settling 297 / 197 ns | | | schematic | met |
 
-The loop bench starts the transistors at the model's state with no reset: the phase generator's copy in the deck starts running in the last half-slot of a bit-1 frame, and both integrators, the proof mass and the nodes that that half-slot holds start at the model's levels. Against the model's state the transistors' u1 started within 0.001 mV, u2 within 0.052 mV and the outputs' common mode within 6.3 mV of vcmo at every corner, and the two bitstreams agreed over the first 26, 13 and 22 frames at tt, ss_cold and ff_hot. The window means are equal at ss_cold and ff_hot and differ by one bit in 100 at tt. At ff_hot the model's start lies about one Qref from zero on u1 (-71.6 mV), where the deck used to reset both integrators, which had put the agreement at its limit of 0.04 in earlier runs.
+The loop bench starts the transistors at the model's state with no reset: the phase generator's copy in the deck starts running in the last half-slot of a bit-1 frame, and both integrators, the proof mass and the nodes that that half-slot holds start at the model's levels. Against the model's state the transistors' u1 started within 0.001 mV, u2 within 0.050 mV and the outputs' common mode within 6.3 mV of vcmo at every corner, and the two bitstreams agreed over the first 26, 13 and 22 frames at tt, ss_cold and ff_hot. The window means are equal at ff_hot and differ by one bit in 100 at tt and ss_cold. At ff_hot the model's start lies about one Qref from zero on u1 (-71.6 mV), where the deck used to reset both integrators, which had put the agreement at its limit of 0.04 in earlier runs.
 
 The settling and overload rows are unmet after three recorded attempts (doc/failures.md), and the transistor overload record does not recover within its 100 frames from the model's clipped state (doc/records.md).
 
@@ -111,9 +111,9 @@ Other figures of the same run:
 | Figure | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
 | Power by supply, vdda / vddd / vforce | 0.4300 / 0.0082 / 0.0049 mW | 0.392 / 0.0063 / 0.0048 mW | 0.468 / 0.0169 / 0.0051 mW | schematic, drawn blocks extracted |
-| u1 and u2 peaks at the end of integration, 0.25 FS | 0.130 / 0.100 V | 0.133 / 0.102 V | 0.132 / 0.103 V | schematic, drawn blocks extracted |
-| Hold node range over the loop run | 1.125 to 1.225 V | 1.114 to 1.218 V | 1.133 to 1.235 V | schematic, drawn blocks extracted |
-| Loop start against the model's state: u1, u2, common mode | 0.000, 0.046, 4.0 mV | 0.000, 0.044, 2.3 mV | 0.001, 0.052, 6.3 mV | schematic, drawn blocks extracted |
+| u1 and u2 peaks at the end of integration, 0.25 FS | 0.130 / 0.100 V | 0.144 / 0.118 V | 0.132 / 0.103 V | schematic, drawn blocks extracted |
+| Hold node range over the loop run | 1.125 to 1.225 V | 1.113 to 1.218 V | 1.133 to 1.235 V | schematic, drawn blocks extracted |
+| Loop start against the model's state: u1, u2, common mode | 0.000, 0.046, 4.0 mV | 0.000, 0.044, 2.3 mV | 0.001, 0.050, 6.3 mV | schematic, drawn blocks extracted |
 | Model start state: frame after the hold, position, u1, u2 | 201, -0.1189, 6.5 mV, -23.7 mV | 201, -0.1213, -3.1 mV, -20.0 mV | 200, -0.1174, -71.6 mV, -87.1 mV | model |
 | Model u1 and u2 peaks at -6 dBFS | 0.185 / 0.163 V | 0.183 / 0.160 V | 0.185 / 0.163 V | model |
 | Model SNDR without noise at -6 dBFS | 89.97 dB | 85.40 dB | 88.30 dB | model |
