@@ -177,7 +177,7 @@ doc/datasheet.md gives every row at each corner with the curves, each marked as 
 | Phase generator slack, setup and hold, slow and fast corners with a 5% derate; violations | 0 ns; 0 | 298.35 / 0.19 ns; 0 | | | OpenROAD | met |
 | Model: frames to settle from reset, to recover from overload (project) | 50 | 54, 48 | 52, 62 | 46, 67 | model | unmet, pending after three attempts |
 
-"Extracted" marks a row that signoff judged on the layout, because every block of its bench is drawn. "Schematic, drawn blocks extracted" marks a row that signoff holds to its schematic item, because its bench also holds cells that are not drawn on their own (the electrode drivers in the loop, the arrays and switches in the Qref and start-up benches), while the bench simulates every drawn block from its merged extraction. The OTA and hold benches break their loops inside the OTA and CMFB cells and stay on the schematic cells, and the ota2_drawn bench breaks OTA2's loops inside the drawn block.
+"Extracted" marks a row that signoff judged on the layout, because every block of its bench is drawn. "Schematic, drawn blocks extracted" marks a row that signoff holds to its schematic item, because its bench also holds cells that are not drawn on their own (the electrode drivers in the loop, the arrays and switches in the Qref and start-up benches), while the bench simulates every drawn block from its merged extraction. The OTA and hold benches break their loops inside the OTA and CMFB cells and stay on the schematic cells, and the ota2_drawn bench breaks OTA2's loops inside the drawn block. `make test` (215 passed, failures = 0) and then `make loop` on a fresh clone of commit af412bb in /tmp/Readme_Check.Run/orpine-force, with nothing built beforehand, both passed, and the loop read the same figures at tt as the CI run (mean 0.24, power 0.4432 mW, agreement 0.02).
 
 ## Simulation time
 
